@@ -1,0 +1,52 @@
+# =============================================================================
+# Makefile                              CHORD build, simulation and sign-off
+# =============================================================================
+SHELL    := /bin/bash
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+
+CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+CONFIGS  := $(wildcard signoff/*.toml)
+CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all netlist sim test clean
+
+all: netlist
+
+# -----------------------------------------------------------------------------
+# Leaf netlists from xschem
+# -----------------------------------------------------------------------------
+netlist: $(NETLISTS)
+
+# xschem exits 1 without a netlist where HOME has no .xschem folder, and runs
+# started together need the memory undo store.
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory' \
+	  -o $(abspath $(dir $@)) $< > $(BUILD)/xschem/$*.log 2>&1 || \
+	  { cat $(BUILD)/xschem/$*.log; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
+
+# -----------------------------------------------------------------------------
+# Typical conversion
+# -----------------------------------------------------------------------------
+sim: netlist
+	signoff sim signoff/chord.toml convert --corner tt
+
+# -----------------------------------------------------------------------------
+# Sign-off of every configuration
+# -----------------------------------------------------------------------------
+test: netlist
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "== pending (signoff/pending)"; cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf $(BUILD)
