@@ -1,0 +1,27 @@
+* =============================================================================
+* phases.inc                         bench clock phases through 50 Ohm
+* =============================================================================
+* Needs vsup, tph2 (phase-2 width), tper (period) and e (edge). The nominal
+* edges are those of the phase generator at typical.
+
+vgp1   gp1   0  pulse(0 {vsup} 0        {e} {e} {72n-e}    {tper})
+vgp1b  gp1b  0  pulse({vsup} 0 0        {e} {e} {72n-e}    {tper})
+vgp1d  gp1d  0  pulse(0 {vsup} 0        {e} {e} {74n-e}    {tper})
+vgp1db gp1db 0  pulse({vsup} 0 0        {e} {e} {74n-e}    {tper})
+vgp2   gp2   0  pulse(0 {vsup} 78n      {e} {e} {tph2-e}   {tper})
+vgp2b  gp2b  0  pulse({vsup} 0 78n      {e} {e} {tph2-e}   {tper})
+vgp2d  gp2d  0  pulse(0 {vsup} 80n      {e} {e} {tph2-e}   {tper})
+vgp2db gp2db 0  pulse({vsup} 0 80n      {e} {e} {tph2-e}   {tper})
+vgen   gen   0  pulse(0 {vsup} 78n      {e} {e} {tph2+2n-e} {tper})
+vgenb  genb  0  pulse({vsup} 0 78n      {e} {e} {tph2+2n-e} {tper})
+
+rgp1   gp1   p1    50
+rgp1b  gp1b  p1b   50
+rgp1d  gp1d  p1d   50
+rgp1db gp1db p1db  50
+rgp2   gp2   p2    50
+rgp2b  gp2b  p2b   50
+rgp2d  gp2d  p2d   50
+rgp2db gp2db p2db  50
+rgen   gen   en    50
+rgenb  genb  enb   50

@@ -1,0 +1,183 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {fc_ota.sch  folded-cascode OTA with switched-capacitor CMFB} 0 -360 0 0 0.4 0.4 {}
+T {Every current is a copy of the 10 uA bias units at L=1: NMOS 4/1, PMOS 12/1.} 0 -320 0 0 0.25 0.25 {}
+T {CMC sets the 20 uA of each output sink MSP, MSN. At CMC = VBN the OTA is balanced.} 0 -290 0 0 0.25 0.25 {}
+T {Cs sample VCM and VBN in P1 and sit across Cc in P2, so the output common mode settles to VCM.} 0 -260 0 0 0.25 0.25 {}
+C {ipin.sym} 0 -200 0 0 {name=p1 lab=INP}
+C {ipin.sym} 0 -170 0 0 {name=p2 lab=INN}
+C {opin.sym} 0 -140 0 0 {name=p3 lab=OUTP}
+C {opin.sym} 0 -110 0 0 {name=p4 lab=OUTN}
+C {ipin.sym} 0 -80 0 0 {name=p5 lab=VCM}
+C {ipin.sym} 0 -50 0 0 {name=p6 lab=VBN}
+C {ipin.sym} 0 -20 0 0 {name=p7 lab=VBP}
+C {ipin.sym} 0 10 0 0 {name=p8 lab=VCASN}
+C {ipin.sym} 0 40 0 0 {name=p9 lab=VCASP}
+C {ipin.sym} 0 70 0 0 {name=p10 lab=P1}
+C {ipin.sym} 0 100 0 0 {name=p11 lab=P1B}
+C {ipin.sym} 0 130 0 0 {name=p12 lab=P2}
+C {ipin.sym} 0 160 0 0 {name=p13 lab=P2B}
+C {iopin.sym} 0 190 0 0 {name=p14 lab=VDD}
+C {iopin.sym} 0 220 0 0 {name=p15 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -200 0 0 {name=MTP L=1 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l1 lab=VDD}
+C {lab_pin.sym} 280 -200 0 0 {name=l2 lab=VBP}
+C {lab_pin.sym} 320 -170 0 1 {name=l3 lab=FOLDP}
+C {lab_pin.sym} 320 -200 0 1 {name=l4 lab=VDD}
+T {PMOS source 36/1: three 12/1 units, 30 uA} 380 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -200 0 0 {name=MTN L=1 W=36 nf=3 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -230 0 1 {name=l5 lab=VDD}
+C {lab_pin.sym} 700 -200 0 0 {name=l6 lab=VBP}
+C {lab_pin.sym} 740 -170 0 1 {name=l7 lab=FOLDN}
+C {lab_pin.sym} 740 -200 0 1 {name=l8 lab=VDD}
+T {PMOS source 36/1: three 12/1 units, 30 uA} 800 -210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 -40 0 0 {name=MCPP L=1 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 -70 0 1 {name=l9 lab=FOLDP}
+C {lab_pin.sym} 280 -40 0 0 {name=l10 lab=VCASP}
+C {lab_pin.sym} 320 -10 0 1 {name=l11 lab=OUTP}
+C {lab_pin.sym} 320 -40 0 1 {name=l12 lab=VDD}
+T {PMOS cascode 24/1: two 12/1 units, 20 uA} 380 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 -40 0 0 {name=MCPN L=1 W=24 nf=2 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 -70 0 1 {name=l13 lab=FOLDN}
+C {lab_pin.sym} 700 -40 0 0 {name=l14 lab=VCASP}
+C {lab_pin.sym} 740 -10 0 1 {name=l15 lab=OUTN}
+C {lab_pin.sym} 740 -40 0 1 {name=l16 lab=VDD}
+T {PMOS cascode 24/1: two 12/1 units, 20 uA} 800 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 120 0 0 {name=MCNP L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 90 0 1 {name=l17 lab=OUTP}
+C {lab_pin.sym} 280 120 0 0 {name=l18 lab=VCASN}
+C {lab_pin.sym} 320 150 0 1 {name=l19 lab=SINKP}
+C {lab_pin.sym} 320 120 0 1 {name=l20 lab=VSS}
+T {NMOS cascode 8/1: two 4/1 units, 20 uA} 380 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 120 0 0 {name=MCNN L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 90 0 1 {name=l21 lab=OUTN}
+C {lab_pin.sym} 700 120 0 0 {name=l22 lab=VCASN}
+C {lab_pin.sym} 740 150 0 1 {name=l23 lab=SINKN}
+C {lab_pin.sym} 740 120 0 1 {name=l24 lab=VSS}
+T {NMOS cascode 8/1: two 4/1 units, 20 uA} 800 110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 280 0 0 {name=MSP L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 250 0 1 {name=l25 lab=SINKP}
+C {lab_pin.sym} 280 280 0 0 {name=l26 lab=CMG}
+C {lab_pin.sym} 320 310 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} 320 280 0 1 {name=l28 lab=VSS}
+T {output sink 8/1: two 4/1 units, 20 uA at CMG = VBN} 380 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 280 0 0 {name=MSN L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 250 0 1 {name=l29 lab=SINKN}
+C {lab_pin.sym} 700 280 0 0 {name=l30 lab=CMG}
+C {lab_pin.sym} 740 310 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 740 280 0 1 {name=l32 lab=VSS}
+T {output sink 8/1: two 4/1 units, 20 uA at CMG = VBN} 800 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 -40 0 0 {name=MIP L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 -70 0 1 {name=l33 lab=FOLDN}
+C {lab_pin.sym} 1120 -40 0 0 {name=l34 lab=INP}
+C {lab_pin.sym} 1160 -10 0 1 {name=l35 lab=TAIL}
+C {lab_pin.sym} 1160 -40 0 1 {name=l36 lab=VSS}
+T {input 10/0.5 lvt: moderate inversion at 10 uA, headroom over the tail} 1220 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 -40 0 0 {name=MIN L=0.5 W=10 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 -70 0 1 {name=l37 lab=FOLDP}
+C {lab_pin.sym} 1540 -40 0 0 {name=l38 lab=INN}
+C {lab_pin.sym} 1580 -10 0 1 {name=l39 lab=TAIL}
+C {lab_pin.sym} 1580 -40 0 1 {name=l40 lab=VSS}
+T {input 10/0.5 lvt: moderate inversion at 10 uA, headroom over the tail} 1640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 280 0 0 {name=MTAIL L=1 W=8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 250 0 1 {name=l41 lab=TAIL}
+C {lab_pin.sym} 1120 280 0 0 {name=l42 lab=VBN}
+C {lab_pin.sym} 1160 310 0 1 {name=l43 lab=VSS}
+C {lab_pin.sym} 1160 280 0 1 {name=l44 lab=VSS}
+T {tail 8/1: two 4/1 units, 20 uA} 1220 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_generic_m1.sym} 1560 280 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
+C {lab_pin.sym} 1560 250 0 1 {name=l45 lab=CMC}
+C {lab_pin.sym} 1560 310 0 1 {name=l46 lab=CMG}
+T {one square of metal 1 joining CMC to the sink gates, the CM loop break point} 1640 270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 600 0 0 {name=CCP model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 570 0 1 {name=l47 lab=CMC}
+C {lab_pin.sym} 300 630 0 1 {name=l48 lab=OUTP}
+T {Cc 0.1 pF unit: sense divider against 90 fF of sink gates} 380 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 600 0 0 {name=CCN model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 720 570 0 1 {name=l49 lab=CMC}
+C {lab_pin.sym} 720 630 0 1 {name=l50 lab=OUTN}
+T {Cc 0.1 pF unit: sense divider against 90 fF of sink gates} 800 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1140 600 0 0 {name=CSP model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1140 570 0 1 {name=l51 lab=CSCTLP}
+C {lab_pin.sym} 1140 630 0 1 {name=l52 lab=CSOUTP}
+T {Cs 0.1 pF unit: halves the CM error every cycle} 1220 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 600 0 0 {name=CSN model=cap_mim_m3_1 W=6.88 L=6.88 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1560 570 0 1 {name=l53 lab=CSCTLN}
+C {lab_pin.sym} 1560 630 0 1 {name=l54 lab=CSOUTN}
+T {Cs 0.1 pF unit: halves the CM error every cycle} 1640 590 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 920 0 0 {name=MS1P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 890 0 1 {name=l55 lab=CSOUTP}
+C {lab_pin.sym} 280 920 0 0 {name=l56 lab=P1}
+C {lab_pin.sym} 320 950 0 1 {name=l57 lab=VCM}
+C {lab_pin.sym} 320 920 0 1 {name=l58 lab=VSS}
+T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 380 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1080 0 0 {name=MS2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1050 0 1 {name=l59 lab=CSOUTP}
+C {lab_pin.sym} 280 1080 0 0 {name=l60 lab=P1B}
+C {lab_pin.sym} 320 1110 0 1 {name=l61 lab=VCM}
+C {lab_pin.sym} 320 1080 0 1 {name=l62 lab=VDD}
+T {switch 1/0.15: carries the upper half of the output swing} 380 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 720 920 0 0 {name=MS3P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 740 890 0 1 {name=l63 lab=CSOUTP}
+C {lab_pin.sym} 700 920 0 0 {name=l64 lab=P2}
+C {lab_pin.sym} 740 950 0 1 {name=l65 lab=OUTP}
+C {lab_pin.sym} 740 920 0 1 {name=l66 lab=VSS}
+T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 800 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 1080 0 0 {name=MS4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1050 0 1 {name=l67 lab=CSOUTP}
+C {lab_pin.sym} 700 1080 0 0 {name=l68 lab=P2B}
+C {lab_pin.sym} 740 1110 0 1 {name=l69 lab=OUTP}
+C {lab_pin.sym} 740 1080 0 1 {name=l70 lab=VDD}
+T {switch 1/0.15: carries the upper half of the output swing} 800 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 920 0 0 {name=MS1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1160 890 0 1 {name=l71 lab=CSOUTN}
+C {lab_pin.sym} 1120 920 0 0 {name=l72 lab=P1}
+C {lab_pin.sym} 1160 950 0 1 {name=l73 lab=VCM}
+C {lab_pin.sym} 1160 920 0 1 {name=l74 lab=VSS}
+T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 1220 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1140 1080 0 0 {name=MS2N L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1050 0 1 {name=l75 lab=CSOUTN}
+C {lab_pin.sym} 1120 1080 0 0 {name=l76 lab=P1B}
+C {lab_pin.sym} 1160 1110 0 1 {name=l77 lab=VCM}
+C {lab_pin.sym} 1160 1080 0 1 {name=l78 lab=VDD}
+T {switch 1/0.15: carries the upper half of the output swing} 1220 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 920 0 0 {name=MS3N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1580 890 0 1 {name=l79 lab=CSOUTN}
+C {lab_pin.sym} 1540 920 0 0 {name=l80 lab=P2}
+C {lab_pin.sym} 1580 950 0 1 {name=l81 lab=OUTN}
+C {lab_pin.sym} 1580 920 0 1 {name=l82 lab=VSS}
+T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 1640 910 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1560 1080 0 0 {name=MS4N L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1050 0 1 {name=l83 lab=CSOUTN}
+C {lab_pin.sym} 1540 1080 0 0 {name=l84 lab=P2B}
+C {lab_pin.sym} 1580 1110 0 1 {name=l85 lab=OUTN}
+C {lab_pin.sym} 1580 1080 0 1 {name=l86 lab=VDD}
+T {switch 1/0.15: carries the upper half of the output swing} 1640 1070 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1400 0 0 {name=MS5P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 1370 0 1 {name=l87 lab=CSCTLP}
+C {lab_pin.sym} 280 1400 0 0 {name=l88 lab=P1}
+C {lab_pin.sym} 320 1430 0 1 {name=l89 lab=VBN}
+C {lab_pin.sym} 320 1400 0 1 {name=l90 lab=VSS}
+T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 380 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 1400 0 0 {name=MS6P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 740 1370 0 1 {name=l91 lab=CSCTLP}
+C {lab_pin.sym} 700 1400 0 0 {name=l92 lab=P2}
+C {lab_pin.sym} 740 1430 0 1 {name=l93 lab=CMC}
+C {lab_pin.sym} 740 1400 0 1 {name=l94 lab=VSS}
+T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 800 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 1400 0 0 {name=MS5N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1160 1370 0 1 {name=l95 lab=CSCTLN}
+C {lab_pin.sym} 1120 1400 0 0 {name=l96 lab=P1}
+C {lab_pin.sym} 1160 1430 0 1 {name=l97 lab=VBN}
+C {lab_pin.sym} 1160 1400 0 1 {name=l98 lab=VSS}
+T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 1220 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 1400 0 0 {name=MS6N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1580 1370 0 1 {name=l99 lab=CSCTLN}
+C {lab_pin.sym} 1540 1400 0 0 {name=l100 lab=P2}
+C {lab_pin.sym} 1580 1430 0 1 {name=l101 lab=CMC}
+C {lab_pin.sym} 1580 1400 0 1 {name=l102 lab=VSS}
+T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 1640 1390 0 0 0.2 0.2 {}
