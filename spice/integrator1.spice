@@ -157,8 +157,8 @@ xcin29 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 * -----------------------------------------------------------------------------
 * CgP samples Y2P against VCMI in phase 1 and is dumped into SN in phase 2;
 * this gives -g*y2 in the first state, the sign that raises SQNR.
-xcgp  GAP GBP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xcgn  GAN GBN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgp  GBP GAP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgn  GBN GAN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xgap1 P1 P1B Y2P GAP VDD VSS tgate
 xgbp1 P1 P1B VCMI GBP VDD VSS tgate
 xgap2 P2 P2B VCM GAP VDD VSS tgate

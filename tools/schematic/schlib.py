@@ -1,5 +1,6 @@
-"""Small writer for xschem leaf schematics in the house format."""
-
+# =============================================================================
+# schlib.py                          xschem leaf schematic writer
+# =============================================================================
 KIT = "sky130_fd_pr/"
 
 
@@ -26,12 +27,23 @@ class Sheet:
         flip = "0 1" if right else "0 0"
         self.body.append("C {lab_pin.sym} %d %d %s {name=l%d lab=%s}" % (x, y, flip, self.nlab, net))
 
-    def mos(self, name, kind, x, y, d, g, s, b, W, L, why=None, lvt=False, nf=1):
+    # -------------------------------------------------------------------------
+    # Kit devices
+    # -------------------------------------------------------------------------
+    def place(self, name, symbol, x, y, attributes):
         assert name not in self.names, name
         self.names.add(name)
+        self.body.append("C {%s%s.sym} %d %d 0 0 {name=%s %s}" % (KIT, symbol, x, y, name, attributes))
+
+    def two_pin(self, x, y, top, bot, why):
+        self.lab(x, y - 30, top, True)
+        self.lab(x, y + 30, bot, True)
+        if why:
+            self.text(why, x + 60, y - 10)
+
+    def mos(self, name, kind, x, y, d, g, s, b, W, L, why=None, lvt=False, nf=1):
         model = ("nfet_01v8" if kind == "n" else "pfet_01v8") + ("_lvt" if lvt else "")
-        self.body.append("C {%s%s.sym} %d %d 0 0 {name=%s L=%s W=%s nf=%d mult=1 model=%s spiceprefix=X}"
-                         % (KIT, model, x, y, name, L, W, nf, model))
+        self.place(name, model, x, y, "L=%s W=%s nf=%d mult=1 model=%s spiceprefix=X" % (L, W, nf, model))
         if kind == "n":
             top, bot = d, s
         else:
@@ -44,25 +56,18 @@ class Sheet:
             self.text(why, x + 80, y - 10)
 
     def cap(self, name, x, y, top, bot, W, L, why=None):
-        assert name not in self.names, name
-        self.names.add(name)
-        self.body.append("C {%scap_mim_m3_1.sym} %d %d 0 0 {name=%s model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X}"
-                         % (KIT, x, y, name, W, L))
-        self.lab(x, y - 30, top, True)
-        self.lab(x, y + 30, bot, True)
-        if why:
-            self.text(why, x + 60, y - 10)
+        self.place(name, "cap_mim_m3_1", x, y, "model=cap_mim_m3_1 W=%s L=%s MF=1 spiceprefix=X" % (W, L))
+        self.two_pin(x, y, top, bot, why)
 
     def res(self, name, x, y, p, m, b, L, model="res_high_po_0p35", why=None):
-        assert name not in self.names, name
-        self.names.add(name)
-        self.body.append("C {%s%s.sym} %d %d 0 0 {name=%s L=%s model=%s spiceprefix=X mult=1}"
-                         % (KIT, model, x, y, name, L, model))
-        self.lab(x, y - 30, p, True)
-        self.lab(x, y + 30, m, True)
+        self.place(name, model, x, y, "L=%s model=%s spiceprefix=X mult=1" % (L, model))
+        self.two_pin(x, y, p, m, why)
         self.lab(x - 20, y, b, False)
-        if why:
-            self.text(why, x + 60, y - 10)
+
+    def metal(self, name, x, y, p, m, W, L, why=None):
+        # The symbol writes the instance name as the element, so name must start with R.
+        self.place(name, "res_generic_m1", x, y, "W=%s L=%s model=res_generic_m1 mult=1" % (W, L))
+        self.two_pin(x, y, p, m, why)
 
     def write(self, path):
         with open(path, "w") as f:

@@ -38,8 +38,14 @@ s.text("Input pair 2 (sink side) and the CMFB tail", x, 40, 0.3)
 s.mos("MI3", "n", x, 140, "FN", "INP", "TS2", "VSS", W=12, L=6, lvt=True, why="matched to MI1")
 s.mos("MI4", "n", x + dx, 140, "FP", "INN", "TS2", "VSS", W=12, L=6, lvt=True, why="matched to MI1")
 s.mos("MS2", "n", x, 140 + dy, "TS2", "EN", "TT2", "VSS", W=10, L=0.15, nf=2, lvt=True, why="as MS1")
-s.mos("MT2", "n", x, 140 + 2 * dy, "TT2", "CMC", "VSS", "VSS", W=20, L=1, nf=5,
+s.mos("MT2", "n", x, 140 + 2 * dy, "TT2", "CMG", "VSS", "VSS", W=20, L=1, nf=5,
       why="Icmfb: gate on the CMFB divider, so a rising output common mode raises the sink current")
+# One-square metal-1 tie: CMC and CMG are one net, split only so that a
+# testbench can break the common-mode loop at the MT2 gate.
+s.body.append("C {%sres_generic_m1.sym} %d %d 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}"
+              % ("sky130_fd_pr/", x + dx, 140 + 2 * dy))
+s.lab(x + dx, 140 + 2 * dy - 30, "CMC", True)
+s.lab(x + dx, 140 + 2 * dy + 30, "CMG", True)
 
 # -----------------------------------------------------------------------------
 # Current flip into the NMOS mirror

@@ -1,0 +1,127 @@
+* =============================================================================
+* modulator.inc                      whole-modulator DC conversion testbench
+* =============================================================================
+.include $ROOT/spice/integrator1.spice
+.include $ROOT/spice/integrator2.spice
+.include $ROOT/spice/chord.spice
+
+.param vsup={vdd}
+.param tclk=156.25n
+.param e=0.5n
+* RST falls 3 ns before the third period, so the first decision is in it.
+.param trst={2*tclk-3n}
+
+* -----------------------------------------------------------------------------
+* Supply, references and bias current
+* -----------------------------------------------------------------------------
+vdd   vdd   0  {vsup}
+vrp   vrefp 0  1.3
+vrn   vrefn 0  0.5
+vcm   vcm   0  0.9
+vcmi  vcmi  0  1.1
+iref  vdd   iref 10u
+rref  vdd   iref 10meg
+
+* -----------------------------------------------------------------------------
+* Clock, reset and input through 50 Ohm
+* -----------------------------------------------------------------------------
+vgclk gclk  0  pulse(0 {vsup} 0 {e} {e} {tclk/2-e} {tclk})
+rgclk gclk  clk 50
+vgrst grst  0  pwl(0 {vsup} {trst} {vsup} {trst+e} 0)
+rgrst grst  rst 50
+vgip  gip   0  {0.9+vin/2}
+vgin  gin   0  {0.9-vin/2}
+rgip  gip   inp 50
+rgin  gin   inn 50
+
+* -----------------------------------------------------------------------------
+* Modulator and output load
+* -----------------------------------------------------------------------------
+xdut inp inn vrefp vrefn vcm vcmi iref clk rst dout vdd 0 chord
+cdout dout 0 50f
+
+* parameter readout for the control block
+vpvin pvin 0 {vin}
+
+.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(pvin) v(vdd) v(iref) i(vdd) i(vrp) i(vrn) i(vcm) i(vcmi)
+
+* -----------------------------------------------------------------------------
+* Bitstream mean, headroom and power
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+let tclk = 156.25e-9
+let ncyc = 20
+let tstop = (ncyc + 3)*tclk
+tran 0.2n $&tstop 0 0.5n
+let vin = v(pvin)[0]
+let vsup = v(vdd)[0]
+let t0 = 2*tclk
+let t1 = (ncyc + 2)*tclk
+
+* bitstream, sampled in the middle of each phase 2
+let k = 0
+let ones = 0
+while k < ncyc
+  let tk = (k + 2)*tclk + 120e-9
+  meas tran dk find v(dout) at=$&tk
+  if dk > vsup/2
+    let ones = ones + 1
+  end
+  let k = k + 1
+end
+let mean = (2*ones - ncyc)/ncyc
+let ideal = vin/0.8
+let err = 50*abs(mean - ideal)
+
+* ordered: nearer its own ideal than any neighbour's (neighbours 0.375 apart)
+let ordered = 1
+if vin > -0.55
+  if mean < ideal - 0.1875
+    let ordered = 0
+  end
+end
+if vin < 0.55
+  if mean > ideal + 0.1875
+    let ordered = 0
+  end
+end
+
+* headroom of each integrator output to either rail
+meas tran y1pmin min v(xdut.y1p) from=$&t0 to=$&t1
+meas tran y1nmin min v(xdut.y1n) from=$&t0 to=$&t1
+meas tran y1pmax max v(xdut.y1p) from=$&t0 to=$&t1
+meas tran y1nmax max v(xdut.y1n) from=$&t0 to=$&t1
+meas tran y2pmin min v(xdut.y2p) from=$&t0 to=$&t1
+meas tran y2nmin min v(xdut.y2n) from=$&t0 to=$&t1
+meas tran y2pmax max v(xdut.y2p) from=$&t0 to=$&t1
+meas tran y2nmax max v(xdut.y2n) from=$&t0 to=$&t1
+let h1 = vector(4)
+let h1[0] = y1pmin
+let h1[1] = y1nmin
+let h1[2] = vsup - y1pmax
+let h1[3] = vsup - y1nmax
+let h2 = vector(4)
+let h2[0] = y2pmin
+let h2[1] = y2nmin
+let h2[2] = vsup - y2pmax
+let h2[3] = vsup - y2nmax
+let head1 = vecmin(h1)
+let head2 = vecmin(h2)
+
+* power of every bench source but the input
+* The IREF source and its 10 MOhm hang on VDD, so what they drop is taken
+* back out and the chip is charged V(IREF) times its pin current.
+let vdrop = v(vdd) - v(iref)
+let pwr = -(v(vdd)*i(vdd) + 1.3*i(vrp) + 0.5*i(vrn) + 0.9*i(vcm) + 1.1*i(vcmi)) - vdrop*(10e-6 + vdrop/10e6)
+meas tran pavg avg pwr from=$&t0 to=$&t1
+let power = pavg*1e6
+
+echo "mean = $&mean"
+echo "error_pct = $&err"
+echo "ordered = $&ordered"
+echo "int1_headroom_v = $&head1"
+echo "int2_headroom_v = $&head2"
+echo "power_uw = $&power"
+.endc

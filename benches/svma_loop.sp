@@ -1,0 +1,281 @@
+* =============================================================================
+* svma_loop.sp                      SVMA differential and CM loop gains
+* =============================================================================
+.param vsup={vdd}
+
+* -----------------------------------------------------------------------------
+* Supplies, references and bias
+* -----------------------------------------------------------------------------
+vdd    vdd    0     {vsup}
+vdda   vdda   0     {vsup}
+vrp    vrefp  0     1.3
+vrn    vrefn  0     0.5
+vcm    vcm    0     0.9
+vcmi   vcmi   0     1.1
+
+iref   vdd    iref  10u
+rref   vdd    iref  10meg
+xbias  iref   vbn   vbp   vcasn vcasp vdd 0 bias
+
+* -----------------------------------------------------------------------------
+* Clocks held in the integration phase
+* -----------------------------------------------------------------------------
+ren    vdd    en    50
+renb   enb    0     50
+rp1    p1     0     50
+rp1b   vdd    p1b   50
+rp2    vdd    p2    50
+rp2b   p2b    0     50
+rd1p   vdd    d1p   50
+rd1pb  d1pb   0     50
+
+* -----------------------------------------------------------------------------
+* Device under test
+* -----------------------------------------------------------------------------
+* SN drives INP and SP drives INN.
+xdut   inp inn outp outn vcm vbn vcasn vcasp en enb p1 p1b vdda 0 svma
+
+* -----------------------------------------------------------------------------
+* Integration-phase load, side P
+* -----------------------------------------------------------------------------
+* Ci1, 30 units from the summing node to the output
+xcip00 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip01 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip02 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip03 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip04 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip05 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip06 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip07 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip08 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip09 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip10 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip11 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip12 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip13 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip14 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip15 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip16 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip17 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip18 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip19 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip20 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip21 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip22 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip23 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip24 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip25 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip26 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip27 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip28 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip29 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+
+* Cs1, 10 units, top plate through the summing-node switch, bottom plate on
+* VREFP through the DAC switch
+xcsp0  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp1  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp2  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp3  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp4  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp5  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp6  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp7  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp8  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp9  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xtsp1  p2 p2b tp sp vdd 0 tgate
+xtsp2  p2 p2b tp sp vdd 0 tgate
+xtsp3  p2 p2b tp sp vdd 0 tgate
+xtsp4  p2 p2b tp sp vdd 0 tgate
+xtsp5  p2 p2b tp sp vdd 0 tgate
+xdpp1  d1p d1pb vrefp bp vdd 0 tgate
+xdpp2  d1p d1pb vrefp bp vdd 0 tgate
+xdpp3  d1p d1pb vrefp bp vdd 0 tgate
+
+* Cg, dumped from VCM into the opposite summing node
+xcgn   gan gbn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xgan2  p2 p2b vcm gan vdd 0 tgate
+xgbn2  p2 p2b gbn sp vdd 0 tgate
+
+* Cs2 of the second integrator, far plate to VCM
+xc2p0  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xc2p1  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xc2p2  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xl2p   p2 p2b c2p vcm vdd 0 tgate
+
+* -----------------------------------------------------------------------------
+* Integration-phase load, side N
+* -----------------------------------------------------------------------------
+xcin00 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin01 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin02 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin03 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin04 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin05 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin06 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin07 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin08 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin09 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin10 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin11 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin12 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin13 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin14 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin15 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin16 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin17 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin18 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin19 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin20 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin21 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin22 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin23 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin24 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin25 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin26 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin27 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin28 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin29 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+
+xcsn0  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn1  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn2  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn3  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn4  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn5  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn6  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn7  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn8  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn9  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xtsn1  p2 p2b tn sn vdd 0 tgate
+xtsn2  p2 p2b tn sn vdd 0 tgate
+xtsn3  p2 p2b tn sn vdd 0 tgate
+xtsn4  p2 p2b tn sn vdd 0 tgate
+xtsn5  p2 p2b tn sn vdd 0 tgate
+xdnp1  d1p d1pb vrefn bn vdd 0 tgate
+xdnp2  d1p d1pb vrefn bn vdd 0 tgate
+xdnp3  d1p d1pb vrefn bn vdd 0 tgate
+
+xcgp   gap gbp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xgap2  p2 p2b vcm gap vdd 0 tgate
+xgbp2  p2 p2b gbp sn vdd 0 tgate
+
+xc2n0  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xc2n1  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xc2n2  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
+xl2n   p2 p2b c2n vcm vdd 0 tgate
+
+* estimated wire loads, plain C
+cwsp   sp   0  60f
+cwsn   sn   0  60f
+cwtp   tp   0  40f
+cwtn   tn   0  40f
+cwbp   bp   0  40f
+cwbn   bn   0  40f
+cwop   outp 0  50f
+cwon   outn 0  50f
+
+* -----------------------------------------------------------------------------
+* Operating-point holds
+* -----------------------------------------------------------------------------
+* Shorts at DC, open above a few mHz: outputs at VCM, CMC at VBN and the
+* summing nodes at VCMI, as at the start of an integration phase.
+lhop   outp      vcm   1e12
+lhon   outn      vcm   1e12
+lhcm   xdut.cmc  vbn   1e12
+lhsp   sp        vcmi  1e12
+lhsn   sn        vcmi  1e12
+
+* -----------------------------------------------------------------------------
+* Loop breaks
+* -----------------------------------------------------------------------------
+* Tian double injection, a series voltage and a shunt current in separate ac
+* runs. The common-mode sources sit across RTIE, the metal tie between CMC
+* (divider) and CMG (MT2 gate), which carries no ac current in the current run.
+vzp    inp       sn        dc 0 ac 0
+vzn    inn       sp        dc 0 ac 0 180
+izp    0         sn        dc 0 ac 0
+izn    0         sp        dc 0 ac 0 180
+vzc    xdut.cmg  xdut.cmc  dc 0 ac 0
+izc    0         xdut.cmc  dc 0 ac 0
+
+.save v(inp) v(inn) v(sp) v(sn) v(xdut.cmc) v(xdut.cmg) i(vzp) i(vzn) i(vzc)
+
+* -----------------------------------------------------------------------------
+* Measurement
+* -----------------------------------------------------------------------------
+.control
+set num_threads=1
+op
+
+alter @vzp[acmag] = 0.5
+alter @vzn[acmag] = 0.5
+ac dec 20 10 10g
+alter @vzp[acmag] = 0
+alter @vzn[acmag] = 0
+
+alter @izp[acmag] = 0.5
+alter @izn[acmag] = 0.5
+ac dec 20 10 10g
+alter @izp[acmag] = 0
+alter @izn[acmag] = 0
+
+alter @vzc[acmag] = 1
+ac dec 20 10 10g
+alter @vzc[acmag] = 0
+
+alter @izc[acmag] = 1
+ac dec 20 10 10g
+alter @izc[acmag] = 0
+
+* Tv = -v(return)/v(forward) from the voltage run, Ti = i(return)/i(forward)
+* from the unit current run, T = (Tv Ti - 1) / (Tv + Ti + 2).
+let tv = -(ac1.v(sn) - ac1.v(sp)) / (ac1.v(inp) - ac1.v(inn))
+let ifwd = -(ac2.i(vzp) - ac2.i(vzn))
+let ti = (1 - ifwd) / ifwd
+let loop_diff = (tv * ti - 1) / (tv + ti + 2)
+
+let tv = -ac3.v(xdut.cmc) / ac3.v(xdut.cmg)
+let ifwd = -i(vzc)
+let ti = (1 - ifwd) / ifwd
+let loop_cm = (tv * ti - 1) / (tv + ti + 2)
+
+* first crossing of |T| = 1, interpolated in log frequency
+let freq = real(frequency)
+let npts = length(freq)
+foreach name diff cm
+  let loop = loop_$name
+  let tmag = mag(loop)
+  let tph = cph(loop) * 180 / pi
+  let ugf = -1
+  let pm = -180
+  let k = 0
+  while k < npts - 1
+    if ugf < 0
+      if tmag[k] >= 1
+        if tmag[k + 1] < 1
+          let w = log10(tmag[k]) / (log10(tmag[k]) - log10(tmag[k + 1]))
+          let ugf = 10^(log10(freq[k]) + w * log10(freq[k + 1] / freq[k]))
+          let pm = 180 + tph[k] + w * (tph[k + 1] - tph[k])
+        end
+      end
+    end
+    let k = k + 1
+  end
+  let t0 = loop[0]
+  echo "$name loop at 10 Hz: $&t0"
+  if real(loop[0]) <= 0
+    let pm = -180
+  end
+  if ugf < 0
+    let pm = -180
+    let ugf = 1e9
+  end
+  let pm_$name = pm
+  let ugf_mhz_$name = ugf / 1e6
+end
+echo "diff_pm_deg = $&pm_diff"
+echo "diff_ugf_mhz = $&ugf_mhz_diff"
+echo "cm_pm_deg = $&pm_cm"
+echo "cm_ugf_mhz = $&ugf_mhz_cm"
+.endc
+.end

@@ -1,0 +1,5 @@
+* =============================================================================
+* transfer.sp                        DC transfer point, vin from the row
+* =============================================================================
+.include $ROOT/benches/modulator.inc
+.end
