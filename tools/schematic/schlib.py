@@ -41,8 +41,8 @@ class Sheet:
         if why:
             self.text(why, x + 60, y - 10)
 
-    def mos(self, name, kind, x, y, d, g, s, b, W, L, why=None, lvt=False, nf=1):
-        model = ("nfet_01v8" if kind == "n" else "pfet_01v8") + ("_lvt" if lvt else "")
+    def mos(self, name, kind, x, y, d, g, s, b, W, L, why=None, lvt=False, nf=1, hvt=False):
+        model = ("nfet_01v8" if kind == "n" else "pfet_01v8") + ("_lvt" if lvt else "") + ("_hvt" if hvt else "")
         self.place(name, model, x, y, "L=%s W=%s nf=%d mult=1 model=%s spiceprefix=X" % (L, W, nf, model))
         if kind == "n":
             top, bot = d, s

@@ -42,10 +42,7 @@ s.mos("MT2", "n", x, 140 + 2 * dy, "TT2", "CMG", "VSS", "VSS", W=20, L=1, nf=5,
       why="Icmfb: gate on the CMFB divider, so a rising output common mode raises the sink current")
 # One-square metal-1 tie: CMC and CMG are one net, split only so that a
 # testbench can break the common-mode loop at the MT2 gate.
-s.body.append("C {%sres_generic_m1.sym} %d %d 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}"
-              % ("sky130_fd_pr/", x + dx, 140 + 2 * dy))
-s.lab(x + dx, 140 + 2 * dy - 30, "CMC", True)
-s.lab(x + dx, 140 + 2 * dy + 30, "CMG", True)
+s.metal("RTIE", x + dx, 140 + 2 * dy, "CMC", "CMG", W=1, L=1)
 
 # -----------------------------------------------------------------------------
 # Current flip into the NMOS mirror
@@ -104,8 +101,8 @@ for side, k in [("P", 0), ("N", 1)]:
           why="near the bias unit density, so DP rests about 0.25 V under VDD" if side == "P" else None)
     s.mos("MCN" + side, "n", xx, y0 + dy, "OUT" + side, "VCASN", "DN" + side, "VSS", W=150, L=0.25, nf=10,
           why="wide: passes the 1.5 mA sink peak with DN above 0.1 V" if side == "P" else None)
-    s.mos("MBP" + side, "p", xx, y0 + 2 * dy, "OUT" + side, "XP" + side, "VDD", "VDD", W=40, L=0.15, nf=4,
-          why="booster: regular Vt stays off at rest and conducts once XP swings, past the cascode squeeze"
+    s.mos("MBP" + side, "p", xx, y0 + 2 * dy, "OUT" + side, "XP" + side, "VDD", "VDD", W=60, L=0.15, nf=6,
+          hvt=True, why="booster: high Vt keeps it off at rest, it conducts once XP swings, past the cascode squeeze"
           if side == "P" else None)
 
 # -----------------------------------------------------------------------------
