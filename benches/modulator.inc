@@ -52,7 +52,7 @@ vpvin pvin 0 {vin}
 .control
 set num_threads=1
 let tclk = 156.25e-9
-let ncyc = 20
+let ncyc = 256
 let tstop = (ncyc + 3)*tclk
 tran 0.2n $&tstop 0 0.5n
 let vin = v(pvin)[0]
