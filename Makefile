@@ -39,14 +39,17 @@ sim: netlist
 # -----------------------------------------------------------------------------
 # Sign-off of every configuration
 # -----------------------------------------------------------------------------
-test: netlist
-	@status=0; \
+test:
+	$(MAKE) -B netlist
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  if signoff run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	done; \
-	echo "== pending (signoff/pending)"; cat signoff/pending; \
-	exit $$status
+	echo "== pending (signoff/pending)"; cat signoff/pending || failed=$$((failed+1)); \
+	echo "signoff: $$passed passed, $$failed failed"; \
+	test $$failed -eq 0
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,218 @@
+=============================
+CHORD design review findings
+=============================
+
+1. Plan review
+==============
+
+The plan was reviewed before design work by reviewers who had no part in it
+and read only the specification and the plan. Each finding below was worked
+from a concrete failing case, the plan was changed, and a bench or run now
+covers it. The table lists the failing case, its severity, the fix and the
+check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The capacitive CMFB drives the tail that sets the source current, so a
+       +10 mV common-mode error grows each phase; a bench that reads only the
+       phase margin can print 180 degrees and pass.
+     - blocks rows
+     - The CMFB drives the sink-side tail MT2, so a rising output common mode
+       raises the sink current.
+     - svma_loop checks the sign of both return ratios at 10 Hz and prints
+       -180 when a loop is positive (row svma_cm_stability); transfer
+       headroom rows.
+   * - R2
+     - The SVMA turns off and its outputs precharge on the fall of P2, so
+       charge leaves Ci1 through Cs1 (1.8 % a cycle costs 3.5 dB SQNR).
+     - blocks rows
+     - The SVMA is on from the rise of P2 to the fall of P2D; precharge lies
+       inside P1 only.
+     - phase_gen prints pre_gap_ns at every corner (row precharge_gap);
+       convert and transfer.
+   * - R3
+     - Cg switched like Cs1 gives +g, 80.8 dB SQNR, and no DC row sees it.
+     - blocks SNDR, silent
+     - Cg is cross-coupled: CgP samples Y2P and is dumped into SN.
+     - The model bench is to measure g with its sign and feed the sndr row,
+       and a planted fault that swaps the coupling must fail sndr. Neither is
+       built yet; both are on the pending list.
+   * - R4
+     - A PMOS input pair at a 0.9 V summing node needs 0.87 V at ss_cold and
+       1.62 V, and half the amplifier is off.
+     - blocks rows
+     - Low-Vt NMOS input pairs only, summing nodes at VCMI = 1.1 V.
+     - svma_gain prints the saturation margin of every saturated SVMA device
+       at every corner (sat_min_mv); svma_gain, svma_peak_current and
+       int1_settling at ss_cold.
+   * - R5
+     - At ss_hot the first integrator settles to 0.2 to 0.9 % with 1 kOhm
+       switches and the DAC step.
+     - blocks int1_settling
+     - Budget at ss_hot, summing-node switch below 250 Ohm.
+     - int1_settle at every corner (row int1_settling); tgate row
+       summing_switch.
+   * - R6
+     - The SVMA on with Ci1 alone (74 to 78 ns) crosses near 220 MHz at
+       ff_cold.
+     - loses margin
+     - The tail switches close on P2 with the whole load attached.
+     - EN rises with P2 in phase_gen; int1_settle at ff_cold; svma_loop at
+       the integration-phase load.
+   * - R7
+     - Mid-rail switches at ss_cold: the low-Vt NMOS is off at 0.9 V and the
+       PMOS has 0.13 V of overdrive.
+     - loses margin
+     - Summing-node switches at VCMI; input switches sized at 0.9 to 1.0 V.
+     - tgate prints the unit on-resistance at 0.5, 0.9, 1.1 and 1.3 V at
+       every corner (rows input_switch, summing_switch); transfer at ss_cold.
+   * - R8
+     - Peak-current points in the plan missed the 4x limit before bias
+       branches were counted.
+     - blocks a row
+     - Class-AB index set by A/C with every SVMA branch counted.
+     - svma_slew at every corner (row svma_peak_current).
+   * - R9
+     - Amplifier noise grows with the output mirror ratio and the flicker
+       share leaves 0.9 dB SNDR margin.
+     - loses margin
+     - Cs1 5 pF, Ci1 15 pF, a flicker line in the budget; the model takes
+       noise from .noise.
+     - The model bench is to print each noise term for the sndr row; pending.
+   * - R10
+     - Five serial 256-cycle runs make one transfer bench 25 to 75 minutes a
+       corner.
+     - misses CI aim
+     - The five points are points of one bench, run side by side.
+     - The README records each bench's CPU time from the sign-off run.
+   * - R11
+     - Bookkeeping errors in the power, swing and Cg figures of the plan.
+     - cosmetic
+     - Figures corrected (616 uW, +-0.34 V and +-0.28 V, g = 6.3e-4).
+     - convert power row; transfer headroom rows; int1_settle steps to
+       +-0.67 V.
+
+2. Second reading
+=================
+
+A second reading of the plan found two more cases by hand calculation.
+Both hold for the plan and are kept here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A sinc3 by 128 has a gain of 2^21. With v = +-1 and a signed 22-bit
+       word, a saturated pixel (DOUT high for more than 382 samples) gives
+       +2097152, which wraps to -2097152, so the brightest pixel reads as the
+       darkest.
+     - wrong output at full scale
+     - The decimator counts DOUT high as 1 and low as 0 and gives an unsigned
+       word from 0 to 2^21 in 22 bits.
+     - Decimator bench with constant-high (exactly 2097152) and constant-low
+       (0) cases. The decimator is not built yet; it is on the pending list
+       with this rule.
+   * - R13
+     - A 9.5 fF stray from Cg's switched plate to the opposite Cs1 top plates
+       cancels g. SQNR falls to about 85.2 dB and SNDR to 83.9 dB, while LVS
+       and every row that compares the extracted cell with itself pass.
+     - blocks SNDR, silent
+     - g, with its sign, is measured on the extracted integrator1 at every
+       corner and held to 4e-4 to 8e-4 in its analog configuration.
+     - Row on the extracted integrator1. The layout is not built yet; the
+       case is on the pending list.
+
+3. First simulation of the whole circuit
+========================================
+
+The first transistor build showed that the settling budget was linear.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Each phase 2 starts from outputs at VCM while the DAC step lands on
+       floating outputs, so the summing nodes jump about 1 V differential
+       and the SVMA slews at its class-AB peak every cycle. A core with
+       B/C = 63, A much smaller than B + C and non-cascoded boosters
+       overshoots and rings near 30 MHz.
+     - blocks rows
+     - A = B + C with a moderate B/C, a short class-AB core, tails on before
+       the DAC step, damping judged at the peak.
+     - int1_settle at every corner (row int1_settling) and the transfer
+       headroom rows, both pending; overshoot and summing-node excursion
+       are still to be printed.
+
+4. Review of the revised plan
+=============================
+
+The revised plan was read again, with hand cases and behavioural runs of
+the loop equations. Five findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R15
+     - At 1.62 V, +0.6 V input and v = -1, the bottom plates step 1.4 V
+       differential and the floating outputs follow through Ci1 to 0.09 to
+       0.19 V from VDD, however well the SVMA is damped.
+     - blocks int1_headroom
+     - Outputs and CMFB capacitors held at VCM from P1 until about 1 ns
+       after P2D rises; the tails close at the release.
+     - Transfer int1_headroom at every corner (pending); the hold timing is
+       on the pending list.
+   * - R16
+     - At 48 degrees the loop decays at half its crossover, and the 65 ns
+       phase with P2D 3.5 ns late leaves less time than the settling needs.
+     - blocks int1_settling
+     - Decay time constant of 7 ns or less at ss_hot; hold release to P2
+       fall of 63 ns or more at ss_hot.
+     - int1_settle at every corner; the decay rate in svma_loop and the
+       phase_gen window row are on the pending list.
+   * - R17
+     - A 0.15 um, 5 um^2 core device adds about 31 times an input device's
+       flicker, which costs about 7 dB of SNDR.
+     - blocks sndr
+     - Core lengths the shortest that keep the whole SVMA's flicker from
+       .noise inside its line; chopping at fs/2 as the fallback.
+     - Model bench's flicker estimate and the sndr row, both pending.
+   * - R18
+     - The peak-ratio design point sits on its own bound while the first
+       build realised about half of its Equation (3) peak.
+     - blocks svma_peak_current
+     - A bound near 7 so that 4 holds at ss_hot.
+     - svma_slew at every corner (row svma_peak_current, pending).
+   * - R19
+     - 25 runs of 256 cycles at 6.3 CPU-minutes take about 109 minutes on
+       a 2-core machine before the model's own runs.
+     - risks landing
+     - 256-cycle run budgeted at 4 CPU-minutes and the whole test at about
+       200 CPU-minutes.
+     - CPU times of each bench recorded from the sign-off run in the
+       README.
