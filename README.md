@@ -87,7 +87,7 @@ signoff/chord.toml BENCH --corner tt` on one core per run.
 | comparator | 3 s |
 | svma_loop, svma_gain, bias_start, ota2_loop, tgate | 2 s each or less |
 
-The whole `make test` took 170 CPU-minutes and 26 minutes of wall time on
+The whole `make test` took 156 CPU-minutes and 23 minutes of wall time on
 8 cores, almost all of it in the 21 modulator runs.
 
 ## 3. Using it
