@@ -23,7 +23,7 @@ adac  [vd]   [vs]   dacm
 .model dffm d_dff(clk_delay=1.1n)
 .model dacm dac_bridge(out_low=0 out_high={vsup} t_rise=0.5n t_fall=0.5n)
 
-xpg   clk rst v p1 p1b p1d p1db p2 p2b p2d p2db en enb ckc
+xpg   clk rst v p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb ckc
 +     d1p d1pb d1n d1nb d2p d2pb d2n d2nb rsti rstb vddp 0 phase_gen
 
 * switch loads: unit gate 10 fF (x) or 35 fF (xB) plus 5 fF wire, MIM units
@@ -40,6 +40,8 @@ xl2d  p2d  cload c=60f
 xl2db p2db cload c=160f
 xlen  en   cload c=75f
 xlenb enb  cload c=200f
+xlh   hold  cload c=40f
+xlhb  holdb cload c=170f
 xlck  ckc  cload c=30f
 xla   d1p  cload c=60f
 xlab  d1pb cload c=160f
@@ -54,7 +56,7 @@ xlrb  rstb cload c=240f
 
 .save v(vdd) v(v) i(vprb) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(en) v(enb) v(ckc) v(d1p) v(d1pb) v(d1n) v(d1nb) v(d2p) v(d2pb) v(d2n) v(d2nb)
-+ v(rsti) v(rstb)
++ v(rsti) v(rstb) v(hold) v(holdb)
 
 .control
 set num_threads=1
@@ -68,7 +70,7 @@ let vlo = 0.1 * vt
 let vhi = 0.9 * vt
 
 * every measured time starts at zero, so a failed measure fails its figure
-foreach name f_p1 f_p1d r_p1b r_p1db r_p2 r_p2d f_p2b f_p2db f_p2 f_p2d r_p2b r_p2db r_p1 r_p1d f_p1b f_p1db r_d1a r_d1b r_p2d2 r_ckc f_ckc r_v1 r_v2 idd
+foreach name f_p1 f_p1d r_p1b r_p1db r_p2 r_p2d f_p2b f_p2db f_p2 f_p2d r_p2b r_p2db r_p1 r_p1d f_p1b f_p1db r_d1a r_d1b r_p2d2 r_ckc f_ckc r_v1 r_v2 idd f_hold r_hold r_en f_en
   let $name = 0
 end
 
@@ -93,6 +95,12 @@ meas tran r_p1   when v(p1)=$&vh   rise=1 td=$&tb
 meas tran r_p1d  when v(p1d)=$&vh  rise=1 td=$&tb
 meas tran f_p1b  when v(p1b)=$&vh  fall=1 td=$&tb
 meas tran f_p1db when v(p1db)=$&vh fall=1 td=$&tb
+
+* output hold and SVMA enable
+meas tran f_hold when v(hold)=$&vh fall=1 td=$&ta
+meas tran r_en   when v(en)=$&vh   rise=1 td=$&ta
+meas tran r_hold when v(hold)=$&vh rise=1 td=$&tb
+meas tran f_en   when v(en)=$&vh   fall=1 td=$&tb
 
 * decision at the first-integrator DAC, two periods
 let tc2 = ta + tc
@@ -141,13 +149,20 @@ if ok1 and ok2 and ok3 and ok4
   let gapa  = beg2 - end1
   let gapb  = beg1 - end2
   let gap   = (gapa + gapb - abs(gapa - gapb)) / 2 / 1n
-  let prea  = beg2 - endp
-  let preb  = begp - end2
-  let pre   = (prea + preb - abs(prea - preb)) / 2 / 1n
   let p2hi  = (f_p2 - r_p2) / 1n
   let p2dhi = (f_p2d - r_p2d) / 1n
   let lead1 = (f_p1d - f_p1) / 1n
   let lead2 = (f_p2d - f_p2) / 1n
+end
+let release = -bad
+let window  = -bad
+let enlag   = -bad
+let ok5 = (f_hold gt ta) and (r_hold gt tb) and (r_en gt ta) and (f_en gt tb)
+if ok1 and ok2 and ok3 and ok4 and ok5
+  let pre     = (r_hold - end2) / 1n
+  let release = (f_hold - r_p2d) / 1n
+  let window  = (f_p2 - f_hold) / 1n
+  let enlag   = (r_en - r_p2d) / 1n
 end
 if (r_d1a gt ta) and (r_d1b gt tc2) and (r_p2d2 gt tc2) and (r_p2d gt ta)
   let dac1 = r_d1a - r_p2d
@@ -169,7 +184,7 @@ end
 * slowest 10-90 % edge over the last two periods
 let edge = 0
 let td0  = 2 * tc - 5n
-foreach node p1 p1b p1d p1db p2 p2b p2d p2db en enb ckc d1p d1pb d1n d1nb d2p d2pb d2n d2nb
+foreach node p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb ckc d1p d1pb d1n d1nb d2p d2pb d2n d2nb
   let tr = bad
   let tf = bad
   meas tran tr trig v($node) val=$&vlo rise=1 td=$&td0 targ v($node) val=$&vhi rise=1 td=$&td0
@@ -198,5 +213,8 @@ echo "p1_lead_ns = $&lead1"
 echo "p2_lead_ns = $&lead2"
 echo "decide_ns = $&dec"
 echo "v_setup_ns = $&vset"
+echo "release_ns = $&release"
+echo "hold_window_ns = $&window"
+echo "en_lag_ns = $&enlag"
 .endc
 .end

@@ -12,8 +12,10 @@ vgp2   gp2   0  pulse(0 {vsup} 78n      {e} {e} {tph2-e}   {tper})
 vgp2b  gp2b  0  pulse({vsup} 0 78n      {e} {e} {tph2-e}   {tper})
 vgp2d  gp2d  0  pulse(0 {vsup} 80n      {e} {e} {tph2-e}   {tper})
 vgp2db gp2db 0  pulse({vsup} 0 80n      {e} {e} {tph2-e}   {tper})
-vgen   gen   0  pulse(0 {vsup} 78n      {e} {e} {tph2+2n-e} {tper})
-vgenb  genb  0  pulse({vsup} 0 78n      {e} {e} {tph2+2n-e} {tper})
+vghold ghold 0  pulse(0 {vsup} 0        {e} {e} {81n-e}    {tper})
+vgholb gholb 0  pulse({vsup} 0 0        {e} {e} {81n-e}    {tper})
+vgen   gen   0  pulse(0 {vsup} 81n      {e} {e} {tph2-1n-e} {tper})
+vgenb  genb  0  pulse({vsup} 0 81n      {e} {e} {tph2-1n-e} {tper})
 
 rgp1   gp1   p1    50
 rgp1b  gp1b  p1b   50
@@ -23,5 +25,7 @@ rgp2   gp2   p2    50
 rgp2b  gp2b  p2b   50
 rgp2d  gp2d  p2d   50
 rgp2db gp2db p2db  50
+rghold ghold hold  50
+rgholb gholb holdb 50
 rgen   gen   en    50
 rgenb  genb  enb   50

@@ -22,8 +22,8 @@ xbias  iref   vbn   vbp   vcasn vcasp vdd 0 bias
 * -----------------------------------------------------------------------------
 ren    vdd    en    50
 renb   enb    0     50
-rp1    p1     0     50
-rp1b   vdd    p1b   50
+rhold  hold   0     50
+rholdb vdd    holdb 50
 rp2    vdd    p2    50
 rp2b   p2b    0     50
 rd1p   vdd    d1p   50
@@ -41,7 +41,7 @@ rgin   gin    inn   50
 * -----------------------------------------------------------------------------
 * Device under test
 * -----------------------------------------------------------------------------
-xdut   inp inn outp outn vcm vbn vcasn vcasp en enb p1 p1b vdda 0 svma
+xdut   inp inn outp outn vcm vbn vcasn vcasp en enb hold holdb vdda 0 svma
 
 * -----------------------------------------------------------------------------
 * Integration-phase load, side P

@@ -63,7 +63,7 @@ vy2n   y2n   0  0.9
 * Amplifier and output ammeters
 * -----------------------------------------------------------------------------
 * SP drives the inverting side.
-xdut   sn sp oap oan vcm vbn vcasn vcasp en enb p1 p1b vdda 0 svma
+xdut   sn sp oap oan vcm vbn vcasn vcasp en enb hold holdb vdda 0 svma
 vap    oap   outp  0
 van    oan   outn  0
 

@@ -9,13 +9,13 @@
 
 .subckt integrator1 INP INN OUTP OUTN Y2P Y2N VREFP VREFN VCM VCMI
 + VBN VCASN VCASP P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB
-+ D1P D1PB D1N D1NB RSTI RSTB VDD VSS
++ HOLD HOLDB D1P D1PB D1N D1NB RSTI RSTB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Amplifier
 * -----------------------------------------------------------------------------
 * SP drives the inverting side so that OUTP falls when SP rises.
-xamp SN SP OUTP OUTN VCM VBN VCASN VCASP EN ENB P1 P1B VDD VSS svma
+xamp SN SP OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS svma
 
 * -----------------------------------------------------------------------------
 * Input sampling, Cs1 bottom plates (three units, 0.8 kOhm at 0.9 V, ss_cold)

@@ -15,8 +15,8 @@ C {ipin.sym} -300 60 0 0 {name=p7 lab=VCASN}
 C {ipin.sym} -300 90 0 0 {name=p8 lab=VCASP}
 C {ipin.sym} -300 120 0 0 {name=p9 lab=EN}
 C {ipin.sym} -300 150 0 0 {name=p10 lab=ENB}
-C {ipin.sym} -300 180 0 0 {name=p11 lab=P1}
-C {ipin.sym} -300 210 0 0 {name=p12 lab=P1B}
+C {ipin.sym} -300 180 0 0 {name=p11 lab=HOLD}
+C {ipin.sym} -300 210 0 0 {name=p12 lab=HOLDB}
 C {iopin.sym} -300 240 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 270 0 0 {name=p14 lab=VSS}
 T {Input pair 1 (source side) and its tail} 0 40 0 0 0.3 0.3 {}
@@ -231,35 +231,35 @@ C {lab_pin.sym} 2800 1550 0 1 {name=l141 lab=OUTN}
 C {lab_pin.sym} 2800 1610 0 1 {name=l142 lab=CMC}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1760 0 0 {name=MQNP L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1730 0 1 {name=l143 lab=OUTP}
-C {lab_pin.sym} 2220 1760 0 0 {name=l144 lab=P1}
+C {lab_pin.sym} 2220 1760 0 0 {name=l144 lab=HOLD}
 C {lab_pin.sym} 2260 1790 0 1 {name=l145 lab=VCM}
 C {lab_pin.sym} 2260 1760 0 1 {name=l146 lab=VSS}
-T {output to VCM in P1} 2320 1750 0 0 0.2 0.2 {}
+T {output to VCM in HOLD} 2320 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1940 0 0 {name=MQPP L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1910 0 1 {name=l147 lab=VCM}
-C {lab_pin.sym} 2220 1940 0 0 {name=l148 lab=P1B}
+C {lab_pin.sym} 2220 1940 0 0 {name=l148 lab=HOLDB}
 C {lab_pin.sym} 2260 1970 0 1 {name=l149 lab=OUTP}
 C {lab_pin.sym} 2260 1940 0 1 {name=l150 lab=VDD}
 T {1.2 kOhm at 0.9 V, ss_cold} 2320 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1760 0 0 {name=MQNN L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1730 0 1 {name=l151 lab=OUTN}
-C {lab_pin.sym} 2780 1760 0 0 {name=l152 lab=P1}
+C {lab_pin.sym} 2780 1760 0 0 {name=l152 lab=HOLD}
 C {lab_pin.sym} 2820 1790 0 1 {name=l153 lab=VCM}
 C {lab_pin.sym} 2820 1760 0 1 {name=l154 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1940 0 0 {name=MQPN L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1910 0 1 {name=l155 lab=VCM}
-C {lab_pin.sym} 2780 1940 0 0 {name=l156 lab=P1B}
+C {lab_pin.sym} 2780 1940 0 0 {name=l156 lab=HOLDB}
 C {lab_pin.sym} 2820 1970 0 1 {name=l157 lab=OUTN}
 C {lab_pin.sym} 2820 1940 0 1 {name=l158 lab=VDD}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 1760 0 0 {name=MQN3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 1730 0 1 {name=l159 lab=CMC}
-C {lab_pin.sym} 3340 1760 0 0 {name=l160 lab=P1}
+C {lab_pin.sym} 3340 1760 0 0 {name=l160 lab=HOLD}
 C {lab_pin.sym} 3380 1790 0 1 {name=l161 lab=VBN}
 C {lab_pin.sym} 3380 1760 0 1 {name=l162 lab=VSS}
-T {divider node to VBN in P1} 3440 1750 0 0 0.2 0.2 {}
+T {divider node to VBN in HOLD} 3440 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 1940 0 0 {name=MQP3 L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 1910 0 1 {name=l163 lab=VBN}
-C {lab_pin.sym} 3340 1940 0 0 {name=l164 lab=P1B}
+C {lab_pin.sym} 3340 1940 0 0 {name=l164 lab=HOLDB}
 C {lab_pin.sym} 3380 1970 0 1 {name=l165 lab=CMC}
 C {lab_pin.sym} 3380 1940 0 1 {name=l166 lab=VDD}
 T {Off clamps: hold every mirror gate at its rail while EN is low} 3920 40 0 0 0.3 0.3 {}
