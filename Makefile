@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist sim test clean crossings
 
 all: netlist
 
@@ -53,3 +53,9 @@ test:
 
 clean:
 	rm -rf $(BUILD)
+
+# -----------------------------------------------------------------------------
+# Corner crossings, outside CI
+# -----------------------------------------------------------------------------
+crossings: netlist
+	python3 tools/crossings.py
