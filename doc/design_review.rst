@@ -34,10 +34,10 @@ check.
      - The SVMA turns off and its outputs precharge on the fall of P2, so
        charge leaves Ci1 through Cs1 (1.8 % a cycle costs 3.5 dB SQNR).
      - blocks rows
-     - The SVMA is on from the rise of P2 to the fall of P2D; precharge lies
-       inside P1 only.
-     - phase_gen prints pre_gap_ns at every corner (row precharge_gap);
-       convert and transfer.
+     - The SVMA is on from the hold release to the fall of P2D; the hold
+       starts with P1, after P2 and P2D have fallen.
+     - phase_gen prints pre_gap_ns, the fall of P2 or P2D to the start of
+       the hold, at every corner (row precharge_gap); convert and transfer.
    * - R3
      - Cg switched like Cs1 gives +g, 80.8 dB SQNR, and no DC row sees it.
      - blocks SNDR, silent
@@ -64,9 +64,10 @@ check.
      - The SVMA on with Ci1 alone (74 to 78 ns) crosses near 220 MHz at
        ff_cold.
      - loses margin
-     - The tail switches close on P2 with the whole load attached.
-     - EN rises with P2 in phase_gen; int1_settle at ff_cold; svma_loop at
-       the integration-phase load.
+     - The tail switches close with the whole load attached.
+     - EN rises at the hold release, after P2 and P2D (phase_gen prints
+       en_lag_ns); int1_settle at ff_cold; svma_loop at the
+       integration-phase load.
    * - R7
      - Mid-rail switches at ss_cold: the low-Vt NMOS is off at 0.9 V and the
        PMOS has 0.13 V of overdrive.
@@ -133,8 +134,10 @@ Both hold for the plan and are kept here.
      - blocks SNDR, silent
      - g, with its sign, is measured on the extracted integrator1 at every
        corner and held to 4e-4 to 8e-4 in its analog configuration.
-     - Row on the extracted integrator1. The layout is not built yet; the
-       case is on the pending list.
+     - The resonator bench measures g and a1 with their signs (row
+       resonator, schematic, every corner, in the modulator's
+       configuration); the row on the extracted integrator1 follows the
+       layout.
 
 3. First simulation of the whole circuit
 ========================================
@@ -185,16 +188,16 @@ the loop equations. Five findings held.
      - blocks int1_headroom
      - Outputs and CMFB capacitors held at VCM from P1 until about 1 ns
        after P2D rises; the tails close at the release.
-     - Transfer int1_headroom at every corner (pending); the hold timing is
-       on the pending list.
+     - Transfer int1_headroom at every corner; phase_gen rows
+       hold_release (at least 0.5 ns after P2D rises) and precharge_gap.
    * - R16
      - At 48 degrees the loop decays at half its crossover, and the 65 ns
        phase with P2D 3.5 ns late leaves less time than the settling needs.
      - blocks int1_settling
      - Decay time constant of 7 ns or less at ss_hot; hold release to P2
        fall of 63 ns or more at ss_hot.
-     - int1_settle at every corner; the decay rate in svma_loop and the
-       phase_gen window row are on the pending list.
+     - int1_settle at every corner; phase_gen row hold_window (at least
+       63 ns at every corner); svma_loop prints decay_ns.
    * - R17
      - A 0.15 um, 5 um^2 core device adds about 31 times an input device's
        flicker, which costs about 7 dB of SNDR.
