@@ -1,7 +1,7 @@
 * ota2_loop.sp  second-integrator OTA loop gains and settling
 * -----------------------------------------------------------------------------
-* Clocks are held in the integration phase (P1 high, P2 low), so the CMFB
-* capacitors stay in their P1 connection throughout.
+* Clocks are held in the integration phase (P1 high, P2 low) and reset low,
+* so the CMFB capacitors stay in their P1 connection throughout.
 
 .param vsup={vdd}
 
@@ -19,6 +19,7 @@ rp1    vdd    p1    50
 rp1b   p1b    0     50
 rp2    p2     0     50
 rp2b   vdd    p2b   50
+rrst   rst    0     50
 
 * =============================================================================
 * Bias stand-in
@@ -41,7 +42,7 @@ xdcp   vcasp  vcasp vdd   vdd   sky130_fd_pr__pfet_01v8 l=2 w=3 nf=1 ad=0.87 as=
 * =============================================================================
 * OTA
 * =============================================================================
-xdut   inp inn outp outn vcm vbn vbp vcasn vcasp p1 p1b p2 p2b vdda 0 fc_ota
+xdut   inp inn outp outn vcm vbn vbp vcasn vcasp p1 p1b p2 p2b rst vdda 0 fc_ota
 
 * =============================================================================
 * Integrator in phase 1
@@ -210,10 +211,14 @@ echo "gain_db = $&gain_db"
 * =============================================================================
 * Step settling and supply current
 * =============================================================================
-* The 1e12 H DC path stalls the transient, and 1 MH is just as open here.
+* The DC paths are cut to 0.1 MH for the step. At 1 MH and above the step
+* edge failed to converge (timestep too small) at some corners, and 0.1 MH
+* leaks about 4e-5 % of the step over the window.
 * The default reltol would hide a 0.1 % error of a 0.2 V step. The supply
 * current is the mean over 1 to 4 ns, before the step.
-alter lcm = 1e6
+alter lcm = 1e5
+alter lfbp = 1e5
+alter lfbn = 1e5
 option reltol=1e-5 vntol=1e-7
 tran 0.1n 300n 0 0.5n
 linearize v(outp) v(outn) i(vdda)

@@ -12,7 +12,8 @@
 * -----------------------------------------------------------------------------
 * Amplifier
 * -----------------------------------------------------------------------------
-xamp S2N S2P OUTP OUTN VCM VBN VBP VCASN VCASP P1 P1B P2 P2B VDD VSS fc_ota
+xamp S2N S2P OUTP OUTN VCM VBN VBP VCASN VCASP P1 P1B P2 P2B RSTI VDD VSS
++ fc_ota
 
 * -----------------------------------------------------------------------------
 * Cs2, 3 x 0.1 pF a side

@@ -18,8 +18,9 @@ C {ipin.sym} -300 150 0 0 {name=p10 lab=P1}
 C {ipin.sym} -300 180 0 0 {name=p11 lab=P1B}
 C {ipin.sym} -300 210 0 0 {name=p12 lab=P2}
 C {ipin.sym} -300 240 0 0 {name=p13 lab=P2B}
-C {iopin.sym} -300 270 0 0 {name=p14 lab=VDD}
-C {iopin.sym} -300 300 0 0 {name=p15 lab=VSS}
+C {ipin.sym} -300 270 0 0 {name=p16 lab=RSTI}
+C {iopin.sym} -300 300 0 0 {name=p14 lab=VDD}
+C {iopin.sym} -300 330 0 0 {name=p15 lab=VSS}
 T {Every current is a copy of the 10 uA bias units at L=1: NMOS 4/1, PMOS 12/1.} 0 -190 0 0 0.25 0.25 {}
 T {CMC sets the 20 uA of each output sink MSP, MSN. At CMC = VBN the OTA is balanced.} 0 -160 0 0 0.25 0.25 {}
 T {Cs sample VCM and VBN in P1 and sit across Cc in P2, so the output common mode settles to VCM.} 0 -130 0 0 0.25 0.25 {}
@@ -114,70 +115,76 @@ C {lab_pin.sym} 20 1130 0 1 {name=l55 lab=CSOUTP}
 C {lab_pin.sym} -20 1160 0 0 {name=l56 lab=P1}
 C {lab_pin.sym} 20 1190 0 1 {name=l57 lab=VCM}
 C {lab_pin.sym} 20 1160 0 1 {name=l58 lab=VSS}
-T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 80 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1320 0 0 {name=MS2P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch 0.5/0.15 lvt: small charge, conducts for the lower outputs} 80 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1320 0 0 {name=MS2P L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1290 0 1 {name=l59 lab=CSOUTP}
 C {lab_pin.sym} -20 1320 0 0 {name=l60 lab=P1B}
 C {lab_pin.sym} 20 1350 0 1 {name=l61 lab=VCM}
 C {lab_pin.sym} 20 1320 0 1 {name=l62 lab=VDD}
-T {switch 1/0.15: carries the upper half of the output swing} 80 1310 0 0 0.2 0.2 {}
+T {switch 2/0.35 lvt: about 13 kOhm at 0.9 V at ss_cold, 1.3 ns on Cs} 80 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1160 0 0 {name=MS3P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1130 0 1 {name=l63 lab=CSOUTP}
 C {lab_pin.sym} 400 1160 0 0 {name=l64 lab=P2}
 C {lab_pin.sym} 440 1190 0 1 {name=l65 lab=OUTP}
 C {lab_pin.sym} 440 1160 0 1 {name=l66 lab=VSS}
-T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 500 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 420 1320 0 0 {name=MS4P L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch 0.5/0.15 lvt: small charge, conducts for the lower outputs} 500 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 420 1320 0 0 {name=MS4P L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1290 0 1 {name=l67 lab=CSOUTP}
 C {lab_pin.sym} 400 1320 0 0 {name=l68 lab=P2B}
 C {lab_pin.sym} 440 1350 0 1 {name=l69 lab=OUTP}
 C {lab_pin.sym} 440 1320 0 1 {name=l70 lab=VDD}
-T {switch 1/0.15: carries the upper half of the output swing} 500 1310 0 0 0.2 0.2 {}
+T {switch 2/0.35 lvt: about 13 kOhm at 0.9 V at ss_cold, 1.3 ns on Cs} 500 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1160 0 0 {name=MS1N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1130 0 1 {name=l71 lab=CSOUTN}
 C {lab_pin.sym} 820 1160 0 0 {name=l72 lab=P1}
 C {lab_pin.sym} 860 1190 0 1 {name=l73 lab=VCM}
 C {lab_pin.sym} 860 1160 0 1 {name=l74 lab=VSS}
-T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 920 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 840 1320 0 0 {name=MS2N L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch 0.5/0.15 lvt: small charge, conducts for the lower outputs} 920 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 840 1320 0 0 {name=MS2N L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1290 0 1 {name=l75 lab=CSOUTN}
 C {lab_pin.sym} 820 1320 0 0 {name=l76 lab=P1B}
 C {lab_pin.sym} 860 1350 0 1 {name=l77 lab=VCM}
 C {lab_pin.sym} 860 1320 0 1 {name=l78 lab=VDD}
-T {switch 1/0.15: carries the upper half of the output swing} 920 1310 0 0 0.2 0.2 {}
+T {switch 2/0.35 lvt: about 13 kOhm at 0.9 V at ss_cold, 1.3 ns on Cs} 920 1310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1160 0 0 {name=MS3N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1130 0 1 {name=l79 lab=CSOUTN}
 C {lab_pin.sym} 1240 1160 0 0 {name=l80 lab=P2}
 C {lab_pin.sym} 1280 1190 0 1 {name=l81 lab=OUTN}
 C {lab_pin.sym} 1280 1160 0 1 {name=l82 lab=VSS}
-T {switch 0.5/0.15 lvt: small charge, settles 0.1 pF well within a phase} 1340 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1320 0 0 {name=MS4N L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {switch 0.5/0.15 lvt: small charge, conducts for the lower outputs} 1340 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1260 1320 0 0 {name=MS4N L=0.35 W=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1290 0 1 {name=l83 lab=CSOUTN}
 C {lab_pin.sym} 1240 1320 0 0 {name=l84 lab=P2B}
 C {lab_pin.sym} 1280 1350 0 1 {name=l85 lab=OUTN}
 C {lab_pin.sym} 1280 1320 0 1 {name=l86 lab=VDD}
-T {switch 1/0.15: carries the upper half of the output swing} 1340 1310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1640 0 0 {name=MS5P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 2/0.35 lvt: about 13 kOhm at 0.9 V at ss_cold, 1.3 ns on Cs} 1340 1310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=MS5P L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 1 {name=l87 lab=CSCTLP}
 C {lab_pin.sym} -20 1640 0 0 {name=l88 lab=P1}
 C {lab_pin.sym} 20 1670 0 1 {name=l89 lab=VBN}
 C {lab_pin.sym} 20 1640 0 1 {name=l90 lab=VSS}
-T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 80 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 420 1640 0 0 {name=MS6P L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 1/0.15 lvt: the regular-Vt device is nearly off at VBN at ss_cold} 80 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 420 1640 0 0 {name=MS6P L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 440 1610 0 1 {name=l91 lab=CSCTLP}
 C {lab_pin.sym} 400 1640 0 0 {name=l92 lab=P2}
 C {lab_pin.sym} 440 1670 0 1 {name=l93 lab=CMC}
 C {lab_pin.sym} 440 1640 0 1 {name=l94 lab=VSS}
-T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 500 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 840 1640 0 0 {name=MS5N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 1/0.15 lvt: the regular-Vt device is nearly off at VBN at ss_cold} 500 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 840 1640 0 0 {name=MS5N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 860 1610 0 1 {name=l95 lab=CSCTLN}
 C {lab_pin.sym} 820 1640 0 0 {name=l96 lab=P1}
 C {lab_pin.sym} 860 1670 0 1 {name=l97 lab=VBN}
 C {lab_pin.sym} 860 1640 0 1 {name=l98 lab=VSS}
-T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 920 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 1640 0 0 {name=MS6N L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {switch 1/0.15 lvt: the regular-Vt device is nearly off at VBN at ss_cold} 920 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 1640 0 0 {name=MS6N L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1280 1610 0 1 {name=l99 lab=CSCTLN}
 C {lab_pin.sym} 1240 1640 0 0 {name=l100 lab=P2}
 C {lab_pin.sym} 1280 1670 0 1 {name=l101 lab=CMC}
 C {lab_pin.sym} 1280 1640 0 1 {name=l102 lab=VSS}
-T {switch 0.5/0.15: gate drive over 1 V at the VBN level} 1340 1630 0 0 0.2 0.2 {}
+T {switch 1/0.15 lvt: the regular-Vt device is nearly off at VBN at ss_cold} 1340 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 1640 0 0 {name=MRST L=0.15 W=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1700 1610 0 1 {name=l103 lab=CMC}
+C {lab_pin.sym} 1660 1640 0 0 {name=l104 lab=RSTI}
+C {lab_pin.sym} 1700 1670 0 1 {name=l105 lab=VBN}
+C {lab_pin.sym} 1700 1640 0 1 {name=l106 lab=VSS}
+T {reset 1/0.15 lvt: CMC has no DC path, so reset sets Cc to VBN - VCM with the outputs at VCM} 1760 1630 0 0 0.2 0.2 {}
