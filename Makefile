@@ -4,6 +4,7 @@
 SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD    := build
 
 CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist sim test clean
+.PHONY: all netlist layout pictures tools sim test clean
 
 all: netlist
 
@@ -31,6 +32,34 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; exit 1; }
 
 # -----------------------------------------------------------------------------
+# Layout of svma and integrator1, and the integrator's LVS source
+# -----------------------------------------------------------------------------
+layout: tools $(BUILD)/layout/integrator1.gds $(BUILD)/layout/integrator1.spice
+
+tools:
+	@for tool in magic netgen; do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+
+# Magic exits 0 after a Tcl error, so its log decides.
+$(BUILD)/layout/integrator1.gds: layout/integrator1.tcl spice/integrator1.spice
+	@mkdir -p $(dir $@)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/integrator1.tcl \
+	  < /dev/null > $(BUILD)/layout/magic.log 2>&1
+	@! grep -i -e 'error' -e 'failure' $(BUILD)/layout/magic.log || { rm -f $@; exit 1; }
+	@test -s $(BUILD)/layout/svma.gds && test -s $@
+
+# LVS compares against the SPICE level without its estimated wire loads, which
+# the extraction replaces.
+$(BUILD)/layout/integrator1.spice: spice/integrator1.spice $(BUILD)/xschem/svma.spice $(BUILD)/xschem/tgate.spice
+	@mkdir -p $(dir $@)
+	sed '/^cw/d' $< | cat - $(BUILD)/xschem/svma.spice $(BUILD)/xschem/tgate.spice > $@
+
+# pictures of both cells for the documents, committed
+pictures: layout
+	$(PYTHON_EXE) layout/plot.py
+
+# -----------------------------------------------------------------------------
 # Typical conversion
 # -----------------------------------------------------------------------------
 sim: netlist
@@ -39,7 +68,7 @@ sim: netlist
 # -----------------------------------------------------------------------------
 # Sign-off of every configuration
 # -----------------------------------------------------------------------------
-test:
+test: layout
 	$(MAKE) -B netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@passed=0; failed=0; \
