@@ -159,13 +159,13 @@ xcin29 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 * this gives -g*y2 in the first state, the sign that raises SQNR.
 xcgp  GBP GAP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xcgn  GBN GAN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xgap1 P1 P1B Y2P GAP VDD VSS tgate
+xgap1 P1D P1DB Y2P GAP VDD VSS tgate
 xgbp1 P1 P1B VCMI GBP VDD VSS tgate
-xgap2 P2 P2B VCM GAP VDD VSS tgate
+xgap2 P2D P2DB VCM GAP VDD VSS tgate
 xgbp2 P2 P2B GBP SN VDD VSS tgate
-xgan1 P1 P1B Y2N GAN VDD VSS tgate
+xgan1 P1D P1DB Y2N GAN VDD VSS tgate
 xgbn1 P1 P1B VCMI GBN VDD VSS tgate
-xgan2 P2 P2B VCM GAN VDD VSS tgate
+xgan2 P2D P2DB VCM GAN VDD VSS tgate
 xgbn2 P2 P2B GBN SP VDD VSS tgate
 
 * -----------------------------------------------------------------------------
