@@ -1,0 +1,5 @@
+* =============================================================================
+* resonator_cell.sp                 a1 and g of the drawn integrator
+* =============================================================================
+.include $ROOT/benches/resonator.inc
+.end
