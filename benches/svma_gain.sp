@@ -203,8 +203,8 @@ set num_threads=1
 op
 
 * Saturation margins, from magnitudes for PMOS. Left out: the triode B and
-* C devices of the variable mirrors, tail switches MS1 and MS2, precharge
-* switches, off clamps and boosters.
+* C devices of the variable mirrors, tail switches MS1 and MS2 and the hold
+* switches.
 let sat_mi1 = 1000 * (@m.xdut.xmi1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mi2 = 1000 * (@m.xdut.xmi2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mi3 = 1000 * (@m.xdut.xmi3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
@@ -223,8 +223,8 @@ let sat_mnop = 1000 * (@m.xdut.xmnop.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmn
 let sat_mnon = 1000 * (@m.xdut.xmnon.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnon.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_mpop = 1000 * (abs(@m.xdut.xmpop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let sat_mpon = 1000 * (abs(@m.xdut.xmpon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpon.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mcnp = 1000 * (@m.xdut.xmcnp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcnp.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mcnn = 1000 * (@m.xdut.xmcnn.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmcnn.msky130_fd_pr__nfet_01v8[vdsat])
+let sat_mcnp = 1000 * (@m.xdut.xmcnp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcnp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let sat_mcnn = 1000 * (@m.xdut.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let sat_mcpp = 1000 * (abs(@m.xdut.xmcpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcpp.msky130_fd_pr__pfet_01v8[vdsat]))
 let sat_mcpn = 1000 * (abs(@m.xdut.xmcpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcpn.msky130_fd_pr__pfet_01v8[vdsat]))
 let satmin = 1e9

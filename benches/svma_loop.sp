@@ -273,9 +273,26 @@ foreach name diff cm
   let pm_$name = pm
   let ugf_mhz_$name = ugf / 1e6
 end
+* Decay time constant of the two-pole loop with the same crossover and
+* margin: its second pole sits at wc*tan(pm), and the closed loop decays at
+* half that pole when complex, else at its slower real pole.
+let wc = 2 * pi * ugf_mhz_diff * 1e6
+let pmr = pm_diff * pi / 180
+let decay_ns = 1e9
+if pm_diff > 0
+  let p2 = wc * tan(pmr)
+  let gain = wc * sqrt(1 + (wc / p2)^2)
+  let disc = p2 * p2 - 4 * gain * p2
+  let rate = p2 / 2
+  if disc > 0
+    let rate = (p2 - sqrt(disc)) / 2
+  end
+  let decay_ns = 1e9 / rate
+end
 echo "diff_pm_deg = $&pm_diff"
 echo "diff_ugf_mhz = $&ugf_mhz_diff"
 echo "cm_pm_deg = $&pm_cm"
 echo "cm_ugf_mhz = $&ugf_mhz_cm"
+echo "decay_ns = $&decay_ns"
 .endc
 .end

@@ -265,7 +265,7 @@ cs2n   s2n 0 1p
 rs2p   s2p vcm 1k
 rs2n   s2n vcm 1k
 
-.save v(outp) v(outn) i(vap) i(van) i(vdda)
+.save v(outp) v(outn) v(vdda) i(vap) i(van) i(vdda)
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -279,8 +279,10 @@ let ib = abs(i(van))
 let idd = -i(vdda)
 let yd = v(outp) - v(outn)
 
-* EN windows of periods 1 and 2, and the last 10 ns of phase 2 in period 3
-let wstep = (time >= 234.25n) * (time <= 308.25n) + (time >= 390.5n) * (time <= 464.5n)
+* Step windows open 1 ns after the hold release, because until then the DAC
+* step runs through the hold switches and is no SVMA current. The quiescent
+* window is the last 10 ns of phase 2 in period 3.
+let wstep = (time >= 238.25n) * (time <= 308.25n) + (time >= 394.5n) * (time <= 464.5n)
 let wq = (time >= 608.75n) * (time <= 618.75n)
 let peak_ua = 1e6 * vecmax(vecmax(ia * wstep), vecmax(ib * wstep))
 let qint = integ(idd * wq)
@@ -298,5 +300,11 @@ echo "differential output after the first step (V): $&y1"
 echo "peak_ua = $&peak_ua"
 echo "quiescent_ua = $&quiescent_ua"
 echo "peak_ratio = $&peak_ratio"
+
+* average SVMA power over three periods, two of them with full-scale steps
+let wavg = (time >= 156.25n) * (time <= 625n)
+let qavg = integ(idd * v(vdda) * wavg)
+let power_uw = 1e6 * qavg[npts - 1] / 468.75n
+echo "power_uw = $&power_uw"
 .endc
 .end

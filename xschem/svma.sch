@@ -15,6 +15,7 @@ C {ipin.sym} -300 60 0 0 {name=p7 lab=VCASN}
 C {ipin.sym} -300 90 0 0 {name=p8 lab=VCASP}
 C {ipin.sym} -300 120 0 0 {name=p9 lab=EN}
 C {ipin.sym} -300 150 0 0 {name=p10 lab=ENB}
+T {ENB drives nothing inside: the off clamps are gone, so the mirrors wake from near their own levels} -200 140 0 0 0.2 0.2 {}
 C {ipin.sym} -300 180 0 0 {name=p11 lab=HOLD}
 C {ipin.sym} -300 210 0 0 {name=p12 lab=HOLDB}
 C {iopin.sym} -300 240 0 0 {name=p13 lab=VDD}
@@ -25,7 +26,7 @@ C {lab_pin.sym} 20 110 0 1 {name=l1 lab=XPP}
 C {lab_pin.sym} -20 140 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 170 0 1 {name=l3 lab=TS1}
 C {lab_pin.sym} 20 140 0 1 {name=l4 lab=VSS}
-T {12/6 lvt: 72 um2 for flicker, moderate inversion keeps Gm near 1/3 of the core's boost} 80 130 0 0 0.2 0.2 {}
+T {12/6 lvt: moderate inversion; a larger area buys little flicker, because the NMOS core dominates it} 80 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 140 0 0 {name=MI2 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 110 0 1 {name=l5 lab=XPN}
 C {lab_pin.sym} 540 140 0 0 {name=l6 lab=INN}
@@ -37,13 +38,13 @@ C {lab_pin.sym} 20 290 0 1 {name=l9 lab=TS1}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=TT1}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
-T {tail switch: on from P2 to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+T {tail switch: on from the hold release to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
-T {It = 50 uA: five bias units} 80 490 0 0 0.2 0.2 {}
+T {It = 35 uA: 3.5 bias units, the lowest that holds the peak ratio at ss_hot} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
@@ -63,15 +64,16 @@ C {lab_pin.sym} 1100 320 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1140 350 0 1 {name=l27 lab=TT2}
 C {lab_pin.sym} 1140 320 0 1 {name=l28 lab=VSS}
 T {as MS1} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=20 nf=5 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 470 0 1 {name=l29 lab=TT2}
 C {lab_pin.sym} 1100 500 0 0 {name=l30 lab=CMG}
 C {lab_pin.sym} 1140 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1140 500 0 1 {name=l32 lab=VSS}
-T {Icmfb: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
+T {Icmfb = 35 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1680 500 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
+T {metal tie: the CM loop bench breaks the loop here} 1760 490 0 0 0.2 0.2 {}
 T {Current flip} 2240 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 140 0 0 {name=MF1 L=1 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 110 0 1 {name=l35 lab=VDD}
@@ -98,58 +100,62 @@ C {lab_pin.sym} 2820 350 0 1 {name=l49 lab=XNN}
 C {lab_pin.sym} 2820 320 0 1 {name=l50 lab=VDD}
 T {matched to MF1} 2880 310 0 0 0.2 0.2 {}
 T {NMOS variable mirror (sink side)} 0 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=MNAP L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=MNAP L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=XNP}
 C {lab_pin.sym} -20 860 0 0 {name=l52 lab=XNP}
 C {lab_pin.sym} 20 890 0 1 {name=l53 lab=SNP}
 C {lab_pin.sym} 20 860 0 1 {name=l54 lab=VSS}
-T {A = 8/0.5: mirror input} 80 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNBP L=0.5 W=31.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+T {A = 4/0.25: mirror input, L = 0.25 keeps XN light so the mirror wakes and turns round in a few ns} 80 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNBP L=0.25 W=15.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l55 lab=SNP}
 C {lab_pin.sym} -20 1040 0 0 {name=l56 lab=XNN}
 C {lab_pin.sym} 20 1070 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l58 lab=VSS}
-T {B = 31.5/0.5: cross-coupled, B/C = 63} 80 1030 0 0 0.2 0.2 {}
+T {B = 15.75/0.25: cross-coupled; A well below B + C keeps the small-signal boost near 1.3} 80 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1010 0 1 {name=l59 lab=SNP}
 C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
 C {lab_pin.sym} 580 1070 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 580 1040 0 1 {name=l62 lab=VSS}
-T {C = 0.5/0.5: A/C = 16 sets the peak} 640 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.5 W=25.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {C = 0.5/0.5: the narrowest C, A/C = 8 sets the peak} 640 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.25 W=12.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
 C {lab_pin.sym} 580 890 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 580 860 0 1 {name=l66 lab=VSS}
-T {output, about 4 x It/2 at rest} 640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output, 4 x the balanced A/(B+C) stack, about 70 uA at rest} 640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 830 0 1 {name=l67 lab=XNN}
 C {lab_pin.sym} 1100 860 0 0 {name=l68 lab=XNN}
 C {lab_pin.sym} 1140 890 0 1 {name=l69 lab=SNN}
 C {lab_pin.sym} 1140 860 0 1 {name=l70 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MNBN L=0.5 W=31.5 nf=9 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MNAP} 1200 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MNBN L=0.25 W=15.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1010 0 1 {name=l71 lab=SNN}
 C {lab_pin.sym} 1100 1040 0 0 {name=l72 lab=XNP}
 C {lab_pin.sym} 1140 1070 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1140 1040 0 1 {name=l74 lab=VSS}
+T {matched to MNBP} 1200 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MNCN L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 1 {name=l75 lab=SNN}
 C {lab_pin.sym} 1660 1040 0 0 {name=l76 lab=XNN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l78 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.5 W=25.6 nf=4 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MNCP} 1760 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.25 W=12.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 1 {name=l79 lab=DNN}
 C {lab_pin.sym} 1660 860 0 0 {name=l80 lab=XNN}
 C {lab_pin.sym} 1700 890 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 1700 860 0 1 {name=l82 lab=VSS}
-T {PMOS variable mirror (source side), three times the NMOS widths} 0 1300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPAP L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to MNOP} 1760 850 0 0 0.2 0.2 {}
+T {PMOS variable mirror (source side), three times the NMOS W/L at L = 0.35, the shortest lvt length} 0 1300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1400 0 0 {name=MPAP L=0.35 W=16.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 1 {name=l83 lab=SPP}
 C {lab_pin.sym} -20 1400 0 0 {name=l84 lab=XPP}
 C {lab_pin.sym} 20 1430 0 1 {name=l85 lab=XPP}
 C {lab_pin.sym} 20 1400 0 1 {name=l86 lab=VDD}
-T {A: lvt keeps XP above 0.65 V at 1.62 V for the input pair} 80 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1580 0 0 {name=MPBP L=0.5 W=94.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {A: lvt keeps XP above 0.6 V at 1.62 V for the input pair} 80 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1580 0 0 {name=MPBP L=0.35 W=66.15 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} -20 1580 0 0 {name=l88 lab=XPN}
 C {lab_pin.sym} 20 1610 0 1 {name=l89 lab=SPP}
@@ -161,66 +167,61 @@ C {lab_pin.sym} 540 1580 0 0 {name=l92 lab=XPP}
 C {lab_pin.sym} 580 1610 0 1 {name=l93 lab=SPP}
 C {lab_pin.sym} 580 1580 0 1 {name=l94 lab=VDD}
 T {C} 640 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.5 W=76.8 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=53.76 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l96 lab=XPP}
 C {lab_pin.sym} 580 1430 0 1 {name=l97 lab=DPP}
 C {lab_pin.sym} 580 1400 0 1 {name=l98 lab=VDD}
 T {output} 640 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1400 0 0 {name=MPAN L=0.5 W=24 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1400 0 0 {name=MPAN L=0.35 W=16.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 1370 0 1 {name=l99 lab=SPN}
 C {lab_pin.sym} 1100 1400 0 0 {name=l100 lab=XPN}
 C {lab_pin.sym} 1140 1430 0 1 {name=l101 lab=XPN}
 C {lab_pin.sym} 1140 1400 0 1 {name=l102 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1580 0 0 {name=MPBN L=0.5 W=94.5 nf=9 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to MPAP} 1200 1390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1580 0 0 {name=MPBN L=0.35 W=66.15 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 1550 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 1100 1580 0 0 {name=l104 lab=XPP}
 C {lab_pin.sym} 1140 1610 0 1 {name=l105 lab=SPN}
 C {lab_pin.sym} 1140 1580 0 1 {name=l106 lab=VDD}
+T {matched to MPBP} 1200 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1580 0 0 {name=MPCN L=0.5 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1550 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1660 1580 0 0 {name=l108 lab=XPN}
 C {lab_pin.sym} 1700 1610 0 1 {name=l109 lab=SPN}
 C {lab_pin.sym} 1700 1580 0 1 {name=l110 lab=VDD}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.5 W=76.8 nf=8 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {matched to MPCP} 1760 1570 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=53.76 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1370 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1660 1400 0 0 {name=l112 lab=XPN}
 C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
 C {lab_pin.sym} 1700 1400 0 1 {name=l114 lab=VDD}
+T {matched to MPOP} 1760 1390 0 0 0.2 0.2 {}
 T {Output cascodes} 2240 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=96 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=240 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 830 0 1 {name=l115 lab=OUTP}
 C {lab_pin.sym} 2220 860 0 0 {name=l116 lab=VCASP}
 C {lab_pin.sym} 2260 890 0 1 {name=l117 lab=DPP}
 C {lab_pin.sym} 2260 860 0 1 {name=l118 lab=VDD}
-T {near the bias unit density, so DP rests about 0.25 V under VDD} 2320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=150 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {240/0.5: wide, so the source peak does not squeeze DP to VDD and the output CM stays put while slewing} 2320 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=250 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1010 0 1 {name=l119 lab=OUTP}
 C {lab_pin.sym} 2220 1040 0 0 {name=l120 lab=VCASN}
 C {lab_pin.sym} 2260 1070 0 1 {name=l121 lab=DNP}
 C {lab_pin.sym} 2260 1040 0 1 {name=l122 lab=VSS}
-T {wide: passes the 1.5 mA sink peak with DN above 0.1 V} 2320 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2240 1220 0 0 {name=MBPP L=0.15 W=60 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2260 1190 0 1 {name=l123 lab=VDD}
-C {lab_pin.sym} 2220 1220 0 0 {name=l124 lab=XPP}
-C {lab_pin.sym} 2260 1250 0 1 {name=l125 lab=OUTP}
-C {lab_pin.sym} 2260 1220 0 1 {name=l126 lab=VDD}
-T {booster: high Vt keeps it off at rest, it conducts once XP swings, past the cascode squeeze} 2320 1210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=96 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
+T {250/0.25 lvt: passes the 1.2 mA sink peak with DN above 0.2 V} 2320 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=240 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 830 0 1 {name=l127 lab=OUTN}
 C {lab_pin.sym} 2780 860 0 0 {name=l128 lab=VCASP}
 C {lab_pin.sym} 2820 890 0 1 {name=l129 lab=DPN}
 C {lab_pin.sym} 2820 860 0 1 {name=l130 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=150 nf=10 mult=1 model=nfet_01v8 spiceprefix=X}
+T {matched to MCPP} 2880 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=250 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1010 0 1 {name=l131 lab=OUTN}
 C {lab_pin.sym} 2780 1040 0 0 {name=l132 lab=VCASN}
 C {lab_pin.sym} 2820 1070 0 1 {name=l133 lab=DNN}
 C {lab_pin.sym} 2820 1040 0 1 {name=l134 lab=VSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2800 1220 0 0 {name=MBPN L=0.15 W=60 nf=6 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 2820 1190 0 1 {name=l135 lab=VDD}
-C {lab_pin.sym} 2780 1220 0 0 {name=l136 lab=XPN}
-C {lab_pin.sym} 2820 1250 0 1 {name=l137 lab=OUTN}
-C {lab_pin.sym} 2820 1220 0 1 {name=l138 lab=VDD}
+T {matched to MCNP} 2880 1030 0 0 0.2 0.2 {}
 T {CMFB divider and precharge} 2240 1480 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2240 1580 0 0 {name=CCP model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2240 1550 0 1 {name=l139 lab=OUTP}
@@ -246,11 +247,13 @@ C {lab_pin.sym} 2820 1730 0 1 {name=l151 lab=OUTN}
 C {lab_pin.sym} 2780 1760 0 0 {name=l152 lab=HOLD}
 C {lab_pin.sym} 2820 1790 0 1 {name=l153 lab=VCM}
 C {lab_pin.sym} 2820 1760 0 1 {name=l154 lab=VSS}
+T {as MQNP} 2880 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1940 0 0 {name=MQPN L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1910 0 1 {name=l155 lab=VCM}
 C {lab_pin.sym} 2780 1940 0 0 {name=l156 lab=HOLDB}
 C {lab_pin.sym} 2820 1970 0 1 {name=l157 lab=OUTN}
 C {lab_pin.sym} 2820 1940 0 1 {name=l158 lab=VDD}
+T {as MQPP} 2880 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 3360 1760 0 0 {name=MQN3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 1730 0 1 {name=l159 lab=CMC}
 C {lab_pin.sym} 3340 1760 0 0 {name=l160 lab=HOLD}
@@ -262,35 +265,4 @@ C {lab_pin.sym} 3380 1910 0 1 {name=l163 lab=VBN}
 C {lab_pin.sym} 3340 1940 0 0 {name=l164 lab=HOLDB}
 C {lab_pin.sym} 3380 1970 0 1 {name=l165 lab=CMC}
 C {lab_pin.sym} 3380 1940 0 1 {name=l166 lab=VDD}
-T {Off clamps: hold every mirror gate at its rail while EN is low} 3920 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 140 0 0 {name=MKP1 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 110 0 1 {name=l167 lab=VDD}
-C {lab_pin.sym} 3900 140 0 0 {name=l168 lab=EN}
-C {lab_pin.sym} 3940 170 0 1 {name=l169 lab=XPP}
-C {lab_pin.sym} 3940 140 0 1 {name=l170 lab=VDD}
-T {1/0.15} 4000 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 320 0 0 {name=MKP2 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 290 0 1 {name=l171 lab=VDD}
-C {lab_pin.sym} 3900 320 0 0 {name=l172 lab=EN}
-C {lab_pin.sym} 3940 350 0 1 {name=l173 lab=XPN}
-C {lab_pin.sym} 3940 320 0 1 {name=l174 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 500 0 0 {name=MKP3 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 470 0 1 {name=l175 lab=VDD}
-C {lab_pin.sym} 3900 500 0 0 {name=l176 lab=EN}
-C {lab_pin.sym} 3940 530 0 1 {name=l177 lab=FP}
-C {lab_pin.sym} 3940 500 0 1 {name=l178 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 3920 680 0 0 {name=MKP4 L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 650 0 1 {name=l179 lab=VDD}
-C {lab_pin.sym} 3900 680 0 0 {name=l180 lab=EN}
-C {lab_pin.sym} 3940 710 0 1 {name=l181 lab=FN}
-C {lab_pin.sym} 3940 680 0 1 {name=l182 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 860 0 0 {name=MKN1 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 830 0 1 {name=l183 lab=XNP}
-C {lab_pin.sym} 3900 860 0 0 {name=l184 lab=ENB}
-C {lab_pin.sym} 3940 890 0 1 {name=l185 lab=VSS}
-C {lab_pin.sym} 3940 860 0 1 {name=l186 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3920 1040 0 0 {name=MKN2 L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 3940 1010 0 1 {name=l187 lab=XNN}
-C {lab_pin.sym} 3900 1040 0 0 {name=l188 lab=ENB}
-C {lab_pin.sym} 3940 1070 0 1 {name=l189 lab=VSS}
-C {lab_pin.sym} 3940 1040 0 1 {name=l190 lab=VSS}
+T {as MQN3} 3440 1930 0 0 0.2 0.2 {}
