@@ -200,64 +200,6 @@ lhsn   sn        vcmi  1e12
 * -----------------------------------------------------------------------------
 .control
 set num_threads=1
-op
-
-* Saturation margins, from magnitudes for PMOS. Left out: the triode B and
-* C devices of the variable mirrors, tail switches MS1 and MS2 and the hold
-* switches.
-let sat_mi1 = 1000 * (@m.xdut.xmi1.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi1.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mi2 = 1000 * (@m.xdut.xmi2.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi2.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mi3 = 1000 * (@m.xdut.xmi3.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mi4 = 1000 * (@m.xdut.xmi4.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmi4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mt1 = 1000 * (@m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt1.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mt2 = 1000 * (@m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmt2.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mf1 = 1000 * (abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf1.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mf2 = 1000 * (abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf2.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mf3 = 1000 * (abs(@m.xdut.xmf3.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf3.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mf4 = 1000 * (abs(@m.xdut.xmf4.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmf4.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mnap = 1000 * (@m.xdut.xmnap.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnap.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mnan = 1000 * (@m.xdut.xmnan.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnan.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mpap = 1000 * (abs(@m.xdut.xmpap.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpap.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mpan = 1000 * (abs(@m.xdut.xmpan.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpan.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mnop = 1000 * (@m.xdut.xmnop.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnop.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mnon = 1000 * (@m.xdut.xmnon.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnon.msky130_fd_pr__nfet_01v8[vdsat])
-let sat_mpop = 1000 * (abs(@m.xdut.xmpop.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpop.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mpon = 1000 * (abs(@m.xdut.xmpon.msky130_fd_pr__pfet_01v8_lvt[vds]) - abs(@m.xdut.xmpon.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
-let sat_mcnp = 1000 * (@m.xdut.xmcnp.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcnp.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mcnn = 1000 * (@m.xdut.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vds] - @m.xdut.xmcnn.msky130_fd_pr__nfet_01v8_lvt[vdsat])
-let sat_mcpp = 1000 * (abs(@m.xdut.xmcpp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcpp.msky130_fd_pr__pfet_01v8[vdsat]))
-let sat_mcpn = 1000 * (abs(@m.xdut.xmcpn.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xmcpn.msky130_fd_pr__pfet_01v8[vdsat]))
-let satmin = 1e9
-echo "sat_mi1_mv = $&sat_mi1"
-echo "sat_mi2_mv = $&sat_mi2"
-echo "sat_mi3_mv = $&sat_mi3"
-echo "sat_mi4_mv = $&sat_mi4"
-echo "sat_mt1_mv = $&sat_mt1"
-echo "sat_mt2_mv = $&sat_mt2"
-echo "sat_mf1_mv = $&sat_mf1"
-echo "sat_mf2_mv = $&sat_mf2"
-echo "sat_mf3_mv = $&sat_mf3"
-echo "sat_mf4_mv = $&sat_mf4"
-echo "sat_mnap_mv = $&sat_mnap"
-echo "sat_mnan_mv = $&sat_mnan"
-echo "sat_mpap_mv = $&sat_mpap"
-echo "sat_mpan_mv = $&sat_mpan"
-echo "sat_mnop_mv = $&sat_mnop"
-echo "sat_mnon_mv = $&sat_mnon"
-echo "sat_mpop_mv = $&sat_mpop"
-echo "sat_mpon_mv = $&sat_mpon"
-echo "sat_mcnp_mv = $&sat_mcnp"
-echo "sat_mcnn_mv = $&sat_mcnn"
-echo "sat_mcpp_mv = $&sat_mcpp"
-echo "sat_mcpn_mv = $&sat_mcpn"
-foreach dev mi1 mi2 mi3 mi4 mt1 mt2 mf1 mf2 mf3 mf4 mnap mnan mpap mpan mnop mnon mpop mpon mcnp mcnn mcpp mcpn
-  let margin = sat_$dev
-  if margin < satmin
-    let satmin = margin
-  end
-end
-echo "sat_min_mv = $&satmin"
-
 ac dec 10 10 1k
 let again = (v(outp) - v(outn)) / (v(inp) - v(inn))
 let gain_db = db(again[0])

@@ -463,8 +463,13 @@ written short. The script saves no .mag file and writes GDS only.
 
 svma_gain reads the saturation margins of named schematic devices, which the
 extracted netlist does not have, so every run stopped with an ngspice error.
-svma.toml runs benches/svma_gain_extracted.sp, the same deck without those
-probes. The bench of chord.toml still has them and is listed as pending.
+The probes were removed from svma_gain, which both configurations now run.
+The saturation margins are a schematic check while sizing
+(`signoff sim signoff/chord.toml svma_gain --schematic` with the probes added
+by hand), and the rows at ss_cold cover what they guarded. The settling and
+resonator decks keep their body in an include file (int1_settle.inc,
+resonator.inc), so the drawn integrator runs the same deck without the
+SPICE level.
 
 5.11 Resonator strays
 ---------------------

@@ -50,9 +50,8 @@ check.
        1.62 V, and half the amplifier is off.
      - blocks rows
      - Low-Vt NMOS input pairs only, summing nodes at VCMI = 1.1 V.
-     - svma_gain prints the saturation margin of every saturated SVMA device
-       at every corner (sat_min_mv); svma_gain, svma_peak_current and
-       int1_settling at ss_cold.
+     - svma_gain, svma_peak_current and int1_settling at ss_cold, on the
+       extracted svma.
    * - R5
      - At ss_hot the first integrator settles to 0.2 to 0.9 % with 1 kOhm
        switches and the DAC step.

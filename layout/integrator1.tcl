@@ -14,46 +14,38 @@ set svma_devices {
     MI4   nfet_01v8_lvt   12     6     2   FP    INN    TS2   VSS
     MS1   nfet_01v8_lvt   10     0.15  2   TS1   EN     TT1   VSS
     MS2   nfet_01v8_lvt   10     0.15  2   TS2   EN     TT2   VSS
-    MT1   nfet_01v8       20     1     5   TT1   VBN    VSS   VSS
-    MT2   nfet_01v8       20     1     5   TT2   CMG    VSS   VSS
-    MNAP  nfet_01v8       8      0.5   2   XNP   XNP    SNP   VSS
-    MNBP  nfet_01v8       31.5   0.5   10  SNP   XNN    VSS   VSS
+    MT1   nfet_01v8       14     1     2   TT1   VBN    VSS   VSS
+    MT2   nfet_01v8       14     1     2   TT2   CMG    VSS   VSS
+    MNAP  nfet_01v8       4      0.25  2   XNP   XNP    SNP   VSS
+    MNBP  nfet_01v8       15.75  0.25  2   SNP   XNN    VSS   VSS
     MNCP  nfet_01v8       0.5    0.5   1   SNP   XNP    VSS   VSS
-    MNOP  nfet_01v8       25.6   0.5   4   DNP   XNP    VSS   VSS
-    MNAN  nfet_01v8       8      0.5   2   XNN   XNN    SNN   VSS
-    MNBN  nfet_01v8       31.5   0.5   10  SNN   XNP    VSS   VSS
+    MNOP  nfet_01v8       12.8   0.25  2   DNP   XNP    VSS   VSS
+    MNAN  nfet_01v8       4      0.25  2   XNN   XNN    SNN   VSS
+    MNBN  nfet_01v8       15.75  0.25  2   SNN   XNP    VSS   VSS
     MNCN  nfet_01v8       0.5    0.5   1   SNN   XNN    VSS   VSS
-    MNON  nfet_01v8       25.6   0.5   4   DNN   XNN    VSS   VSS
-    MCNP  nfet_01v8       150    0.25  10  OUTP  VCASN  DNP   VSS
-    MCNN  nfet_01v8       150    0.25  10  OUTN  VCASN  DNN   VSS
+    MNON  nfet_01v8       12.8   0.25  2   DNN   XNN    VSS   VSS
+    MCNP  nfet_01v8_lvt   250    0.25  24  OUTP  VCASN  DNP   VSS
+    MCNN  nfet_01v8_lvt   250    0.25  24  OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   5      0.15  1   OUTP  HOLD   VCM   VSS
     MQNN  nfet_01v8_lvt   5      0.15  1   OUTN  HOLD   VCM   VSS
     MQN3  nfet_01v8_lvt   2      0.15  1   CMC   HOLD   VBN   VSS
-    MKN1  nfet_01v8       1      0.15  1   XNP   ENB    VSS   VSS
-    MKN2  nfet_01v8       1      0.15  1   XNN   ENB    VSS   VSS
     MF1   pfet_01v8_lvt   30     1     4   FP    FP     VDD   VDD
     MF2   pfet_01v8_lvt   30     1     4   XNP   FP     VDD   VDD
     MF3   pfet_01v8_lvt   30     1     4   FN    FN     VDD   VDD
     MF4   pfet_01v8_lvt   30     1     4   XNN   FN     VDD   VDD
-    MPAP  pfet_01v8_lvt   24     0.5   4   XPP   XPP    SPP   VDD
-    MPBP  pfet_01v8_lvt   94.5   0.5   10  SPP   XPN    VDD   VDD
+    MPAP  pfet_01v8_lvt   16.8   0.35  2   XPP   XPP    SPP   VDD
+    MPBP  pfet_01v8_lvt   66.15  0.35  8   SPP   XPN    VDD   VDD
     MPCP  pfet_01v8_lvt   1.5    0.5   1   SPP   XPP    VDD   VDD
-    MPOP  pfet_01v8_lvt   76.8   0.5   8   DPP   XPP    VDD   VDD
-    MPAN  pfet_01v8_lvt   24     0.5   4   XPN   XPN    SPN   VDD
-    MPBN  pfet_01v8_lvt   94.5   0.5   10  SPN   XPP    VDD   VDD
+    MPOP  pfet_01v8_lvt   53.76  0.35  6   DPP   XPP    VDD   VDD
+    MPAN  pfet_01v8_lvt   16.8   0.35  2   XPN   XPN    SPN   VDD
+    MPBN  pfet_01v8_lvt   66.15  0.35  8   SPN   XPP    VDD   VDD
     MPCN  pfet_01v8_lvt   1.5    0.5   1   SPN   XPN    VDD   VDD
-    MPON  pfet_01v8_lvt   76.8   0.5   8   DPN   XPN    VDD   VDD
-    MCPP  pfet_01v8       96     0.5   16  DPP   VCASP  OUTP  VDD
-    MCPN  pfet_01v8       96     0.5   16  DPN   VCASP  OUTN  VDD
-    MBPP  pfet_01v8_hvt   60     0.15  10  OUTP  XPP    VDD   VDD
-    MBPN  pfet_01v8_hvt   60     0.15  10  OUTN  XPN    VDD   VDD
+    MPON  pfet_01v8_lvt   53.76  0.35  6   DPN   XPN    VDD   VDD
+    MCPP  pfet_01v8       240    0.5   24  DPP   VCASP  OUTP  VDD
+    MCPN  pfet_01v8       240    0.5   24  DPN   VCASP  OUTN  VDD
     MQPP  pfet_01v8_lvt   20     0.35  4   OUTP  HOLDB  VCM   VDD
     MQPN  pfet_01v8_lvt   20     0.35  4   OUTN  HOLDB  VCM   VDD
     MQP3  pfet_01v8_lvt   2      0.35  1   CMC   HOLDB  VBN   VDD
-    MKP1  pfet_01v8       1      0.15  1   XPP   EN     VDD   VDD
-    MKP2  pfet_01v8       1      0.15  1   XPN   EN     VDD   VDD
-    MKP3  pfet_01v8       1      0.15  1   FP    EN     VDD   VDD
-    MKP4  pfet_01v8       1      0.15  1   FN    EN     VDD   VDD
     CCP   cap_mim_m3_1    11     11    1   OUTP  CMC    -     -
     CCN   cap_mim_m3_1    11     11    1   OUTN  CMC    -     -
     RTIE  res_generic_m1  1      1     1   CMC   CMG    -     -
@@ -65,13 +57,13 @@ set svma_devices {
 # Each pair is split into units that sit mirrored about the centre of the row,
 # so both sides of a pair share one centroid.
 set svma_rows {
-    {MKN1 MS1 MT1 MT2 MS2 MKN2}
+    {MS1 MT1 MT2 MS2}
     {MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3}
     {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP}
     {MQNP MQN3 MCNP MCNN MCNN MCNP MQNN}
     {MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP}
     {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3}
-    {MKP1 MKP3 MQPP MQP3 MBPP MBPN MCPP MCPN MCPN MCPP MBPN MBPP MQPN MKP4 MKP2}
+    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
     {CCP RTIE CCN}
 }
 set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}

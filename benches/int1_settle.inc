@@ -1,5 +1,5 @@
 * =============================================================================
-* int1_settle_extracted.sp            first-integrator settling error
+* int1_settle.inc                   first-integrator settling error
 * =============================================================================
 
 .param vsup={vdd}
@@ -33,14 +33,29 @@ xpc   vcasp vcasp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=3 ad=0.87 as=0.87 pd=6.5
 * -----------------------------------------------------------------------------
 .include $ROOT/benches/phases.inc
 
-* Run sign: +1 steps to +0.67 V, -1 steps to -0.67 V differential.
+* Run sign: +1 steps to +0.47, +0.67 and +0.20 V differential, -1 mirrors it.
+* The DAC stays open in the reset period, because its step would still be
+* decaying through the reset switches when RST falls in the short run and
+* would leave a charge that the long run does not have. Periods 2 and 3 feed
+* back v = -side, period 4 feeds back v = +side.
 .param side=1
 .param vneg={(1-side)/2}
 .param vpos={(1+side)/2}
-vgd1p  gd1p  0  pulse(0 {vsup*vneg} 80n {e} {e} {tph2-e} {tper})
-vgd1pb gd1pb 0  pulse({vsup} {vsup*vpos} 80n {e} {e} {tph2-e} {tper})
-vgd1n  gd1n  0  pulse(0 {vsup*vpos} 80n {e} {e} {tph2-e} {tper})
-vgd1nb gd1nb 0  pulse({vsup} {vsup*vneg} 80n {e} {e} {tph2-e} {tper})
+.param t2={tper+80n}
+.param t3={2*tper+80n}
+.param t4={3*tper+80n}
+vgd1n  gd1n  0  pwl(0 0 {t2} 0 {t2+e} {vsup*vpos} {t2+tph2} {vsup*vpos} {t2+tph2+e} 0
++                   {t3} 0 {t3+e} {vsup*vpos} {t3+tph2} {vsup*vpos} {t3+tph2+e} 0
++                   {t4} 0 {t4+e} {vsup*vneg} {t4+tph2} {vsup*vneg} {t4+tph2+e} 0)
+vgd1p  gd1p  0  pwl(0 0 {t2} 0 {t2+e} {vsup*vneg} {t2+tph2} {vsup*vneg} {t2+tph2+e} 0
++                   {t3} 0 {t3+e} {vsup*vneg} {t3+tph2} {vsup*vneg} {t3+tph2+e} 0
++                   {t4} 0 {t4+e} {vsup*vpos} {t4+tph2} {vsup*vpos} {t4+tph2+e} 0)
+vgd1nb gd1nb 0  pwl(0 {vsup} {t2} {vsup} {t2+e} {vsup*vneg} {t2+tph2} {vsup*vneg} {t2+tph2+e} {vsup}
++                   {t3} {vsup} {t3+e} {vsup*vneg} {t3+tph2} {vsup*vneg} {t3+tph2+e} {vsup}
++                   {t4} {vsup} {t4+e} {vsup*vpos} {t4+tph2} {vsup*vpos} {t4+tph2+e} {vsup})
+vgd1pb gd1pb 0  pwl(0 {vsup} {t2} {vsup} {t2+e} {vsup*vpos} {t2+tph2} {vsup*vpos} {t2+tph2+e} {vsup}
++                   {t3} {vsup} {t3+e} {vsup*vpos} {t3+tph2} {vsup*vpos} {t3+tph2+e} {vsup}
++                   {t4} {vsup} {t4+e} {vsup*vneg} {t4+tph2} {vsup*vneg} {t4+tph2+e} {vsup})
 rgd1p  gd1p  d1p  50
 rgd1pb gd1pb d1pb 50
 rgd1n  gd1n  d1n  50
@@ -52,8 +67,10 @@ vgrstb grstb 0  pwl(0 0 {tper-3n} 0 {tper-3n+e} {vsup})
 rgrst  grst  rsti 50
 rgrstb grstb rstb 50
 
-* u = +-0.6 V in the first step and -+0.2 V in the second
-vgu    gu    0  pwl(0 {side*0.6} {tper+100n} {side*0.6} {tper+100n+e} {-side*0.2})
+* u = +0.6, -0.2 and -0.6 V times side in the three steps; the first and the
+* last are the worst DAC steps, v opposite to u at 0.6 V
+vgu    gu    0  pwl(0 {side*0.6} {tper+100n} {side*0.6} {tper+100n+e} {-side*0.2}
++                   {2*tper+100n} {-side*0.2} {2*tper+100n+e} {-side*0.6})
 egip   gip   0  vol='0.9 + v(gu)/2'
 egin   gin   0  vol='0.9 - v(gu)/2'
 rgip   gip   inp  50
@@ -87,7 +104,7 @@ cs2n  s2n 0 1p
 rs2p  s2p vcm 1k
 rs2n  s2n vcm 1k
 
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xint1.sp) v(xint1.sn)
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -95,34 +112,70 @@ rs2n  s2n vcm 1k
 .control
 set num_threads=1
 set worst = 0
+set overshoot = 0
+set excursion = 0
 foreach sg 1 -1
   alterparam side = $sg
   alterparam stretch = 1
   reset
-  tran 0.1n 470n
+  tran 0.1n 625n
   let yd = v(outp) - v(outn)
-  meas tran ya1 find yd at=305.25n
-  meas tran ya2 find yd at=461.5n
+  let swing = abs(v(xint1.sp) - 1.1)
+  let swing_n = abs(v(xint1.sn) - 1.1)
+  let start = 0
+  let ov = $overshoot
+  let ex = $excursion
+  foreach k 1 2 3
+    let tend = $k * 156.25n + 149n
+    let tbeg = $k * 156.25n + 81n
+    meas tran ya$k find yd at=$&tend
+    let yend = ya$k
+    let dir = 1
+    if yend < start
+      let dir = -1
+    end
+    let win = (time >= tbeg) * (time <= tend)
+    let peak = vecmax((yd - yend) * dir * win)
+    let this = 100 * peak / abs(yend - start)
+    if this > ov
+      let ov = this
+    end
+    let this = vecmax(swing * win)
+    if this > ex
+      let ex = this
+    end
+    let this = vecmax(swing_n * win)
+    if this > ex
+      let ex = this
+    end
+    let start = yend
+  end
+  set overshoot = $&ov
+  set excursion = $&ex
   set short1 = $&ya1
   set short2 = $&ya2
+  set short3 = $&ya3
+
   alterparam stretch = 10
   reset
-  tran 0.5n 2410n
+  tran 0.5n 3215n
   let yd = v(outp) - v(outn)
   meas tran yb1 find yd at=1601.25n
   meas tran yb2 find yd at=2405.5n
+  meas tran yb3 find yd at=3209.75n
   let e1 = 100*abs($short1 - yb1)/abs(yb1)
   let e2 = 100*abs($short2 - yb2)/abs(yb2)
+  let e3 = 100*abs($short3 - yb3)/abs(yb3)
   let w = $worst
-  if e1 > w
-    let w = e1
-  end
-  if e2 > w
-    let w = e2
+  foreach k 1 2 3
+    if e$k > w
+      let w = e$k
+    end
   end
   set worst = $&w
-  echo "step $sg: short $short1 $short2 long $&yb1 $&yb2 error $&e1 $&e2"
+  echo "step $sg: short $short1 $short2 $short3 long $&yb1 $&yb2 $&yb3 error $&e1 $&e2 $&e3"
 end
 echo "error_pct = $worst"
+echo "overshoot_pct = $overshoot"
+echo "excursion_v = $excursion"
 .endc
-.end

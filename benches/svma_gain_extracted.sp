@@ -1,212 +1,0 @@
-* =============================================================================
-* svma_gain_extracted.sp            SVMA open-loop gain, extracted cell
-* =============================================================================
-.param vsup={vdd}
-
-* -----------------------------------------------------------------------------
-* Supplies, references and bias
-* -----------------------------------------------------------------------------
-vdd    vdd    0     {vsup}
-vdda   vdda   0     {vsup}
-vrp    vrefp  0     1.3
-vrn    vrefn  0     0.5
-vcm    vcm    0     0.9
-vcmi   vcmi   0     1.1
-
-iref   vdd    iref  10u
-rref   vdd    iref  10meg
-xbias  iref   vbn   vbp   vcasn vcasp vdd 0 bias
-
-* -----------------------------------------------------------------------------
-* Clocks held in the integration phase
-* -----------------------------------------------------------------------------
-ren    vdd    en    50
-renb   enb    0     50
-rhold  hold   0     50
-rholdb vdd    holdb 50
-rp2    vdd    p2    50
-rp2b   p2b    0     50
-rd1p   vdd    d1p   50
-rd1pb  d1pb   0     50
-
-* -----------------------------------------------------------------------------
-* Differential input, loop open
-* -----------------------------------------------------------------------------
-vind   gd     0     dc 0 ac 1
-egip   gip    0     vol='1.1 + v(gd)/2'
-egin   gin    0     vol='1.1 - v(gd)/2'
-rgip   gip    inp   50
-rgin   gin    inn   50
-
-* -----------------------------------------------------------------------------
-* Device under test
-* -----------------------------------------------------------------------------
-xdut   inp inn outp outn vcm vbn vcasn vcasp en enb hold holdb vdda 0 svma
-
-* -----------------------------------------------------------------------------
-* Integration-phase load, side P
-* -----------------------------------------------------------------------------
-* Ci1, 30 units from the summing node to the output
-xcip00 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip01 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip02 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip03 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip04 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip05 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip06 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip07 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip08 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip09 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip10 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip11 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip12 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip13 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip14 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip15 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip16 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip17 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip18 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip19 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip20 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip21 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip22 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip23 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip24 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip25 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip26 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip27 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip28 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcip29 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-
-* Cs1, 10 units, top plate through the summing-node switch, bottom plate on
-* VREFP through the DAC switch
-xcsp0  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp1  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp2  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp3  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp4  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp5  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp6  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp7  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp8  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp9  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xtsp1  p2 p2b tp sp vdd 0 tgate
-xtsp2  p2 p2b tp sp vdd 0 tgate
-xtsp3  p2 p2b tp sp vdd 0 tgate
-xtsp4  p2 p2b tp sp vdd 0 tgate
-xtsp5  p2 p2b tp sp vdd 0 tgate
-xdpp1  d1p d1pb vrefp bp vdd 0 tgate
-xdpp2  d1p d1pb vrefp bp vdd 0 tgate
-xdpp3  d1p d1pb vrefp bp vdd 0 tgate
-
-* Cg, dumped from VCM into the opposite summing node
-xcgn   gan gbn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xgan2  p2 p2b vcm gan vdd 0 tgate
-xgbn2  p2 p2b gbn sp vdd 0 tgate
-
-* Cs2 of the second integrator, far plate to VCM
-xc2p0  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xc2p1  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xc2p2  outp c2p sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xl2p   p2 p2b c2p vcm vdd 0 tgate
-
-* -----------------------------------------------------------------------------
-* Integration-phase load, side N
-* -----------------------------------------------------------------------------
-xcin00 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin01 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin02 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin03 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin04 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin05 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin06 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin07 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin08 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin09 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin10 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin11 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin12 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin13 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin14 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin15 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin16 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin17 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin18 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin19 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin20 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin21 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin22 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin23 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin24 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin25 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin26 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin27 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin28 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcin29 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-
-xcsn0  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn1  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn2  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn3  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn4  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn5  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn6  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn7  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn8  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn9  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xtsn1  p2 p2b tn sn vdd 0 tgate
-xtsn2  p2 p2b tn sn vdd 0 tgate
-xtsn3  p2 p2b tn sn vdd 0 tgate
-xtsn4  p2 p2b tn sn vdd 0 tgate
-xtsn5  p2 p2b tn sn vdd 0 tgate
-xdnp1  d1p d1pb vrefn bn vdd 0 tgate
-xdnp2  d1p d1pb vrefn bn vdd 0 tgate
-xdnp3  d1p d1pb vrefn bn vdd 0 tgate
-
-xcgp   gap gbp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xgap2  p2 p2b vcm gap vdd 0 tgate
-xgbp2  p2 p2b gbp sn vdd 0 tgate
-
-xc2n0  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xc2n1  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xc2n2  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
-xl2n   p2 p2b c2n vcm vdd 0 tgate
-
-* estimated wire loads, plain C
-cwsp   sp   0  60f
-cwsn   sn   0  60f
-cwtp   tp   0  40f
-cwtn   tn   0  40f
-cwbp   bp   0  40f
-cwbn   bn   0  40f
-cwop   outp 0  50f
-cwon   outn 0  50f
-
-* -----------------------------------------------------------------------------
-* Operating-point holds
-* -----------------------------------------------------------------------------
-* Shorts at DC, open above a few mHz: outputs at VCM, CMC at VBN and the
-* summing nodes at VCMI, as at the start of an integration phase.
-lhop   outp      vcm   1e12
-lhon   outn      vcm   1e12
-lhcm   xdut.cmc  vbn   1e12
-lhsp   sp        vcmi  1e12
-lhsn   sn        vcmi  1e12
-
-.save v(outp) v(outn) v(inp) v(inn)
-
-* -----------------------------------------------------------------------------
-* Measurement
-* -----------------------------------------------------------------------------
-.control
-set num_threads=1
-
-ac dec 10 10 1k
-let again = (v(outp) - v(outn)) / (v(inp) - v(inn))
-let gain_db = db(again[0])
-if real(again[0]) <= 0
-  let gain_db = -1e9
-end
-echo "gain_db = $&gain_db"
-.endc
-.end
