@@ -70,6 +70,14 @@ svma_noise flicker_v2        5.97e-9     6.99e-9                             4.0
 svma_noise thermal_nv        36.8        42.6
 ===========================  ==========  ==========  ==========  ==========  ==========
 
+The error of each step is taken against the long run's value, so it carries
+the error of the steps before it. The third step ends at 0.20 V and reads
+the largest: at ss_cold its 90 uV includes 80 uV carried from the second
+step. `signoff sim signoff/chord.toml convert --corner tt` with this SVMA
+gives 0.39 % FS and 511 uW for the whole modulator, and 0.082 V of
+first-integrator headroom, where the outputs are dragged by the DAC step
+after the hold release.
+
 The overshoot is taken against the step that the output makes in its phase,
 so the 0.20 V steps read high: the DAC step drags the outputs before the
 SVMA is awake, and the SVMA slews back through its final value. The smallest

@@ -230,6 +230,7 @@ T {0.25 pF: divider gain 0.75 onto the MT2 gate} 2300 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2800 1580 0 0 {name=CCN model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2800 1550 0 1 {name=l141 lab=OUTN}
 C {lab_pin.sym} 2800 1610 0 1 {name=l142 lab=CMC}
+T {matched to CCP} 2860 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1760 0 0 {name=MQNP L=0.15 W=5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1730 0 1 {name=l143 lab=OUTP}
 C {lab_pin.sym} 2220 1760 0 0 {name=l144 lab=HOLD}
