@@ -195,6 +195,12 @@ foreach name diff cm
   if real(loop[0]) <= 0
     let pm = -180
   end
+
+  * A margin over 180 degrees takes a right-half-plane pole in the opened
+  * loop, where the Bode margin says nothing, so the loop fails.
+  if pm > 180
+    let pm = -180
+  end
   if ugf < 0
     let pm = -180
     let ugf = 1e9

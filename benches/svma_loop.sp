@@ -266,6 +266,13 @@ foreach name diff cm
   if real(loop[0]) <= 0
     let pm = -180
   end
+
+  * A margin over 180 degrees is a phase lead at crossover, which only a
+  * right-half-plane pole in the opened loop gives; the Bode margin then
+  * says nothing about stability, so the loop fails.
+  if pm > 180
+    let pm = -180
+  end
   if ugf < 0
     let pm = -180
     let ugf = 1e9

@@ -209,6 +209,49 @@ variance in the NMOS mirror inputs MNAP and MNAN (1 um^2, 0.83 mV per mV) and
 16 % in the NMOS outputs MNOP and MNON. The weighting takes one matching
 constant for every device type, so the split is an estimate.
 
+1.8 First-integrator headroom
+-----------------------------
+
+The int1_headroom row (transfer, at least 0.3 V from either rail) has had
+three attempts, listed in the next table with their best figures.
+
+=======  =====================================================  ==============================
+Attempt  Design                                                 int1_headroom (schematic)
+=======  =====================================================  ==============================
+1        outputs floating through the DAC edge, first SVMA      0.030 V tt, 0.019 V ff_cold
+2        outputs held until 1 ns after P2D, redesigned SVMA     0.082 V tt (convert)
+3        hold released 1 to 4 ns later, hold switches 4x, 8x   y1n still reaches 0.084 V
+=======  =====================================================  ==============================
+
+Attempt 3 was run on a copy of the int1_settle deck at tt (schematic, the
+sizes of Section 1.1), outside the project, with the hold release moved from
+81 to 85 ns and the hold switches MQNP, MQPP, MQNN and MQPN made four and
+eight times wider. The hold as drawn does not hold: the DAC step drives
+about 10 mA through Ci1, so the outputs reach 0.50 and 1.31 V before the
+release. Eight times wider switches and a release at 83 ns keep them at 0.87
+and 0.97 V, and the summing nodes then sit 0.2 V either side of VCMI, as the
+plan expects. The lowest output is the same in every case (0.084 to 0.085 V),
+because it comes after the release: the SVMA slews at its class-AB peak from
+a 0.4 V differential input, the output common mode falls to 0.65 V, and OUTN
+overshoots from 0.97 V to 0.16 V before it settles at 0.635 V. The headroom
+is therefore set by the large-signal response of the SVMA (overshoot 230 to
+300 % in int1_settle), which the damping at the peak (A = B + C, Section 1.4)
+was meant to close, and not by the hold. The row stays pending with its best
+figure.
+
+1.9 Common-mode loop with a right-half-plane pole
+-------------------------------------------------
+
+With the CMFB divider moved to the source-side tail MT1 (the planted fault of
+the modulator's configuration), svma_loop read a common-mode return ratio of
++428 at 10 Hz and a margin of 240 degrees at tt, so its DC sign check passed
+a loop that does not work (int1_settle read 3400 % on the same copy). The
+opened loop holds a right-half-plane pole, so its phase leads at crossover
+and the Bode margin means nothing. svma_loop and ota2_loop now fail a margin
+over 180 degrees, which catches the fault (-180 degrees at tt) and leaves the
+correct design's margins unchanged (62.0 to 72.5 degrees, schematic, every
+corner).
+
 2. Other blocks
 ===============
 
@@ -325,6 +368,29 @@ the summing-node side opens first and takes no signal-dependent charge. g
 is then 5.49e-4 at tt (resonator, schematic integrator1, extracted svma of
 the first cut), which leaves room inside the 4e-4 to 8e-4 window for the
 1.4 fF that the drawn array adds between the two plates of each Cg unit.
+
+2.7 Output hold and enable timing
+---------------------------------
+
+The phase generator holds the SVMA outputs and CMFB capacitors at VCM from
+the rise of P1 (an SR latch set by P1) and releases them when EN rises. EN
+is P2D delayed by one slow inverter stage on its rising edge only, so it
+falls with P2D. With the P2D delay stage at its first length (PMOS L = 1.2)
+the hold-to-P2-fall window was 60.1 ns at ss_hot against 63 ns; the PMOS of
+both P2D delay stages are now L = 0.5, so P2D follows P2 more closely on its
+rise, and the window is 64.3 ns at ss_hot and 63.3 ns at ss_cold
+(phase_gen, schematic). The comparator clock to P2D rise is then 2.8 ns at
+ff_cold, so the comparator_delay row is tightened to 1.8 ns (0.76 ns at
+ff_cold, 1.56 ns at ss_cold).
+
+2.8 Corner crossings
+--------------------
+
+`make crossings` (doc/crossings.rst, schematic) misses two rows, listed in
+signoff/pending: svma_peak_current reads 3.68 at ff, 85 C and 1.62 V, and
+int1_settling reads 0.098 % at ss, 85 C and 1.62 V with low passives. Their
+causes have not been examined yet. Every other row of the block benches holds at the four
+crossings.
 
 3. Simulator traps
 ==================

@@ -47,7 +47,7 @@ def main():
     for corner in corners:
         folder = os.path.join("build", "crossings", corner["name"])
         command = ["signoff", "sim", CONFIG, *BENCHES, "--corner",
-                   corner["name"], "--out", folder, "-j", jobs]
+                   corner["name"], "--out", folder, "-j", jobs, "--schematic"]
         print(" ".join(command), flush=True)
         run = subprocess.run(command)
         if run.returncode != 0:
