@@ -116,6 +116,10 @@ set row_gap    1.0
 # =============================================================================
 proc um {value} {return [expr {int(round($value * 200.0))}]}
 
+# An odd finger width puts a device centre between grid points, where a via
+# box rounded edge by edge can lose its cut. Via centres are snapped first.
+proc grid {value} {return [expr {round($value * 200.0) / 200.0}]}
+
 proc rect {layer x0 y0 x1 y1} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
     paint $layer
@@ -123,6 +127,8 @@ proc rect {layer x0 y0 x1 y1} {
 
 # via1 with its 0.03 um surround along x (h) or y (v)
 proc via1 {x y dir} {
+    set x [grid $x]
+    set y [grid $y]
     if {$dir eq "h"} {
         rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     } else {
@@ -133,6 +139,8 @@ proc via1 {x y dir} {
 }
 
 proc via2 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
@@ -140,6 +148,8 @@ proc via2 {x y} {
 
 # the m3 pad is 0.5 um a side for the minimum area rule
 proc via3 {x y} {
+    set x [grid $x]
+    set y [grid $y]
     rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
     rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
@@ -190,7 +200,7 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     if {$ring eq "top"} {lappend parameters viagt 100} else {lappend parameters viagb 100}
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$parameters
     lassign [instance_box $name] bx0 by0 bx1 by1
-    set cx [expr {($bx0 + $bx1) / 2.0}]
+    set cx [grid [expr {($bx0 + $bx1) / 2.0}]]
     set cy [expr {($by0 + $by1) / 2.0}]
     set p  [expr {$l + 0.29}]
     set top [expr {$cy + $w / 2.0}]
@@ -205,7 +215,7 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     # the lower contacts are joined too, which also gives them the minimum m1 area
     set bottom [expr {$cy - $w / 2.0}]
     rect metal1 [expr {$xg0 - 0.185}] [expr {$bottom - $gap - 0.23}] [expr {$xg1 + 0.185}] [expr {$bottom - $gap}]
-    set yg [expr {$top + $gap + 0.115}]
+    set yg [grid [expr {$top + $gap + 0.115}]]
     via1 $cx $yg h
     rect metal2 [expr {$cx - 0.13}] [expr {$yg - 0.16}] [expr {$cx + 0.13}] [expr {$yg + 0.7}]
     via2 $cx [expr {$yg + 0.5}]
@@ -215,11 +225,11 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     set xs [expr {$cx - $stub_step}]
     set xd [expr {$cx + $stub_step}]
     if {$nf == 1} {
-        set ys $cy
-        set yd $cy
+        set ys [grid $cy]
+        set yd [grid $cy]
     } else {
-        set ys [expr {$cy - $w / 4.0}]
-        set yd [expr {$cy + $w / 4.0}]
+        set ys [grid [expr {$cy - $w / 4.0}]]
+        set yd [grid [expr {$cy + $w / 4.0}]]
     }
     foreach {kind y xstub net} [list 0 $ys $xs $source 1 $yd $xd $drain] {
         set lo $xstub
