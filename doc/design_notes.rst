@@ -489,3 +489,24 @@ plate couples to the opposite side's Cs1 top plate and summing node by less
 than 0.01 fF (GAP to SP 0.006 fF, GAN to SN 0.009 fF). GAP to GBP has 1.38 fF
 and GAN to GBN 1.41 fF in parallel with Cg, about 15 % of its 9.5 fF, so g on
 the extracted cell still has to be measured.
+
+5.12 Drain vias lost at odd finger widths
+-----------------------------------------
+
+At the redesigned sizes LVS counted 21 pfet_01v8_lvt in svma against 15 in
+the schematic, and the nets of the PMOS mirror row (XPP, XPN, SPP) did not
+match. MPBP and MPBN have fingers of 8.27 um, so their drain bars, a quarter
+of the width above the device centre, fell between grid points. Each edge of
+a via1 box was rounded on its own, Magic wrote no cut into the result, and
+the drains of every MPBP and MPBN unit were left open. Via centres and the
+heights of the gate, source and drain bars are now snapped to the 5 nm grid
+before any box is drawn, so every via keeps its full size.
+
+5.13 Gate via enclosure at odd finger widths
+--------------------------------------------
+
+The single-finger units of MNBP and MNBN are 7.875 um wide, which put their
+gate vias between grid points too. The metal2 and via1 boxes were rounded
+apart, and the metal2 beyond the cut fell short of 0.085 um on one side (m2.5
+in KLayout, 4 places, and met2.5-met2.4 in Magic, 16 places, near y =
+42.8 um). The snapping of Section 5.12 removes these errors as well.
