@@ -27,9 +27,10 @@ check.
      - blocks rows
      - The CMFB drives the sink-side tail MT2, so a rising output common mode
        raises the sink current.
-     - svma_loop checks the sign of both return ratios at 10 Hz and prints
-       -180 when a loop is positive (row svma_cm_stability); transfer
-       headroom rows.
+     - svma_loop checks the sign of both return ratios at 10 Hz and fails a
+       margin over 180 degrees (row svma_cm_stability); the planted fault
+       cmfb_source_tail of the modulator's configuration must fail that row;
+       transfer headroom rows.
    * - R2
      - The SVMA turns off and its outputs precharge on the fall of P2, so
        charge leaves Ci1 through Cs1 (1.8 % a cycle costs 3.5 dB SQNR).
@@ -42,9 +43,10 @@ check.
      - Cg switched like Cs1 gives +g, 80.8 dB SQNR, and no DC row sees it.
      - blocks SNDR, silent
      - Cg is cross-coupled: CgP samples Y2P and is dumped into SN.
-     - The model bench is to measure g with its sign and feed the sndr row,
-       and a planted fault that swaps the coupling must fail sndr. Neither is
-       built yet; both are on the pending list.
+     - The resonator bench measures g and a1 with their signs (row
+       resonator, every corner, schematic and extracted integrator1). The
+       model bench that feeds g to the sndr row and the planted fault that
+       swaps the coupling are not built yet and are on the pending list.
    * - R4
      - A PMOS input pair at a 0.9 V summing node needs 0.87 V at ss_cold and
        1.62 V, and half the amplifier is off.
@@ -133,10 +135,9 @@ Both hold for the plan and are kept here.
      - blocks SNDR, silent
      - g, with its sign, is measured on the extracted integrator1 at every
        corner and held to 4e-4 to 8e-4 in its analog configuration.
-     - The resonator bench measures g and a1 with their signs (row
-       resonator, schematic, every corner, in the modulator's
-       configuration); the row on the extracted integrator1 follows the
-       layout.
+     - Row resonator_extracted of the integrator1 configuration (extracted,
+       every corner, 6.5e-4 to 7.4e-4), beside row resonator on the
+       schematic level.
 
 3. First simulation of the whole circuit
 ========================================
@@ -161,9 +162,10 @@ The first transistor build showed that the settling budget was linear.
      - blocks rows
      - A = B + C with a moderate B/C, a short class-AB core, tails on before
        the DAC step, damping judged at the peak.
-     - int1_settle at every corner (row int1_settling) and the transfer
-       headroom rows, both pending; overshoot and summing-node excursion
-       are still to be printed.
+     - int1_settle at every corner prints error, overshoot and summing-node
+       excursion and runs v opposite to u (rows int1_settling and
+       int1_settling_extracted); transfer headroom rows. The overshoot is
+       still 230 to 300 %, and A = B + C was not adopted (pending).
 
 4. Review of the revised plan
 =============================
@@ -203,13 +205,16 @@ the loop equations. Five findings held.
      - blocks sndr
      - Core lengths the shortest that keep the whole SVMA's flicker from
        .noise inside its line; chopping at fs/2 as the fallback.
-     - Model bench's flicker estimate and the sndr row, both pending.
+     - svma_noise prints the whole SVMA's flicker from .noise (row
+       svma_flicker, pending at 150 times the line); the model bench and
+       the sndr row are pending.
    * - R18
      - The peak-ratio design point sits on its own bound while the first
        build realised about half of its Equation (3) peak.
      - blocks svma_peak_current
      - A bound near 7 so that 4 holds at ss_hot.
-     - svma_slew at every corner (row svma_peak_current, pending).
+     - svma_slew at every corner (row svma_peak_current, 4.28 at ss_hot on
+       the schematic).
    * - R19
      - 25 runs of 256 cycles at 6.3 CPU-minutes take about 109 minutes on
        a 2-core machine before the model's own runs.

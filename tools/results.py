@@ -35,7 +35,7 @@ def main():
         table = {}
         with open(path, newline="") as handle:
             for entry in csv.DictReader(handle):
-                corner = entry["where"].split(",")[0].strip()
+                corner = entry["where"].replace(",", " ").split()[0]
                 corner = corner.split("_sample")[0]
                 value = float(entry["value"])
                 key = entry["row"]

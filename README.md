@@ -36,59 +36,62 @@ scale:
 
 ## 2. Results
 
-Every figure below is a schematic figure from one sign-off run,
-`signoff run signoff/chord.toml` through `make test` on a clean clone
-(bench named in the second column). Nothing here comes from the model or an
-extracted layout yet. The typical value is given beside the worst over the
-corners that the row names, and the rows not met are on the pending list.
+The figures below come from one sign-off run of every configuration
+(`make test` on 2026-12-22, commit after the merge of the redesigned SVMA
+layout), printed by `python3 tools/results.py`. In the chord configuration
+svma is the extracted layout and every other block is its schematic (the
+netlist column of that table reads "schematic" for the whole
+configuration); svma and integrator1 are extracted whole. Rows at several
+inputs give the worst input at each corner, and mismatch rows give three
+sigma of 30 samples at tt. Nothing here comes from the model, which is not
+built yet. The rows not met are on the pending list with their causes.
 
-| Row | Bench | tt | Worst (corner) | Limit | Status |
-|---|---|---|---|---|---|
-| convert_typical | convert | 0.00 % FS | tt only | <= 1 % FS | met |
-| power | convert | 546 uW | tt only | <= 900 uW | met |
-| transfer_error | transfer | 0.00 % FS | 0.39 % FS (ff_cold, -0.6 V) | <= 2 % FS | met |
-| transfer_order | transfer | 1 | 1 | = 1 | met |
-| int1_headroom | transfer | 0.030 V | 0.019 V (ff_cold, -0.3 V) | >= 0.3 V | pending |
-| int2_headroom | transfer | 0.217 V | 0.174 V (ss_cold, +0.6 V) | >= 0.3 V | pending |
-| int1_settling | int1_settle | 1.01 % | 18.1 % (ss_cold) | <= 0.05 % | pending |
-| svma_gain | svma_gain | 63.0 dB | 57.9 dB (ss_hot) | >= 55 dB | met |
-| svma_peak_current | svma_slew | 3.74 | 3.48 (ss_hot) | >= 4 | pending |
-| svma_offset (stretch) | svma_offset | 15.9 mV, 3 sigma of 30 | tt only | <= 5 mV | printed |
-| svma_diff_stability | svma_loop | 58.2 deg | 47.8 deg (ff_cold) | >= 45 deg | met |
-| svma_cm_stability | svma_loop | 58.9 deg | 53.1 deg (ff_cold) | >= 45 deg | met |
-| ota2_diff_stability | ota2_loop | 79.7 deg | 78.4 deg (ff_cold) | >= 45 deg | met |
-| ota2_cm_stability | ota2_loop | 83.6 deg | 82.9 deg (ff_cold) | >= 45 deg | met |
-| bias_startup | bias_start | 0 us | 0 us (every corner) | <= 10 us | met |
-| comparator_delay | comparator | 0.99 ns | 1.56 ns (ss_cold) | <= 4.5 ns | met |
-| comparator_decisions | comparator | 0 | 0 | 0 | met |
-| phase_gap | phase_gen | 3.33 ns | 1.95 ns (ff_cold) | >= 1.5 ns | met |
-| precharge_gap | phase_gen | 3.45 ns | 1.95 ns (ff_cold) | >= 1.5 ns | met |
-| phase2_width | phase_gen | 72.8 ns | 68.8 ns (ss_cold) | >= 65 ns | met |
-| input_switch | tgate | 457 Ohm | 2400 Ohm (ss_cold) | <= 4500 Ohm | met |
-| summing_switch | tgate | 794 Ohm | 1076 Ohm (ss_hot) | <= 1250 Ohm | met |
+| Row | Configuration | Netlist | tt | ss_hot | ss_cold | ff_cold | Limit |
+|---|---|---|---|---|---|---|---|
+| int1_settling | chord | schematic | 0.1416 | 0.08019 | 0.2159 | 0.9743 | <= 0.05 % |
+| svma_gain | chord | schematic | 62.93 | 60.42 | 65.68 | 64.68 | >= 55 dB |
+| svma_peak_current | chord | schematic | 3.78 | 3.634 | 5.161 | 4.236 | >= 4 x |
+| svma_offset | chord | schematic | 24.49 |  |  |  | <= 5 stretch mV |
+| convert_typical | chord | schematic | 2.776e-15 |  |  |  | <= 1 % FS |
+| transfer_error | chord | schematic | 0.3906 | 0.3906 | 0.3906 | 0.3906 | <= 2 % FS |
+| transfer_order | chord | schematic | 1 | 1 | 1 | 1 | >= 1 1 = true |
+| int1_headroom | chord | schematic | 0.05523 | 0.0817 | 0.09816 | 0.02901 | >= 0.3 V |
+| int2_headroom | chord | schematic | 0.5368 | 0.1671 | 0.4694 | 0.6456 | >= 0.3 V |
+| power | chord | schematic | 509.6 |  |  |  | <= 900 uW |
+| svma_diff_stability | chord | schematic | 56.57 | 64.37 | 58.64 | 44.79 | >= 45 deg |
+| svma_cm_stability | chord | schematic | 57.59 | 60.97 | 67.24 | 55.2 | >= 45 deg |
+| ota2_diff_stability | chord | schematic | 79.75 | 81.07 | 80.59 | 78.38 | >= 45 deg |
+| ota2_cm_stability | chord | schematic | 83.68 | 84.25 | 84.06 | 82.97 | >= 45 deg |
+| bias_startup | chord | schematic | 0 | 0 | 0 | 0 | <= 10 us |
+| comparator_delay | chord | schematic | 0.9907 | 1.369 | 1.564 | 0.76 | <= 1.8 ns |
+| comparator_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 errors |
+| phase_gap | chord | schematic | 3.304 | 5.497 | 5.128 | 1.948 | >= 1.5 ns |
+| precharge_gap | chord | schematic | 3.931 | 6.835 | 5.961 | 2.27 | >= 1.5 ns |
+| phase2_width | chord | schematic | 72.8 | 69.11 | 68.8 | 74.95 | >= 65 ns |
+| hold_window | chord | schematic | 69.82 | 64.27 | 63.32 | 73.08 | >= 63 ns |
+| hold_release | chord | schematic | 1.271 | 2.018 | 2.123 | 0.8206 | >= 0.5 ns |
+| decision_window | chord | schematic | 4.725 | 7.873 | 9.262 | 2.811 | >= 2.6 ns |
+| svma_flicker | chord | schematic | 6.556e-09 | 7.79e-09 | 4.171e-09 | 4.859e-09 | <= 4e-11 V^2 |
+| input_switch | chord | schematic | 456.7 | 1312 | 2400 | 206.1 | <= 4500 Ohm |
+| summing_switch | chord | schematic | 794.4 | 1076 | 1044 | 301.1 | <= 1250 Ohm |
+| resonator | chord | schematic | 0.0006202 | 0.0006754 | 0.0006846 | 0.0005721 | >= 0.0004 <= 0.0008 1 |
+| comparator_offset | chord | schematic | 6.477 |  |  |  | <= 10 mV |
+| svma_gain_extracted | svma | layout | 62.93 | 60.42 | 65.68 | 64.68 | >= 55 dB |
+| int1_settling_extracted | integrator1 | layout | 0.1454 | 0.528 | 0.08595 | 0.04565 | <= 0.05 % |
+| resonator_extracted | integrator1 | layout | 0.0006836 | 0.000731 | 0.0007425 | 0.0006462 | >= 0.0004 <= 0.0008 1 |
 
-Every 256-cycle mean of the transfer bench lands on its ideal count but one
-(ff_cold at -0.6 V, one count off). The bias branches settle inside the
-10 us supply ramp at every corner (last branch at 9.6 us, ss_cold), so the
-start-up figure after the ramp is zero. The SNDR, model agreement and
-decimator rows have no bench yet.
+The schematic svma meets int1_settling (0.029 to 0.046 %), svma_peak_current
+(4.28 to 7.18) and svma_diff_stability (52.0 deg at ff_cold) at every corner
+(signoff sim of each bench with --schematic, see doc/design_notes.rst,
+Section 1), so the misses of those rows in the table come from the layout's
+parasitics. The transfer means all lie within one count of their ideal.
 
-The CPU time of each bench at tt was taken from `signoff sim
-signoff/chord.toml BENCH --corner tt` on one core per run.
-
-| Bench | CPU time at tt |
-|---|---|
-| convert, one 256-cycle run | 7.4 min |
-| transfer, one 256-cycle point (+0.6 V) | 6.7 min |
-| int1_settle | 23 s |
-| svma_offset, 30 samples | 19 s |
-| svma_slew | 10 s |
-| phase_gen | 7 s |
-| comparator | 3 s |
-| svma_loop, svma_gain, bias_start, ota2_loop, tgate | 2 s each or less |
-
-The whole `make test` took 156 CPU-minutes and 23 minutes of wall time on
-8 cores, almost all of it in the 21 modulator runs.
+Each 256-cycle modulator run took 7.1 to 10.8 CPU-minutes in this run
+(wall time of each single-threaded run with eight side by side), against
+4.2 to 4.35 CPU-minutes with the schematic svma: the extracted svma doubles
+the time. The whole `make test` took about 31 minutes of wall time on
+8 cores and about 200 CPU-minutes, nearly all of it in the 21 modulator
+runs.
 
 ## 3. Using it
 
@@ -97,10 +100,15 @@ The make targets are listed below.
 | Command | Does |
 |---|---|
 | `make sim` | the typical conversion of +0.4 V over 256 cycles; prints the mean, its error and the power |
-| `make test` | builds every netlist from source, runs `signoff run` on each configuration in signoff/ and prints the pending list |
+| `make test` | builds every netlist and the layout from source, runs `signoff run` on each configuration in signoff/ and prints the pending list |
 | `make netlist` | xschem netlists of the leaf cells in build/xschem |
+| `make layout` | svma and integrator1 drawn by layout/integrator1.tcl into build/layout, with the LVS source of integrator1 |
+| `make pictures` | doc/svma_layout.png and doc/integrator1_layout.png from the layout |
+| `make crossings` | each block's shortest bench at four corner crossings, outside CI; writes doc/crossings.rst |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
+`python3 tools/results.py` prints the results table of Section 2 from the
+last sign-off run.
 
 ## 4. Tools
 
@@ -112,8 +120,10 @@ machine.
 | signoff | the project's sign-off; only a last line of SIGNOFF PASS is signed off, and SIGNOFF OPEN means every failure is on the pending list |
 | ngspice 45 | every transistor bench |
 | xschem 3.4.7 | netlists of the leaf cells |
+| Magic, netgen | layout of svma and integrator1, extraction and LVS (through signoff) |
+| KLayout Python module ($PYTHON_EXE) | the layout pictures |
 | SKY130A PDK ($PDK_ROOT) | devices and models |
-| make, git | the build |
+| make, git, Python 3.11 or later | the build and the scripts |
 
 ## 5. Layout of the tree
 
@@ -123,6 +133,10 @@ The sources are arranged as follows.
 |---|---|
 | xschem/ | leaf cells: svma, fc_ota, comparator, phase_gen, bias, tgate |
 | spice/ | SPICE levels integrator1, integrator2, chord |
+| layout/ | the Magic script of svma and integrator1, and the picture script |
 | benches/ | ngspice testbenches |
-| signoff/ | the configuration, the locked limits and the pending list |
-| doc/ | design review and design notes |
+| signoff/ | the configurations (chord, svma, integrator1), the locked limits and the pending list |
+| crossings/ | the configuration of the corner crossings, run outside CI |
+| tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
+| tools/ | the crossings and results scripts |
+| doc/ | design review, design notes, crossings table, layout pictures |
