@@ -89,8 +89,8 @@ parasitics. The transfer means all lie within one count of their ideal.
 Each 256-cycle modulator run took 7.1 to 10.8 CPU-minutes in this run
 (wall time of each single-threaded run with eight side by side), against
 4.2 to 4.35 CPU-minutes with the schematic svma: the extracted svma doubles
-the time. The whole `make test` took about 31 minutes of wall time on
-8 cores and about 200 CPU-minutes, nearly all of it in the 21 modulator
+the time. The whole `make test` took 30 minutes of wall time on
+8 cores and 198 CPU-minutes of user time (clean clone, empty HOME), nearly all of it in the 21 modulator
 runs.
 
 ## 3. Using it
