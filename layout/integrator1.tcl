@@ -125,34 +125,39 @@ proc rect {layer x0 y0 x1 y1} {
     paint $layer
 }
 
+# a box of half sizes hx by hy about a point already on the grid
+proc centred {layer x y hx hy} {
+    rect $layer [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]
+}
+
 # via1 with its 0.03 um surround along x (h) or y (v)
 proc via1 {x y dir} {
     set x [grid $x]
     set y [grid $y]
     if {$dir eq "h"} {
-        rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+        centred metal1 $x $y 0.16 0.13
     } else {
-        rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+        centred metal1 $x $y 0.13 0.16
     }
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    centred metal2 $x $y 0.13 0.16
+    centred via1   $x $y 0.13 0.13
 }
 
 proc via2 {x y} {
     set x [grid $x]
     set y [grid $y]
-    rect metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    centred metal2 $x $y 0.2 0.2
+    centred metal3 $x $y 0.2 0.2
+    centred via2   $x $y 0.14 0.14
 }
 
 # the m3 pad is 0.5 um a side for the minimum area rule
 proc via3 {x y} {
     set x [grid $x]
     set y [grid $y]
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-    rect via3   [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    centred metal3 $x $y 0.25 0.25
+    centred metal4 $x $y 0.2 0.2
+    centred via3   $x $y 0.16 0.16
 }
 
 proc instance_box {name} {
