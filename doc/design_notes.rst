@@ -392,6 +392,45 @@ int1_settling reads 0.098 % at ss, 85 C and 1.62 V with low passives. Their
 causes have not been examined yet. Every other row of the block benches holds at the four
 crossings.
 
+2.9 Second-integrator swing at ss_hot
+-------------------------------------
+
+The int2_headroom row read 0.167 V at ss_hot and +0.6 V in the sign-off run
+(transfer, extracted svma). The same deck run again outside signoff took
+another valid path (mean 0.742 against 0.750) and read 0.297 V, so the figure
+at this point moves by more than 0.1 V with the loop's trajectory. In that
+second run (waveform of y1 and y2 over 256 cycles) the settled second
+integrator, read 5 ns before each phase edge, spans -0.16 to +0.64 V
+differential, 0.8 of full scale against the 0.70 of the plan's behavioural
+run, with its common mode at 0.895 V. Y2P then tops out at 1.217 V, 0.40 V
+below the 1.62 V rail. Every cycle, 4.7 ns after CLK rises, both outputs
+jump upward by 0.08 to 0.12 V and settle again within 20 ns, and that
+transient sets the row.
+
+A 24-cycle copy of the deck at ss_hot and +0.6 V (schematic svma, saving the
+bias lines, CKC, EN and the CMFB node of the fc_ota) placed the jump at the
+fall of CKC, EN and P2D, which coincide. Two attempts followed, and the next
+table lists them with the mean common-mode jump of y2 over cycles 4 to 25.
+
+=======  ==================================================  ===============  ======================================
+Attempt  Change                                              Jump of y2 CM    Result
+=======  ==================================================  ===============  ======================================
+0        as built                                            0.108 V          VBN falls 28 mV as the SVMA tails open
+1        2 pF and 4 pF of MIM from VBN to VSS in bias        0.108 V          VBN moves 4 mV, the jump stays
+2        comparator input pair MINP/MINN 8/0.5 for 16/0.5    0.068 V          comparator_offset 10.02 mV at tt
+=======  ==================================================  ===============  ======================================
+
+Attempt 1 showed that the shared VBN line is not the path. Attempt 2 showed
+that the jump is the comparator's kickback: when CKC falls, the StrongARM
+precharges DP and DN to VDD and the channel charge of its input pair returns
+to the y2 nodes, which see only about 0.35 pF at that instant. A pair of the
+same area at L = 1 (8/1) jumped 0.097 V, so the channel charge and not the
+overlap carries it. The smaller pair missed the comparator_offset row (10.02
+mV at three sigma of 30 samples, 30 fixed seeds, tt), so it was not adopted,
+and the row stays pending. A remedy that keeps the pair's area has to keep
+that charge off the y2 nodes, for example an input switch that opens ahead of
+the comparator's reset.
+
 3. Simulator traps
 ==================
 
