@@ -61,9 +61,9 @@ set svma_rows {
     {MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3}
     {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP}
     {MQNP MQN3 MCNP MCNN MCNN MCNP MQNN}
+    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
     {MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP}
     {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3}
-    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
     {CCP RTIE CCN}
 }
 set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}
@@ -226,6 +226,15 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     via2 $cx [expr {$yg + 0.5}]
     stub $gate $cx [expr {$yg + 0.5}]
 
+    # Short gates with several fingers have their poly contacts alternately at
+    # top and bottom, so the lower bar is tied to the gate by a metal3 spine.
+    if {$nf > 1 && $l < 0.26} {
+        set yb [grid [expr {$bottom - $gap - 0.115}]]
+        via1 $cx $yb h
+        via2 $cx $yb
+        rect metal3 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] [expr {$yg + 0.7}]
+    }
+
     # source and drain bars on metal2
     set xs [expr {$cx - $stub_step}]
     set xd [expr {$cx + $stub_step}]
@@ -361,8 +370,7 @@ proc place_row {row_units x0 y0} {
     return $x1
 }
 
-# fingers of a device shared over its units; short gates take single-finger
-# units, since the kit interleaves their contacts top and bottom
+# fingers of a device shared over its units
 proc expand_row {devices names} {
     array set count {}
     foreach name $names {incr count($name)}
@@ -379,13 +387,7 @@ proc expand_row {devices names} {
         if {$fingers % $count($name) != 0} {error "$name: $fingers fingers over $count($name) units"}
         set nf [expr {$fingers / $count($name)}]
         set wf [expr {round(double($w) / $fingers * 200.0) * 0.005}]
-        if {$l < 0.26} {
-            for {set k 1} {$k <= $nf} {incr k} {
-                lappend row_units [list ${name}_${index}_$k $model $wf $l 1 $drain $gate $source $bulk]
-            }
-        } else {
-            lappend row_units [list ${name}_$index $model $wf $l $nf $drain $gate $source $bulk]
-        }
+        lappend row_units [list ${name}_$index $model $wf $l $nf $drain $gate $source $bulk]
     }
     return $row_units
 }
