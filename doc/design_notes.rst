@@ -458,9 +458,13 @@ svma and integrator1 are drawn by layout/integrator1.tcl. Every transistor is
 a kit device with its own guard ring, the rings of a row are joined by a
 metal1 rail, and each terminal rises on metal3 to a metal2 track in the
 channel above its row. Pairs are split into units placed mirrored about the
-centre of their row. The figures below are from `signoff run
+centre of their row. A net with tracks in more than one channel meets a
+metal3 trunk in the column left of the rows. The tracks of a channel and the
+trunks follow one order list (svma_order), which keeps the two nets of a
+differential pair one slot apart and the clocks and outputs off the bias and
+common-mode nets. The figures below are from `signoff run
 signoff/svma.toml --only drc,lvs` and the same run of integrator1.toml, on
-the drawn layout.
+the drawn layout, unless a note names another run.
 
 5.1 Finger width cut by integer division
 ----------------------------------------
@@ -491,8 +495,8 @@ now, and the lower contacts are joined by a bar of their own.
 
 For gates under 0.26 um the kit alternates the poly contacts between top and
 bottom when a device has more than one finger, so the upper gate bar missed
-half of them. Such devices (MS1, MS2, MCNP, MCNN, MBPP, MBPN) are drawn as
-single-finger units.
+half of them. Such devices (MS1, MS2, MCNP, MCNN, MBPP, MBPN) were drawn as
+single-finger units until the change of Section 5.14.
 
 5.5 Metal3 near the MIM top plates
 ----------------------------------
@@ -579,3 +583,115 @@ gate vias between grid points too. The metal2 and via1 boxes were rounded
 apart, and the metal2 beyond the cut fell short of 0.085 um on one side (m2.5
 in KLayout, 4 places, and met2.5-met2.4 in Magic, 16 places, near y =
 42.8 um). The snapping of Section 5.12 removes these errors as well.
+
+5.14 Cascodes and short gates in shared diffusion
+-------------------------------------------------
+
+The first drawn SVMA was 27,258 um2 with 1,557 fF of wiring capacitance (sum
+of the C elements of `signoff extract signoff/svma.toml svma`). The NMOS
+cascodes were drawn as 48 single-finger units (Section 5.4) at the two ends of
+a 150 um row, so OUTP, OUTN, DNP and DNN ran across the cell, and each unit
+carried a full drain and source of its own. Devices with gates under 0.26 um
+are now drawn with all their fingers in one unit. The kit puts the poly
+contacts of such a device alternately at top and bottom, so the lower
+contact bar is tied to the gate by a metal3 spine over the device centre,
+0.5 um clear of the source and drain stubs. MCNP and MCNN sit side by side
+(ABBA, 12 fingers a unit), and the PMOS cascode row moved next to the NMOS
+cascode row.
+
+The cell became 14,422 um2 with 1,279 fF of wiring. OUTP fell from 239 to
+155 fF and DNP from 148 to 75 fF, but the mirror nodes kept theirs (XPP 66,
+XPN 71, XNP 53, FP 56 fF), and so did the coupling between the two nodes of
+each pair (XPP to XPN 16.7 fF, XNP to XNN 14.8 fF, FP to FN 15.8 fF), because
+the tracks were ordered by name. DRC and LVS are clean on svma and
+integrator1. The rows did not move, so the change was kept as the base of
+the next attempts. The figures of every attempt are in Section 5.17.
+
+5.15 Pairs apart and rows in signal order
+-----------------------------------------
+
+The tracks of a channel and the trunks now follow an order list in which
+the two nets of a pair have one free slot between them, and the mirror
+nodes get the trunks next to the cell. The rows follow the signal: the
+CMFB capacitors, the NMOS cascodes, the NMOS mirror, the flip mirror, the
+input pairs with their tails (one row), the PMOS mirror and the PMOS
+cascodes. The cell is 17,924 um2 with 1,284 fF of wiring. XPP fell to 46 fF,
+XNP to 29 fF and FP to 39 fF, and the pair couplings to 5.3 fF (XPP to XPN),
+3.9 fF (XNP to XNN) and 4.3 fF (FP to FN). svma_loop at ff_cold then met its
+row and svma_slew at ss_hot its peak ratio, but int1_settle at ff_cold read
+2.02 %.
+
+The waveform of that run (a copy of its deck that writes the output and its
+common mode) shows a second large swing after the slew. At ff_cold the
+schematic output settles by 436 ns in the second step, while the drawn one
+rings with a period of about 16 ns, differential and common mode together,
+and is still 12 mV off at the end of the window. The same deck was run with
+the C elements of chosen nets removed from the extracted netlist, side -1,
+short run only, and its second step was compared with the long run. Removing
+all of them brought it within 0.02 %, and removing only those on CMC, CMG,
+VCM, VCASN, VCASP, VBN, HOLD, HOLDB, EN and ENB within 0.01 %. Removing those
+of the mirror nodes alone made it worse (6.6 %). In
+the extraction, HOLDB coupled 16.0 fF into VBN, EN 14.5 fF into CMG, and
+OUTN 29.9 fF into CMC against 12.1 fF from OUTP, all from tracks and trunks
+that sat side by side in name order. VBN and CMG are high-impedance bias
+nodes, and HOLDB and EN switch at the start of the integration phase.
+
+5.16 Clocks and outputs off the bias nets
+-----------------------------------------
+
+The order list now puts VDD and VSS on either side of the outputs, and a
+free slot between the outputs and the common-mode and bias nets and between
+those and the clocks (HOLD, HOLDB, EN, ENB). HOLDB to VBN fell to 1.7 fF, EN
+to CMG to 1.8 fF, and CMC takes 12.1 fF from OUTP and 16.2 fF from OUTN. The
+cell is 18,873 um2 with 1,280 fF of wiring, and DRC and LVS are clean on svma
+and integrator1. int1_settle at ff_cold improved to 0.47 %, and svma_loop at
+ff_cold still meets its row, but tt and ss_cold got worse and the peak ratio
+at ss_hot fell back under 4.
+
+The int1_settle waveforms show two different errors. At ff_cold the output
+still rings after the slew (5 mV off at 460 ns, period about 20 ns). At
+ss_cold the output is flat from 288 ns on, but both signs read low by the
+same 0.8 mV in every step, an offset that the ten-times-longer run does not
+have. The output common mode ends at 0.847 V in that window, and the
+common-mode error turns into a differential one through the parasitics that
+differ between the halves. The largest of them are at the inputs: INP takes
+10.7 fF from FN against 3.0 fF from INN to FP, and INN takes 6.5 fF from TS1
+against 3.6 fF from INP to TS2. They come from the order list, in which FN lies
+next to INP in the input channel and in the trunks. Removing the INP to FN
+and INN to FP elements from the extracted netlist lowered the offset from
+0.80 to 0.36 mV at ss_cold (same short-run deck). This attempt is the one
+kept. The next change is to make the neighbours of each pair alike, with a
+rail or a free slot between adjacent pairs (the channel is then one slot
+taller for every pair), and to draw the CMFB capacitors mirrored so that
+CMC sees OUTP and OUTN alike.
+
+5.17 Figures of the layout attempts
+-----------------------------------
+
+The next table gives area, wiring capacitance and the rows for each attempt.
+Settling, peak ratio and phase margin are from `signoff sim
+signoff/chord.toml BENCH --corner C` with the extracted svma and the other
+blocks from the schematic, and the last settling row from `signoff sim
+signoff/integrator1.toml int1_settle --corner ss_hot` on the whole
+extracted integrator1. The first column is the layout before Section 5.14,
+with the figures of the sign-off run, and the schematic column is from
+Section 1.1.
+
+===============================  =========  =========  =========  =========  =========  =========
+Figure                           Before     5.14       5.15       5.16       Schematic  Limit
+===============================  =========  =========  =========  =========  =========  =========
+svma area (um2)                  27,258     14,422     17,924     18,873
+Wiring capacitance (fF)          1,557      1,279      1,284      1,280
+int1_settle ff_cold (%)          0.974      1.000      2.021      0.471      0.030      0.05
+int1_settle ss_cold (%)          0.216      0.221      0.405      0.449      0.046      0.05
+int1_settle tt (%)               0.142      0.142      0.123      0.198      0.029      0.05
+svma_slew ss_hot peak ratio      3.63       3.67       4.65       3.85       4.28       4
+svma_loop ff_cold diff PM (deg)  44.8       44.0       46.6       46.7       52.0       45
+integrator1 ss_hot (%)           0.528      0.500      0.436      0.601                 0.05
+===============================  =========  =========  =========  =========  =========  =========
+
+The settling figures do not follow the wiring capacitance. Small changes of
+the parasitics move the phase of the ringing at the end of the window and
+the short-run offset, so the rows stay several times over their limit in
+every attempt, while the schematic meets them with little margin
+(overshoot_pct near 300 % on both).

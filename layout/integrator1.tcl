@@ -55,18 +55,29 @@ set svma_devices {
 # SVMA rows, bottom first
 # -----------------------------------------------------------------------------
 # Each pair is split into units that sit mirrored about the centre of the row,
-# so both sides of a pair share one centroid.
+# so both sides of a pair share one centroid. The rows follow the signal, so a
+# net between two stages crosses one channel.
 set svma_rows {
-    {MS1 MT1 MT2 MS2}
-    {MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3}
-    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP}
-    {MQNP MQN3 MCNP MCNN MCNN MCNP MQNN}
-    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
-    {MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP}
-    {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3}
     {CCP RTIE CCN}
+    {MQNP MQN3 MCNP MCNN MCNN MCNP MQNN}
+    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP}
+    {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3}
+    {MS1 MT1 MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3 MT2 MS2}
+    {MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP}
+    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
 }
 set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}
+
+# Order of the channel tracks and of the trunks, the mirror nodes nearest the
+# cell. The two nets of a pair get a free slot between them, because their
+# coupling counts twice for the differential signal. The bias and common-mode
+# nets are high-impedance, so the outputs and the clocks are kept off them by
+# a rail or a free slot (-).
+set svma_order {
+    {XPP XPN} {XNP XNN} {FP FN} {SPP SPN} {SNP SNN} {INP INN} {TS1 TS2}
+    {TT1 TT2} {DPP DPN} {DNP DNN} VDD {OUTP OUTN} VSS - CMC CMG VBN VCM
+    VCASN VCASP - HOLD HOLDB EN ENB
+}
 
 # -----------------------------------------------------------------------------
 # Switch unit and integrator rows
@@ -400,10 +411,13 @@ proc expand_row {devices names} {
 proc channel {y0 {order {}}} {
     global stubs tracks pitch
     set nets [lsort -unique [lmap s $stubs {lindex $s 0}]]
-    set ordered [concat [lmap n $order {expr {$n in $nets || [string match *#* $n] ? $n : [continue]}}] \
-                        [lmap n $nets {expr {$n in $order ? [continue] : $n}}]]
+    set ordered [concat [spread $order $nets] [lmap n $nets {expr {$n in [concat {*}$order] ? [continue] : $n}}]]
     set y [expr {$y0 + 0.5}]
     foreach net $ordered {
+        if {$net eq "-"} {
+            set y [expr {$y + $pitch}]
+            continue
+        }
         set xs [lmap s $stubs {expr {[lindex $s 0] eq $net ? [lindex $s 1] : [continue]}}]
         foreach s $stubs {
             lassign $s snet sx sy
@@ -419,24 +433,46 @@ proc channel {y0 {order {}}} {
     return [expr {$y - $pitch + 0.5}]
 }
 
+# Nets of the order list that are present, a pair given as {A B} with a free
+# slot (-) between its nets when both are present, and the free slots that
+# stand between present nets.
+proc spread {order nets} {
+    set result {}
+    foreach item $order {
+        if {$item eq "-"} {
+            if {[llength $result] && [lindex $result end] ne "-"} {lappend result -}
+            continue
+        }
+        set present [lmap n $item {expr {$n in $nets || [string match *#* $n] ? $n : [continue]}}]
+        if {[llength $present] == 2} {
+            lappend result [lindex $present 0] - [lindex $present 1]
+        } else {
+            lappend result {*}$present
+        }
+    }
+    if {[lindex $result end] eq "-"} {set result [lrange $result 0 end-1]}
+    return $result
+}
+
 # Tracks of a net in two or more channels, and the ports, meet a metal3 trunk
 # in a column starting at x0 and growing by dir. Shield tracks (NET#k) run
 # over the whole channel and join the trunk of NET.
-proc trunks {x0 dir ports {reach {}}} {
+proc trunks {x0 dir ports {reach {}} {order {}}} {
     global tracks extents
     set count [dict create]
     foreach t $tracks {
         set net [lindex [split [lindex $t 0] #] 0]
         dict incr count $net
     }
-    set names [lsort [dict keys $count]]
+    set needed [lmap net [lsort [dict keys $count]] {
+        expr {[dict get $count $net] > 1 || $net in $ports ? $net : [continue]}
+    }]
+    set names [concat [spread $order $needed] [lmap n $needed {expr {$n in [concat {*}$order] ? [continue] : $n}}]]
     set trunk_x [dict create]
     set x $x0
     foreach net $names {
-        if {[dict get $count $net] > 1 || $net in $ports} {
-            dict set trunk_x $net $x
-            set x [expr {$x + $dir * 0.9}]
-        }
+        if {$net ne "-"} {dict set trunk_x $net $x}
+        set x [expr {$x + $dir * 0.9}]
     }
     foreach t $tracks {
         lassign $t name y tx0 tx1
@@ -495,9 +531,9 @@ foreach names $svma_rows {
     set row_units [expand_row $devices $names]
     set x1 [place_row $row_units 0.0 $y]
     set right [expr {max($right, $x1)}]
-    set y [expr {[channel [expr {[lindex $extents 3] + 0.6}]] + $row_gap}]
+    set y [expr {[channel [expr {[lindex $extents 3] + 0.6}] $svma_order] + $row_gap}]
 }
-set svma_trunks [trunks -1.0 -1 $svma_ports -1.0]
+set svma_trunks [trunks -1.0 -1 $svma_ports -1.0 $svma_order]
 select top cell
 set svma_box [lmap value [box values] {expr {$value / 200.0}}]
 
