@@ -8,10 +8,10 @@
 # W and L in um as in the schematic. fingers is the drawn finger count; the
 # fingers of a device are shared out evenly among its units in the rows below.
 set svma_devices {
-    MI1   nfet_01v8_lvt   12     6     2   XPP   INP    TS1   VSS
-    MI2   nfet_01v8_lvt   12     6     2   XPN   INN    TS1   VSS
-    MI3   nfet_01v8_lvt   12     6     2   FN    INP    TS2   VSS
-    MI4   nfet_01v8_lvt   12     6     2   FP    INN    TS2   VSS
+    MI1   nfet_01v8_lvt   6      6     2   XPP   INP    TS1   VSS
+    MI2   nfet_01v8_lvt   6      6     2   XPN   INN    TS1   VSS
+    MI3   nfet_01v8_lvt   6      6     2   FN    INP    TS2   VSS
+    MI4   nfet_01v8_lvt   6      6     2   FP    INN    TS2   VSS
     MS1   nfet_01v8_lvt   10     0.15  2   TS1   EN     TT1   VSS
     MS2   nfet_01v8_lvt   10     0.15  2   TS2   EN     TT2   VSS
     MT1   nfet_01v8       14     1     2   TT1   VBN    VSS   VSS
@@ -19,11 +19,11 @@ set svma_devices {
     MNAP  nfet_01v8       4      0.25  2   XNP   XNP    SNP   VSS
     MNBP  nfet_01v8       15.75  0.25  2   SNP   XNN    VSS   VSS
     MNCP  nfet_01v8       0.5    0.5   1   SNP   XNP    VSS   VSS
-    MNOP  nfet_01v8       12.8   0.25  2   DNP   XNP    VSS   VSS
+    MNOP  nfet_01v8       16     0.25  2   DNP   XNP    VSS   VSS
     MNAN  nfet_01v8       4      0.25  2   XNN   XNN    SNN   VSS
     MNBN  nfet_01v8       15.75  0.25  2   SNN   XNP    VSS   VSS
     MNCN  nfet_01v8       0.5    0.5   1   SNN   XNN    VSS   VSS
-    MNON  nfet_01v8       12.8   0.25  2   DNN   XNN    VSS   VSS
+    MNON  nfet_01v8       16     0.25  2   DNN   XNN    VSS   VSS
     MCNP  nfet_01v8_lvt   250    0.25  24  OUTP  VCASN  DNP   VSS
     MCNN  nfet_01v8_lvt   250    0.25  24  OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   5      0.15  1   OUTP  HOLD   VCM   VSS

@@ -21,13 +21,13 @@ C {ipin.sym} -300 210 0 0 {name=p12 lab=HOLDB}
 C {iopin.sym} -300 240 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 270 0 0 {name=p14 lab=VSS}
 T {Input pair 1 (source side) and its tail} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MI1 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MI1 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=XPP}
 C {lab_pin.sym} -20 140 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 170 0 1 {name=l3 lab=TS1}
 C {lab_pin.sym} 20 140 0 1 {name=l4 lab=VSS}
-T {12/6 lvt: moderate inversion; a larger area buys little flicker, because the NMOS core dominates it} 80 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 140 0 0 {name=MI2 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {6/6 lvt: half the gm of 12/6, so the crossover stays below the X-node poles of the drawn cell} 80 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 140 0 0 {name=MI2 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 110 0 1 {name=l5 lab=XPN}
 C {lab_pin.sym} 540 140 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 580 170 0 1 {name=l7 lab=TS1}
@@ -46,13 +46,13 @@ C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
 T {It = 35 uA: 3.5 bias units, the lowest that holds the peak ratio at ss_hot} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
 C {lab_pin.sym} 1100 140 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 1140 170 0 1 {name=l19 lab=TS2}
 C {lab_pin.sym} 1140 140 0 1 {name=l20 lab=VSS}
 T {matched to MI1} 1200 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 140 0 0 {name=MI4 L=6 W=12 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 140 0 0 {name=MI4 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 110 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 1660 140 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 1700 170 0 1 {name=l23 lab=TS2}
@@ -118,12 +118,12 @@ C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
 C {lab_pin.sym} 580 1070 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 580 1040 0 1 {name=l62 lab=VSS}
 T {C = 0.5/0.5: the narrowest C, A/C = 8 sets the peak} 640 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.25 W=12.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.25 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
 C {lab_pin.sym} 580 890 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 580 860 0 1 {name=l66 lab=VSS}
-T {output, 4 x the balanced A/(B+C) stack, about 70 uA at rest} 640 850 0 0 0.2 0.2 {}
+T {output, 5 x the balanced stack: the CMFB then lowers Icmfb, which raises the peak ratio} 640 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 830 0 1 {name=l67 lab=XNN}
 C {lab_pin.sym} 1100 860 0 0 {name=l68 lab=XNN}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1660 1040 0 0 {name=l76 lab=XNN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l78 lab=VSS}
 T {matched to MNCP} 1760 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.25 W=12.8 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.25 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 1 {name=l79 lab=DNN}
 C {lab_pin.sym} 1660 860 0 0 {name=l80 lab=XNN}
 C {lab_pin.sym} 1700 890 0 1 {name=l81 lab=VSS}
