@@ -24,8 +24,8 @@ set svma_devices {
     MNBN  nfet_01v8       15.75  0.25  2   SNN   XNP    VSS   VSS
     MNCN  nfet_01v8       0.5    0.5   1   SNN   XNN    VSS   VSS
     MNON  nfet_01v8       16     0.25  2   DNN   XNN    VSS   VSS
-    MCNP  nfet_01v8_lvt   250    0.25  24  OUTP  VCASN  DNP   VSS
-    MCNN  nfet_01v8_lvt   250    0.25  24  OUTN  VCASN  DNN   VSS
+    MCNP  nfet_01v8_lvt   150    0.25  24  OUTP  VCASN  DNP   VSS
+    MCNN  nfet_01v8_lvt   150    0.25  24  OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   5      0.15  1   OUTP  HOLD   VCM   VSS
     MQNN  nfet_01v8_lvt   5      0.15  1   OUTN  HOLD   VCM   VSS
     MQN3  nfet_01v8_lvt   2      0.15  1   CMC   HOLD   VBN   VSS
@@ -41,8 +41,8 @@ set svma_devices {
     MPBN  pfet_01v8_lvt   66.15  0.35  8   SPN   XPP    VDD   VDD
     MPCN  pfet_01v8_lvt   1.5    0.5   1   SPN   XPN    VDD   VDD
     MPON  pfet_01v8_lvt   53.76  0.35  6   DPN   XPN    VDD   VDD
-    MCPP  pfet_01v8       240    0.5   24  DPP   VCASP  OUTP  VDD
-    MCPN  pfet_01v8       240    0.5   24  DPN   VCASP  OUTN  VDD
+    MCPP  pfet_01v8       144    0.5   24  DPP   VCASP  OUTP  VDD
+    MCPN  pfet_01v8       144    0.5   24  DPN   VCASP  OUTN  VDD
     MQPP  pfet_01v8_lvt   20     0.35  4   OUTP  HOLDB  VCM   VDD
     MQPN  pfet_01v8_lvt   20     0.35  4   OUTN  HOLDB  VCM   VDD
     MQP3  pfet_01v8_lvt   2      0.35  1   CMC   HOLDB  VBN   VDD

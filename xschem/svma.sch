@@ -198,25 +198,25 @@ C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
 C {lab_pin.sym} 1700 1400 0 1 {name=l114 lab=VDD}
 T {matched to MPOP} 1760 1390 0 0 0.2 0.2 {}
 T {Output cascodes} 2240 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=240 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 830 0 1 {name=l115 lab=OUTP}
 C {lab_pin.sym} 2220 860 0 0 {name=l116 lab=VCASP}
 C {lab_pin.sym} 2260 890 0 1 {name=l117 lab=DPP}
 C {lab_pin.sym} 2260 860 0 1 {name=l118 lab=VDD}
-T {240/0.5: wide, so the source peak does not squeeze DP to VDD and the output CM stays put while slewing} 2320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=250 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {144/0.5: the source peak without squeezing DP to VDD, narrow enough to keep the outputs and VCASP light} 2320 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=150 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1010 0 1 {name=l119 lab=OUTP}
 C {lab_pin.sym} 2220 1040 0 0 {name=l120 lab=VCASN}
 C {lab_pin.sym} 2260 1070 0 1 {name=l121 lab=DNP}
 C {lab_pin.sym} 2260 1040 0 1 {name=l122 lab=VSS}
-T {250/0.25 lvt: passes the 1.2 mA sink peak with DN above 0.2 V} 2320 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=240 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+T {150/0.25 lvt: the sink peak with DN above 0.2 V, narrow enough to keep the outputs, DN and VCASN light} 2320 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 830 0 1 {name=l127 lab=OUTN}
 C {lab_pin.sym} 2780 860 0 0 {name=l128 lab=VCASP}
 C {lab_pin.sym} 2820 890 0 1 {name=l129 lab=DPN}
 C {lab_pin.sym} 2820 860 0 1 {name=l130 lab=VDD}
 T {matched to MCPP} 2880 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=250 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=150 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1010 0 1 {name=l131 lab=OUTN}
 C {lab_pin.sym} 2780 1040 0 0 {name=l132 lab=VCASN}
 C {lab_pin.sym} 2820 1070 0 1 {name=l133 lab=DNN}
