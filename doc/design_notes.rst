@@ -12,10 +12,10 @@ named in the note.
 The SVMA keeps the topology of "A Robust 96.6-dB-SNDR 50-kHz-Bandwidth
 Switched-Capacitor Delta-Sigma Modulator for IR Imagers in Space
 Instrumentation" (Section 5, Figures 7 and 9) with NMOS input pairs only. Its
-core is short, its mirror input A stays well below B + C, the output
-cascodes are wide, and it has neither boosters nor off clamps. Figures are
-from the schematic, from `signoff sim signoff/chord.toml BENCH --corner C`,
-unless a note says that a trial netlist stood in for the schematic.
+core is short, its mirror input A stays well below B + C, and it has neither
+boosters nor off clamps. Figures are from the schematic, from `signoff sim
+signoff/chord.toml BENCH --corner C`, unless a note says that the extracted
+svma or a trial netlist stood in for the schematic.
 
 1.1 Sizing
 ----------
@@ -28,20 +28,21 @@ pfet_01v8_lvt model.
 =============================  ====================  ==============================================
 Device                         Size (um)             Reason
 =============================  ====================  ==============================================
-MI1 to MI4, lvt                12/6                  moderate inversion, gm about 0.35 mS each
+MI1 to MI4, lvt                6/6                   gm kept low for the drawn X-node poles (1.10)
 MT1, MT2 (It, Icmfb)           14/1                  35 uA, the least that keeps the peak ratio
 MF1 to MF4, pfet_01v8_lvt      30/1                  flip within 2 % over the X swing
 MNA (A)                        4/0.25                W/L 16
 MNB (B)                        15.75/0.25            W/L 63, B/C = 63
 MNC (C)                        0.5/0.5               W/L 1
-MNO (output)                   12.8/0.25             4 times the balanced stack A(B+C)/(A+B+C) = 12.8
+MNO (output)                   16/0.25               5 times the balanced stack A(B+C)/(A+B+C) = 12.8
 MPA, MPB, MPO, lvt             16.8, 66.15, 53.76    L 0.35, three times the NMOS W/L
 MPC, lvt                       1.5/0.5               three times MNC
-MCP, pfet_01v8                 240/0.5               source peak without squeezing DP to VDD
-MCN, nfet_01v8_lvt             250/0.25              1.2 mA sink peak with DN above 0.2 V
+MCP, pfet_01v8                 144/0.5               source peak, less load on the outputs (1.10)
+MCN, nfet_01v8_lvt             150/0.25              sink peak, less load on the outputs and DN
 =============================  ====================  ==============================================
 
-The hand numbers are these. The output rests at 4 x It/2 = 70 uA, so the
+The hand numbers are these, for the first sizing with the NMOS output at
+four times the balanced stack. The output rests at 4 x It/2 = 70 uA, so the
 quiescent current is It + Icmfb + the flip + both outputs, 7 x 35 uA, or
 about 250 uA with bias (276 uA measured at tt). Equation (3) of the reference gives Imax/It = 1 +
 (1/C) AB/(A+B+C) = 13.6, so the bound on the peak ratio is 4 x 13.6 / 7.4 =
@@ -51,37 +52,45 @@ small-signal mirror boost is 1.26 (1.65 in weak inversion). The budget asks
 for a decay time constant of 7 ns or less at ss_hot. The flicker line,
 4.0e-11 V^2 over 50 Hz to 25 kHz, is 6.4e-15 V^2/Hz (80 nV/rtHz) at 1 kHz.
 
-The figures of this sizing are given in the next table (schematic,
-`signoff sim`). int1_settle runs the three steps of note 1.2.
+The NMOS output is now five times the balanced stack. The rest current is
+still set by the PMOS output, so the CMFB lowers Icmfb until the NMOS half
+matches it, and the quiescent current falls from 276 uA to 249 uA at tt
+(svma_slew, schematic). The figures of the first sizing (w13, with MI 12/6,
+MNO 12.8/0.25, MCP 240/0.5 and MCN 250/0.25) and of the present one are
+given in the next table (schematic, `signoff sim ... --schematic`).
+int1_settle runs the three steps of note 1.2. The figures of the drawn svma
+are in note 1.10.
 
-===========================  ==========  ==========  ==========  ==========  ==========
-Figure                       tt          ss_hot      ss_cold     ff_cold     Limit
-===========================  ==========  ==========  ==========  ==========  ==========
-int1_settle error_pct        0.029       0.037       0.046       0.030       0.05
-int1_settle overshoot_pct    294         272         230         299
-int1_settle excursion_v      0.467       0.508       0.523       0.438
-svma_slew peak_ratio         4.72        4.28        5.80        7.18        4
-svma_slew power_uw           296         271         235         322         342 at tt
-svma_gain gain_db            63.1        60.6        65.9        64.8        55
-svma_loop diff_pm_deg        63.8        71.4        67.2        52.0        45
-svma_loop cm_pm_deg          62.0        65.7        72.5        59.3        45
-svma_loop decay_ns           3.97        3.44        2.57        4.65        7 at ss_hot
-svma_noise flicker_v2        5.97e-9     6.99e-9                             4.0e-11
-svma_noise thermal_nv        36.8        42.6
-===========================  ==========  ==========  ==========  ==========  ==========
+===========================  ===============================  ===============================  ===========
+Figure                       w13: tt, ss_hot, ss_cold,        s2: tt, ss_hot, ss_cold,         Limit
+                             ff_cold                          ff_cold
+===========================  ===============================  ===============================  ===========
+int1_settle error_pct        0.029, 0.037, 0.046, 0.030       0.031, 0.213, 0.031, 0.024       0.05
+int1_settle overshoot_pct    294, 272, 230, 299               247, 224, 184, 251
+int1_settle excursion_v      0.467, 0.508, 0.523, 0.438       0.507, 0.520, 0.533, 0.479
+svma_slew peak_ratio         4.72, 4.28, 5.80, 7.18           5.73, 5.32, 6.75, 6.24           4
+svma_slew power_uw           296, 271, 235, 322               246, 219, 192, 272               342 at tt
+svma_gain gain_db            63.1, 60.6, 65.9, 64.8           59.7, 57.5, 62.5, 61.3           55
+svma_loop diff_pm_deg        63.8, 71.4, 67.2, 52.0           73.5, 79.7, 78.9, 63.1           45
+svma_loop cm_pm_deg          62.0, 65.7, 72.5, 59.3           63.3, 71.2, 74.5, 58.6           45
+svma_loop decay_ns           3.97, 3.44, 2.57, 4.65           2.90, 4.77, 2.73, 3.54           7 at ss_hot
+svma_noise flicker_v2        5.97e-9, 6.99e-9 (tt, ss_hot)    1.47e-8, 1.75e-8 (tt, ss_hot)    4.0e-11
+svma_noise thermal_nv        36.8, 42.6 (tt, ss_hot)          55.4, 64.7 (tt, ss_hot)
+===========================  ===============================  ===============================  ===========
 
 The error of each step is taken against the long run's value, so it carries
 the error of the steps before it. The third step ends at 0.20 V and reads
-the largest: at ss_cold its 90 uV includes 80 uV carried from the second
-step. `signoff sim signoff/chord.toml convert --corner tt` with this SVMA
-gives 0.39 % FS and 511 uW for the whole modulator, and 0.082 V of
+the largest: at ss_cold its 90 uV (w13) includes 80 uV carried from the
+second step. `signoff sim signoff/chord.toml convert --corner tt` with the
+w13 sizing gives 0.39 % FS and 511 uW for the whole modulator, and 0.082 V of
 first-integrator headroom, where the outputs are dragged by the DAC step
 after the hold release.
 
 The overshoot is taken against the step that the output makes in its phase,
 so the 0.20 V steps read high: the DAC step drags the outputs before the
 SVMA is awake, and the SVMA slews back through its final value. The smallest
-saturation margin in svma_gain is 147 mV (MT2, ss_hot). The average power is
+saturation margin in svma_gain was 147 mV for w13 (MT2, ss_hot), and it was
+not read again for s2. The average power is
 taken over three periods of svma_slew, two of them with full-scale steps.
 
 1.2 First cut under the held-output timing
@@ -220,7 +229,7 @@ Attempt  Design                                                 int1_headroom (s
 =======  =====================================================  ==============================
 1        outputs floating through the DAC edge, first SVMA      0.030 V tt, 0.019 V ff_cold
 2        outputs held until 1 ns after P2D, redesigned SVMA     0.082 V tt (convert)
-3        hold released 1 to 4 ns later, hold switches 4x, 8x   y1n still reaches 0.084 V
+3        hold released 1 to 4 ns later, hold switches 4x, 8x    y1n still reaches 0.084 V
 =======  =====================================================  ==============================
 
 Attempt 3 was run on a copy of the int1_settle deck at tt (schematic, the
@@ -251,6 +260,100 @@ and the Bode margin means nothing. svma_loop and ota2_loop now fail a margin
 over 180 degrees, which catches the fault (-180 degrees at tt) and leaves the
 correct design's margins unchanged (62.0 to 72.5 degrees, schematic, every
 corner).
+
+1.10 Margin against the drawn parasitics
+----------------------------------------
+
+The drawn svma of Section 5 carries 1.56 pF of wiring. At the w13 sizes the
+extracted cell missed three rows, as the next table shows (sign-off run of
+the drawn svma, every other block on its schematic). Every figure but
+int1_settling at tt and ss_hot was read again with `signoff sim
+signoff/chord.toml BENCH --corner C` and agreed.
+
+======================  ==========  ==========  ==========  ==========  ==========
+Row (bench)             tt          ss_hot      ss_cold     ff_cold     Limit
+======================  ==========  ==========  ==========  ==========  ==========
+int1_settling           0.142 %     0.080 %     0.216 %     0.974 %     0.05 %
+svma_peak_current       3.78        3.63        5.16        4.24        4
+svma_diff_stability     56.6 deg    64.4 deg    58.6 deg    44.8 deg    45 deg
+======================  ==========  ==========  ==========  ==========  ==========
+
+The phase margin is lost at the mirror gates and not at the cascodes. In a
+copy of the svma_loop deck at ff_cold (schematic svma, 51.8 deg), 50 fF added
+to each X node took 3.5 deg and 50 fF on FP and FN took 1.5 deg, while 100 fF
+on DNP and DNN or on DPP and DPN took 0.3 to 0.4 deg and 200 fF on each
+output gave 1.1 deg back. The wiring on the X nodes (50 to 68 fF) is about as
+large as the gate load of the NMOS mirror. At ff_cold int1_settle rings in
+its second step with a period near 21 ns, and 6 mV of the ring is left at the
+end of the phase. The peak is lost in the sink half. At tt in svma_slew, XNN
+rises to 1.19 V where the schematic reaches 1.31 V, because the output has
+already moved when the loaded mirror turns round, and the peak is 1.02 mA in
+place of 1.30 mA.
+
+Three sizings were drawn (`make layout`, DRC and LVS clean in `signoff run
+signoff/svma.toml --only drc,lvs`) and run on the extracted cell. They are
+listed in the next table, with every figure from the extracted svma.
+
+=====  ==================================  ======================================  ==================================
+Trial  Change from w13                     Figures (tt, ss_hot, ss_cold, ff_cold)  Why it was changed or kept
+=====  ==================================  ======================================  ==================================
+s1     MI 6/6, MNO 16/0.25                 diff PM 65.7, 72.4, 69.1, 55.1 deg;     int1 unchanged at ss_cold
+                                           peak ratio 4.82, 4.62, 6.12, 5.24;
+                                           int1 0.035 % ff_cold, 0.236 % ss_cold
+s2     s1 with MCN 150/0.25 and            diff PM 66.6, 73.2, 70.4, 56.0 deg;     kept; int1 too slow at ss_hot
+       MCP 144/0.5                         CM PM 57.9, 67.0, 67.9, 53.1 deg;
+                                           peak ratio 4.88, 4.63, 6.11, 5.35;
+                                           int1 0.200, 0.641, 0.220, 0.032 %;
+                                           gain 57.3 dB ss_hot
+s3     s2 with MI 9/6                      diff PM 59.9, 67.6, 63.7, 48.3 deg;     int1 worse at tt, thin margin
+                                           peak ratio 4.77, 4.51, 6.37, 5.32;      at ff_cold
+                                           int1 0.438, 0.188, 0.227, 0.087 %;
+                                           gain 59.0 dB ss_hot
+=====  ==================================  ======================================  ==================================
+
+Halving the input pair's gm brings the crossover down from 49 to 42 MHz at
+ff_cold and makes the drawn cell stable there. The wider NMOS output restores
+the peak ratio, since the CMFB answers it with a lower Icmfb and the
+quiescent current falls (245 uA against 271 uA at tt). The narrower
+cascodes lighten the outputs and the bias lines. On the drawn cell they moved
+the peak ratio at ss_hot from 4.62 to 4.63 and the margin at ff_cold from
+55.1 to 56.0 deg, where a trial netlist of s1 had read 4.96 and 54.3 deg.
+s2 is the sizing of note 1.1. The drawn
+svma then reads 12.4 mV sigma of offset at tt (svma_offset, 30 samples;
+9.84 mV on the schematic), against 6.6 mV for the w13 schematic.
+
+Other changes were tried in trial netlists, made by scaling device widths
+in a copy of the extracted netlist with the wiring left as drawn. They are
+listed in the next table.
+
+==========================================  ==================================================
+Trial netlist                               Figures (extracted wiring)
+==========================================  ==================================================
+w13 with MF 15/0.5                          diff PM 50.8 deg ff_cold, peak ratio 3.06 tt
+w13 with MI 6/6 and MF 15/0.5               diff PM 62.4 deg ff_cold, int1 0.029 % ff_cold,
+                                            peak ratio 3.27 tt
+w13 with MCN and MCP at half width          diff PM 43.3 deg ff_cold
+w13 with the cascodes of s2                 int1 0.084 % ss_hot, diff PM 46.2 deg ff_cold
+the same with the PMOS core at 2/3 width    diff PM 48.8 deg ff_cold, peak ratio 3.63 ss_hot
+s3 with MNO 12.8/0.25 and MCP 240/0.5       int1 0.116 % tt, diff PM 52.0 deg ff_cold,
+                                            peak ratio 3.58 ss_hot
+s2 with MI 7.5/6                            int1 0.344 % tt, 0.280 % ss_hot, diff PM 51.9 deg
+                                            ff_cold, peak ratio 4.47 ss_hot
+==========================================  ==================================================
+
+int1_settling is still missed, and the input-pair width trades one corner
+against the other: a wide pair settles at ss_hot and rings at ff_cold, and a
+narrow one is stable at ff_cold and too slow at ss_hot. The waveforms show
+two causes besides the margin. At ss_hot with s2 the output overshoots to
+0.98 V differential in the first step and then settles with a time constant
+near 13 ns while XNN and FN recover and the output common mode stays 80 mV
+low. At tt with s3 the output common mode falls to 0.46 V while the sink
+half out-slews the source half, and the differential output follows its
+slow recovery to the end of the phase. A stronger NMOS output raises the
+peak ratio but deepens this collapse, so the two rows pull the output sizes
+apart. The lever left is the X-node and F-node wiring of the drawing, which
+sets the second pole at ff_cold, and a source peak that matches the sink
+peak without the quiescent current of a wider PMOS output.
 
 2. Other blocks
 ===============
