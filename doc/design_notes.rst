@@ -317,7 +317,7 @@ the peak ratio, since the CMFB answers it with a lower Icmfb and the
 quiescent current falls (245 uA against 271 uA at tt). The narrower
 cascodes lighten the outputs and the bias lines. On the drawn cell they moved
 the peak ratio at ss_hot from 4.62 to 4.63 and the margin at ff_cold from
-55.1 to 56.0 deg, where a trial netlist of s1 had read 4.96 and 54.3 deg.
+55.1 to 56.0 deg, where a trial netlist of s1 had read 4.54 and 56.0 deg.
 s2 is the sizing of note 1.1. The drawn
 svma then reads 12.4 mV sigma of offset at tt (svma_offset, 30 samples;
 9.84 mV on the schematic), against 6.6 mV for the w13 schematic.
@@ -332,13 +332,19 @@ Trial netlist                               Figures (extracted wiring)
 w13 with MF 15/0.5                          diff PM 50.8 deg ff_cold, peak ratio 3.06 tt
 w13 with MI 6/6 and MF 15/0.5               diff PM 62.4 deg ff_cold, int1 0.029 % ff_cold,
                                             peak ratio 3.27 tt
-w13 with MCN and MCP at half width          diff PM 43.3 deg ff_cold
+w13 with MCN and MCP at half width          diff PM 46.3 deg ff_cold
 w13 with the cascodes of s2                 int1 0.084 % ss_hot, diff PM 46.2 deg ff_cold
 the same with the PMOS core at 2/3 width    diff PM 48.8 deg ff_cold, peak ratio 3.63 ss_hot
-s3 with MNO 12.8/0.25 and MCP 240/0.5       int1 0.116 % tt, diff PM 52.0 deg ff_cold,
-                                            peak ratio 3.58 ss_hot
+s3 with MNO 12.8/0.25 and MCP 240/0.5       int1 0.116 % tt, diff PM 50.7 deg ff_cold,
+                                            peak ratio 3.57 ss_hot
 s2 with MI 7.5/6                            int1 0.344 % tt, 0.280 % ss_hot, diff PM 51.9 deg
                                             ff_cold, peak ratio 4.47 ss_hot
+s2 with MT1 and MT2 18/1 (45 uA)            int1 0.239 % ss_hot, 0.014 % ff_cold, diff PM
+                                            58.9 deg ff_cold, peak ratio 4.39 ss_hot
+s2 with MT1 and MT2 20/1 (50 uA)            int1 0.203 % ss_hot, diff PM 60.0 deg ff_cold,
+                                            peak ratio 4.32 ss_hot
+s2 with MT1 and MT2 22/1 (55 uA)            int1 0.192 % ss_hot, diff PM 61.0 deg ff_cold,
+                                            peak ratio 4.26 ss_hot
 ==========================================  ==================================================
 
 int1_settling is still missed, and the input-pair width trades one corner
@@ -353,7 +359,18 @@ slow recovery to the end of the phase. A stronger NMOS output raises the
 peak ratio but deepens this collapse, so the two rows pull the output sizes
 apart. The lever left is the X-node and F-node wiring of the drawing, which
 sets the second pole at ff_cold, and a source peak that matches the sink
-peak without the quiescent current of a wider PMOS output.
+peak without the quiescent current of a wider PMOS output. Within sizing, the
+tails of the last three trial netlists are the best lead: at 45 uA the ss_hot
+error falls from 0.641 % to 0.239 % and ff_cold keeps 58.9 deg, but the
+return flattens above that (0.192 % at 55 uA), and tt and ss_cold were not
+run.
+
+At the crossings outside CI (crossings/crossings.toml), s2 reads a peak ratio
+of 4.60 at ff, 85 C, 1.62 V and low passives (svma_slew, schematic, 3.68 for
+w13) and 3.94 on the extracted svma, and int1_settling reads 0.062 % at ss, 85 C, 1.62 V and low
+passives (schematic, 0.098 % for w13). Each was run once with `signoff sim
+crossings/crossings.toml BENCH --corner C`, and `make crossings` was not
+run.
 
 2. Other blocks
 ===============
