@@ -360,15 +360,15 @@ peak ratio but deepens this collapse, so the two rows pull the output sizes
 apart. The lever left is the X-node and F-node wiring of the drawing, which
 sets the second pole at ff_cold, and a source peak that matches the sink
 peak without the quiescent current of a wider PMOS output. Within sizing, the
-tails of the last three trial netlists are the best lead: at 45 uA the ss_hot
-error falls from 0.641 % to 0.239 % and ff_cold keeps 58.9 deg, but the
-return flattens above that (0.192 % at 55 uA), and tt and ss_cold were not
-run.
+tails of the last three trial netlists are the best lead. At 45 uA
+int1_settle reads 0.195, 0.239, 0.166 and 0.014 % at tt, ss_hot, ss_cold and
+ff_cold (s2 drawn: 0.200, 0.641, 0.220 and 0.032 %), and ff_cold keeps 58.9
+deg, but the return flattens above that (0.192 % at ss_hot with 55 uA).
 
 At the crossings outside CI (crossings/crossings.toml), s2 reads a peak ratio
 of 4.60 at ff, 85 C, 1.62 V and low passives (svma_slew, schematic, 3.68 for
-w13) and 3.94 on the extracted svma, and int1_settling reads 0.062 % at ss, 85 C, 1.62 V and low
-passives (schematic, 0.098 % for w13). Each was run once with `signoff sim
+w13) and 3.94 on the extracted svma, and int1_settling reads 0.062 % at ss,
+85 C, 1.62 V and low passives (schematic, 0.098 % for w13). Each was run once with `signoff sim
 crossings/crossings.toml BENCH --corner C`, and `make crossings` was not
 run.
 
