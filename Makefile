@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures tools sim test clean crossings
+.PHONY: all netlist layout pictures tools sim check test clean crossings
 
 all: netlist
 
@@ -66,9 +66,16 @@ sim: netlist
 	signoff sim signoff/chord.toml convert --corner tt
 
 # -----------------------------------------------------------------------------
+# SNDR script tests and the model in both simulators
+# -----------------------------------------------------------------------------
+check:
+	python3 -m unittest discover -s tests -v
+	$(MAKE) -C model compare BUILD=$(abspath $(BUILD))/model
+
+# -----------------------------------------------------------------------------
 # Sign-off of every configuration
 # -----------------------------------------------------------------------------
-test: layout
+test: check layout
 	$(MAKE) -B netlist
 	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
 	@passed=0; failed=0; \
