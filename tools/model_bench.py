@@ -1,0 +1,320 @@
+#!/usr/bin/env python3
+# =============================================================================
+# model_bench.py               model parameters, SNDR and agreement
+# =============================================================================
+import math
+import os
+import re
+import resource
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path.cwd()
+WORK = Path(os.environ["SIGNOFF_DIR"])
+HEADER = Path(os.environ["SIGNOFF_HEADER"])
+NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
+CORNER = os.environ["SIGNOFF_CORNER"]
+ENVIRONMENT = dict(os.environ, ROOT=str(ROOT))
+
+# -----------------------------------------------------------------------------
+# Record and run settings
+# -----------------------------------------------------------------------------
+FS          = 6.4e6
+VFS         = 0.8
+OSR         = 128
+RECORD      = 2**17
+TONE_BIN    = 101
+TONE_V      = 0.4
+VIN         = 0.4
+CYCLES      = 256
+MODEL_SEED  = 1
+OFFSET_RUNS = 8
+
+# int1_settle reads its error 68 ns after the hold release, after a step of
+# at most 0.67 V; ota2_loop reads its error 60 ns after its step.
+TSET1  = 68e-9
+STEP1  = 0.67
+TSET2  = 60e-9
+
+SPICE_TROUBLE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted"
+                           r"|no such vector|failed!?\s*$|unable to open|undefined parameter", re.I)
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
+
+
+class BenchFailure(Exception):
+    pass
+
+
+def report(name, value, source):
+    print(f"{name} = {value:.6g}  ({source})", flush=True)
+
+
+# -----------------------------------------------------------------------------
+# ngspice runs
+# -----------------------------------------------------------------------------
+def figures(text):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match[1].lower()] = float(match[2])
+            except ValueError:
+                found[match[1].lower()] = math.nan
+    return found
+
+
+def ngspice(name, body, wanted, header=HEADER):
+    deck = WORK / f"{name}.sp"
+    log = WORK / f"{name}.log"
+    deck.write_text(f"* {name} at {CORNER}\n.include \"{header}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
+                              cwd=WORK, env=ENVIRONMENT)
+    text = log.read_text(errors="replace")
+    trouble = [line.strip() for line in text.splitlines() if SPICE_TROUBLE.search(line)]
+    if done.returncode or trouble:
+        raise BenchFailure(f"{name}: ngspice {trouble[0] if trouble else f'exit code {done.returncode}'}; see {log}")
+    found = figures(text)
+    missing = [key for key in wanted if not math.isfinite(found.get(key, math.nan))]
+    if missing:
+        raise BenchFailure(f"{name}: no value for {', '.join(missing)}; see {log}")
+    return {key: found[key] for key in wanted}
+
+
+# The existing decks print an out-of-range value where their measure fails
+# (gain_db -1e9, flicker_v2 1e9, settle_pct 1e9, offset_mv 99), so every
+# figure taken from them is held to a range before it is used.
+def within(run, name, low, high):
+    value = run[name]
+    if not low < value < high:
+        raise BenchFailure(f"{name} = {value:g} is outside {low:g} to {high:g}, so its measure failed")
+    return value
+
+
+def include(bench, extra=""):
+    return f".include \"{ROOT / bench}\"\n{extra}"
+
+
+# -----------------------------------------------------------------------------
+# Settling time constant that leaves a measured error
+# -----------------------------------------------------------------------------
+# The same slew-then-exponential step as the model's settle function.
+def settled_error(step, slew, tau, tset):
+    linear = slew * tau
+    if step <= linear:
+        return step * math.exp(-tset / tau)
+    slewing = (step - linear) / slew
+    if slewing >= tset:
+        return step - slew * tset
+    return linear * math.exp(-(tset - slewing) / tau)
+
+
+def time_constant(error_fraction, step, slew, tset):
+    target = error_fraction * step
+    low, high = 1e-13, tset
+    if settled_error(step, slew, high, tset) < target:
+        raise BenchFailure(f"no time constant under {tset:g} s leaves {100 * error_fraction:g} %")
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if settled_error(step, slew, middle, tset) < target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# -----------------------------------------------------------------------------
+# Transistor runs for the parameters
+# -----------------------------------------------------------------------------
+def first_integrator(parameters):
+    gain = ngspice("svma_gain", include("benches/svma_gain.sp"), ["gain_db"])
+    parameters["gain1"] = 10 ** (within(gain, "gain_db", 0, 200) / 20)
+    report("gain1_db", gain["gain_db"], "svma_gain")
+
+    # steepest differential slope inside the step windows of svma_slew
+    slope = """.control
+let slope = abs(deriv(yd)) * wstep
+let slew_v_us = vecmax(slope) / 1e6
+echo "slew_v_us = $&slew_v_us"
+.endc"""
+    slew = ngspice("svma_slew", include("benches/svma_slew.sp", slope), ["peak_ratio", "peak_ua", "slew_v_us"])
+    parameters["slew1"] = within(slew, "slew_v_us", 0, 1e6) * 1e6
+    report("slew1_v_us", slew["slew_v_us"], "svma_slew, steepest output slope of its full-scale steps")
+    report("peak_ua", slew["peak_ua"], "svma_slew")
+
+    settle = ngspice("int1_settle", include("benches/int1_settle.sp"), ["error_pct"])
+    parameters["tset1"] = TSET1
+    parameters["tau1"] = time_constant(within(settle, "error_pct", 0, 100) / 100, STEP1, parameters["slew1"], TSET1)
+    report("settle1_pct", settle["error_pct"], "int1_settle")
+    report("tset1_ns", TSET1 * 1e9, "int1_settle, hold release to the reading of its error")
+    report("tau1_ns", parameters["tau1"] * 1e9,
+           f"the time constant that leaves that error after a {STEP1} V step in {TSET1 * 1e9:g} ns at slew1")
+
+    coefficients = ngspice("resonator", include("benches/resonator.sp"), ["g", "a1"])
+    parameters["a1"] = coefficients["a1"]
+    parameters["g"] = coefficients["g"]
+    report("a1", coefficients["a1"], "resonator")
+    report("g", coefficients["g"], "resonator, positive for Cg cross-coupled")
+
+
+def second_integrator(parameters):
+    slope = """.control
+let slope = abs(deriv(vout))
+let slew_v_us = vecmax(slope) / 1e6
+let step_v = abs(step)
+echo "slew_v_us = $&slew_v_us"
+echo "step_v = $&step_v"
+.endc"""
+    loop = ngspice("ota2_loop", include("benches/ota2_loop.sp", slope),
+                   ["gain_db", "settle_pct", "slew_v_us", "step_v"])
+    parameters["gain2"] = 10 ** (within(loop, "gain_db", 0, 200) / 20)
+    parameters["slew2"] = within(loop, "slew_v_us", 0, 1e6) * 1e6
+    parameters["tset2"] = TSET2
+    parameters["tau2"] = time_constant(within(loop, "settle_pct", 0, 100) / 100, within(loop, "step_v", 0.01, 1),
+                                       parameters["slew2"], TSET2)
+    report("gain2_db", loop["gain_db"], "ota2_loop")
+    report("slew2_v_us", loop["slew_v_us"],
+           f"ota2_loop, steepest slope of its {loop['step_v']:.3g} V step, which may not slew")
+    report("settle2_pct", loop["settle_pct"], "ota2_loop")
+    report("tset2_ns", TSET2 * 1e9, "ota2_loop, step to the reading of its error")
+    report("tau2_ns", parameters["tau2"] * 1e9,
+           f"the time constant that leaves that error in {TSET2 * 1e9:g} ns at slew2")
+
+    coefficients = ngspice("int2_coeff", include("benches/model/int2_coeff.sp"), ["a2", "b2"])
+    parameters["a2"] = coefficients["a2"]
+    parameters["b2"] = coefficients["b2"]
+    report("a2", coefficients["a2"], "int2_coeff")
+    report("b2", coefficients["b2"], "int2_coeff, positive when v = +1 lowers y2")
+
+
+def noise(parameters):
+    switches = ngspice("ktc_noise", include("benches/model/ktc_noise.sp"),
+                       ["ktc_phase1_v2", "ktc_phase2_v2", "ktc_cs2_v2"])
+    amplifier = ngspice("svma_noise", include("benches/svma_noise.sp"), ["thermal_nv", "flicker_v2"])
+
+    # Per sample and differential, referred to the modulator input: both
+    # sides of Cs1 in both phases, the SVMA's thermal density over the noise
+    # bandwidth of a loop that settles with tau1, and its in-band flicker
+    # spread as white noise with the same in-band power.
+    ktc = 2 * (switches["ktc_phase1_v2"] + switches["ktc_phase2_v2"])
+    thermal = (within(amplifier, "thermal_nv", 0, 1e4) * 1e-9) ** 2 / (4 * parameters["tau1"])
+    flicker = OSR * within(amplifier, "flicker_v2", 0, 1e-3)
+    parameters["noise1"] = math.sqrt(ktc + thermal + flicker)
+
+    # Cs2 in both phases and on both sides, referred to y1; the fc_ota's own
+    # noise is left out.
+    parameters["noise2"] = math.sqrt(4 * switches["ktc_cs2_v2"])
+
+    report("ktc1_v2", ktc, "ktc_noise, estimate from .noise, Cs1 both phases, per sample")
+    report("thermal1_v2", thermal, f"svma_noise, estimate from .noise, {amplifier['thermal_nv']:.3g} nV/rtHz over 1/(4 tau1)")
+    report("flicker1_v2", flicker, f"svma_noise, estimate from .noise, {amplifier['flicker_v2']:.3g} V^2 in band times OSR")
+    report("noise1_uv", parameters["noise1"] * 1e6, "rms per sample at the input, sum of the three")
+    report("noise2_uv", parameters["noise2"] * 1e6, "ktc_noise, estimate from .noise, Cs2 kT/C referred to y1")
+
+
+def comparator(parameters):
+    text = HEADER.read_text()
+    if not re.search(r"(?m)^\.param MC_MM_SWITCH=0\s*$", text) or not re.search(r"(?m)^\.option seed=\d+", text):
+        raise BenchFailure("the header has no MC_MM_SWITCH or seed line to set for a mismatch run")
+    offsets = []
+    for seed in range(1, OFFSET_RUNS + 1):
+        header = WORK / f"header_mismatch{seed}.spice"
+        sample = re.sub(r"(?m)^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text)
+        header.write_text(re.sub(r"(?m)^\.option seed=\d+", f".option seed={seed}", sample))
+        run = ngspice(f"comparator_offset{seed}", include("benches/comparator_offset.sp"), ["offset_mv"], header)
+        offsets.append(within(run, "offset_mv", -16, 16))
+    mean = statistics.fmean(offsets)
+    sigma = statistics.stdev(offsets)
+    parameters["offset"] = (abs(mean) + 3 * sigma) / 1000
+    report("offset_mv", parameters["offset"] * 1000,
+           f"comparator_offset, |mean| + 3 sigma of {OFFSET_RUNS} mismatch samples, seeds 1 to {OFFSET_RUNS}, 1 mV steps")
+
+
+# -----------------------------------------------------------------------------
+# Model runs
+# -----------------------------------------------------------------------------
+def build_model():
+    log = WORK / "model_build.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), "icarus", f"BUILD={WORK / 'model'}"],
+                              stdout=out, stderr=subprocess.STDOUT)
+    if done.returncode:
+        raise BenchFailure(f"the model did not build; see {log}")
+    return WORK / "model" / "icarus" / "model_top.vvp"
+
+
+def run_model(program, name, settings):
+    bits = WORK / f"{name}.bits"
+    bits.unlink(missing_ok=True)
+    arguments = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
+                 for key, value in settings.items()]
+    log = WORK / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["vvp", "-n", str(program), *arguments, f"+bits={bits}"],
+                              stdout=out, stderr=subprocess.STDOUT)
+    decisions = bits.read_text().split() if bits.exists() else []
+    if done.returncode or len(decisions) != settings["cycles"] or set(decisions) - {"0", "1"}:
+        raise BenchFailure(f"model run {name} gave {len(decisions)} decisions; see {log}")
+    return bits, decisions
+
+
+def sndr(bits):
+    done = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), str(bits)],
+                          capture_output=True, text=True)
+    found = figures(done.stdout)
+    if done.returncode or not math.isfinite(found.get("sndr_db", math.nan)):
+        raise BenchFailure(f"tools/sndr.py could not read {bits}: {done.stderr.strip()}")
+    return found["sndr_db"]
+
+
+def model_runs(parameters):
+    program = build_model()
+    settings = {"fs": FS, "vfs": VFS, "seed": MODEL_SEED, **parameters}
+
+    tone = dict(settings, amp=TONE_V, freq=TONE_BIN * FS / RECORD, cycles=RECORD)
+    bits, _ = run_model(program, "model_sndr", tone)
+    print(f"sndr_db = {sndr(bits):.2f}  (model, {RECORD} decisions, bin {TONE_BIN}, -6 dBFS)", flush=True)
+
+    quiet = dict(tone, noise1=0.0, noise2=0.0)
+    bits, _ = run_model(program, "model_noiseless", quiet)
+    print(f"sndr_noiseless_db = {sndr(bits):.2f}  (model, same record with noise1 and noise2 at zero)", flush=True)
+
+    _, decisions = run_model(program, "model_dc", dict(settings, vin=VIN, cycles=CYCLES))
+    ones = decisions.count("1")
+    return (2 * ones - CYCLES) / CYCLES
+
+
+def transistor_mean():
+    run = ngspice("convert", include("benches/convert.sp"), ["mean"])
+    return run["mean"]
+
+
+# -----------------------------------------------------------------------------
+# Bench
+# -----------------------------------------------------------------------------
+def main():
+    parameters = {}
+    try:
+        first_integrator(parameters)
+        second_integrator(parameters)
+        noise(parameters)
+        comparator(parameters)
+        mean_model = model_runs(parameters)
+        mean_transistors = transistor_mean()
+    except BenchFailure as failure:
+        print(f"model bench: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"mean_model = {mean_model:.6f}  (model, {CYCLES} decisions at +{VIN} V)")
+    print(f"mean_transistors = {mean_transistors:.6f}  (convert deck, {CYCLES} cycles at +{VIN} V)")
+    print(f"agreement_pct = {50 * abs(mean_model - mean_transistors):.4f}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}  (every simulation of this run)")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
