@@ -854,3 +854,38 @@ the parasitics move the phase of the ringing at the end of the window and
 the short-run offset, so the rows stay several times over their limit in
 every attempt, while the schematic meets them with little margin
 (overshoot_pct near 300 % on both).
+
+5.18 Fewer, wider fingers for simulation time
+---------------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn svma of
+Section 5.16 came out as 190 transistors against 38 in the schematic. In a
+24-cycle copy of the transfer deck at ss_hot and +0.6 V, the extracted svma
+took 40 s of CPU against 26 s for the schematic, and the same extraction with
+its parallel fingers merged by hand took 27 s with every parasitic capacitor
+kept. The device count, not the wiring, doubled the time of each 256-cycle
+run. The output cascodes MCNP, MCNN, MCPP and MCPN are now drawn with 8
+fingers instead of 24, MPBP and MPBN with 4 instead of 8, MPOP and MPON with
+2 instead of 6, MF1 to MF4 and MQPP, MQPN with 2, and the schematic carries
+the same finger counts. The extraction holds 98 transistors and the 24-cycle
+run takes 30 s. DRC and LVS of svma are clean at 23,950 um2.
+
+With the sizes of Section 1.10 (s2), the rows on this drawing read as
+follows (`signoff sim signoff/chord.toml svma_loop svma_slew svma_gain
+int1_settle`, extracted svma, every corner).
+
+=========================  ========  ========  ========  ========  ==========
+Row                        tt        ss_hot    ss_cold   ff_cold   Limit
+=========================  ========  ========  ========  ========  ==========
+int1_settling (%)          0.172     0.934     0.444     0.057     <= 0.05
+svma_peak_current          above     4.80      above     above     >= 4
+svma_diff_stability (deg)  above     above     above     57.3      >= 45
+svma_cm_stability (deg)    above     above     above     53.7      >= 45
+svma_gain (dB)             above     57.3      above     above     >= 55
+=========================  ========  ========  ========  ========  ==========
+
+The peak ratio, both margins and the gain hold with margin. The settling row
+moved again with the drawing (0.200, 0.641, 0.220 and 0.032 % on the layout
+of Section 5.16 at the same sizes), as Section 5.17 found for every layout
+change, because the SVMA overshoots by 230 to 280 % and the error at the end
+of the window is what is left of that ringing.

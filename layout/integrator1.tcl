@@ -24,27 +24,27 @@ set svma_devices {
     MNBN  nfet_01v8       15.75  0.25  2   SNN   XNP    VSS   VSS
     MNCN  nfet_01v8       0.5    0.5   1   SNN   XNN    VSS   VSS
     MNON  nfet_01v8       16     0.25  2   DNN   XNN    VSS   VSS
-    MCNP  nfet_01v8_lvt   150    0.25  24  OUTP  VCASN  DNP   VSS
-    MCNN  nfet_01v8_lvt   150    0.25  24  OUTN  VCASN  DNN   VSS
+    MCNP  nfet_01v8_lvt   150    0.25  8   OUTP  VCASN  DNP   VSS
+    MCNN  nfet_01v8_lvt   150    0.25  8   OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   5      0.15  1   OUTP  HOLD   VCM   VSS
     MQNN  nfet_01v8_lvt   5      0.15  1   OUTN  HOLD   VCM   VSS
     MQN3  nfet_01v8_lvt   2      0.15  1   CMC   HOLD   VBN   VSS
-    MF1   pfet_01v8_lvt   30     1     4   FP    FP     VDD   VDD
-    MF2   pfet_01v8_lvt   30     1     4   XNP   FP     VDD   VDD
-    MF3   pfet_01v8_lvt   30     1     4   FN    FN     VDD   VDD
-    MF4   pfet_01v8_lvt   30     1     4   XNN   FN     VDD   VDD
+    MF1   pfet_01v8_lvt   30     1     2   FP    FP     VDD   VDD
+    MF2   pfet_01v8_lvt   30     1     2   XNP   FP     VDD   VDD
+    MF3   pfet_01v8_lvt   30     1     2   FN    FN     VDD   VDD
+    MF4   pfet_01v8_lvt   30     1     2   XNN   FN     VDD   VDD
     MPAP  pfet_01v8_lvt   16.8   0.35  2   XPP   XPP    SPP   VDD
-    MPBP  pfet_01v8_lvt   66.15  0.35  8   SPP   XPN    VDD   VDD
+    MPBP  pfet_01v8_lvt   66.15  0.35  4   SPP   XPN    VDD   VDD
     MPCP  pfet_01v8_lvt   1.5    0.5   1   SPP   XPP    VDD   VDD
-    MPOP  pfet_01v8_lvt   53.76  0.35  6   DPP   XPP    VDD   VDD
+    MPOP  pfet_01v8_lvt   53.76  0.35  2   DPP   XPP    VDD   VDD
     MPAN  pfet_01v8_lvt   16.8   0.35  2   XPN   XPN    SPN   VDD
-    MPBN  pfet_01v8_lvt   66.15  0.35  8   SPN   XPP    VDD   VDD
+    MPBN  pfet_01v8_lvt   66.15  0.35  4   SPN   XPP    VDD   VDD
     MPCN  pfet_01v8_lvt   1.5    0.5   1   SPN   XPN    VDD   VDD
-    MPON  pfet_01v8_lvt   53.76  0.35  6   DPN   XPN    VDD   VDD
-    MCPP  pfet_01v8       144    0.5   24  DPP   VCASP  OUTP  VDD
-    MCPN  pfet_01v8       144    0.5   24  DPN   VCASP  OUTN  VDD
-    MQPP  pfet_01v8_lvt   20     0.35  4   OUTP  HOLDB  VCM   VDD
-    MQPN  pfet_01v8_lvt   20     0.35  4   OUTN  HOLDB  VCM   VDD
+    MPON  pfet_01v8_lvt   53.76  0.35  2   DPN   XPN    VDD   VDD
+    MCPP  pfet_01v8       144    0.5   8   DPP   VCASP  OUTP  VDD
+    MCPN  pfet_01v8       144    0.5   8   DPN   VCASP  OUTN  VDD
+    MQPP  pfet_01v8_lvt   20     0.35  2   OUTP  HOLDB  VCM   VDD
+    MQPN  pfet_01v8_lvt   20     0.35  2   OUTN  HOLDB  VCM   VDD
     MQP3  pfet_01v8_lvt   2      0.35  1   CMC   HOLDB  VBN   VDD
     CCP   cap_mim_m3_1    11     11    1   OUTP  CMC    -     -
     CCN   cap_mim_m3_1    11     11    1   OUTN  CMC    -     -

@@ -75,25 +75,25 @@ C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
 T {metal tie: the CM loop bench breaks the loop here} 1760 490 0 0 0.2 0.2 {}
 T {Current flip} 2240 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 140 0 0 {name=MF1 L=1 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 140 0 0 {name=MF1 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 110 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 2220 140 0 0 {name=l36 lab=FP}
 C {lab_pin.sym} 2260 170 0 1 {name=l37 lab=FP}
 C {lab_pin.sym} 2260 140 0 1 {name=l38 lab=VDD}
 T {L = 1 keeps the flip ratio within 2 % over the X swing} 2320 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 140 0 0 {name=MF2 L=1 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 140 0 0 {name=MF2 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 110 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 2780 140 0 0 {name=l40 lab=FP}
 C {lab_pin.sym} 2820 170 0 1 {name=l41 lab=XNP}
 C {lab_pin.sym} 2820 140 0 1 {name=l42 lab=VDD}
 T {matched to MF1} 2880 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 320 0 0 {name=MF3 L=1 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 320 0 0 {name=MF3 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 290 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 2220 320 0 0 {name=l44 lab=FN}
 C {lab_pin.sym} 2260 350 0 1 {name=l45 lab=FN}
 C {lab_pin.sym} 2260 320 0 1 {name=l46 lab=VDD}
 T {matched to MF1} 2320 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 320 0 0 {name=MF4 L=1 W=30 nf=3 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 320 0 0 {name=MF4 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2780 320 0 0 {name=l48 lab=FN}
 C {lab_pin.sym} 2820 350 0 1 {name=l49 lab=XNN}
@@ -155,7 +155,7 @@ C {lab_pin.sym} -20 1400 0 0 {name=l84 lab=XPP}
 C {lab_pin.sym} 20 1430 0 1 {name=l85 lab=XPP}
 C {lab_pin.sym} 20 1400 0 1 {name=l86 lab=VDD}
 T {A: lvt keeps XP above 0.6 V at 1.62 V for the input pair} 80 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1580 0 0 {name=MPBP L=0.35 W=66.15 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1580 0 0 {name=MPBP L=0.35 W=66.15 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1550 0 1 {name=l87 lab=VDD}
 C {lab_pin.sym} -20 1580 0 0 {name=l88 lab=XPN}
 C {lab_pin.sym} 20 1610 0 1 {name=l89 lab=SPP}
@@ -167,7 +167,7 @@ C {lab_pin.sym} 540 1580 0 0 {name=l92 lab=XPP}
 C {lab_pin.sym} 580 1610 0 1 {name=l93 lab=SPP}
 C {lab_pin.sym} 580 1580 0 1 {name=l94 lab=VDD}
 T {C} 640 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=53.76 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=53.76 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l96 lab=XPP}
 C {lab_pin.sym} 580 1430 0 1 {name=l97 lab=DPP}
@@ -179,7 +179,7 @@ C {lab_pin.sym} 1100 1400 0 0 {name=l100 lab=XPN}
 C {lab_pin.sym} 1140 1430 0 1 {name=l101 lab=XPN}
 C {lab_pin.sym} 1140 1400 0 1 {name=l102 lab=VDD}
 T {matched to MPAP} 1200 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1580 0 0 {name=MPBN L=0.35 W=66.15 nf=7 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1580 0 0 {name=MPBN L=0.35 W=66.15 nf=4 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 1550 0 1 {name=l103 lab=VDD}
 C {lab_pin.sym} 1100 1580 0 0 {name=l104 lab=XPP}
 C {lab_pin.sym} 1140 1610 0 1 {name=l105 lab=SPN}
@@ -191,32 +191,32 @@ C {lab_pin.sym} 1660 1580 0 0 {name=l108 lab=XPN}
 C {lab_pin.sym} 1700 1610 0 1 {name=l109 lab=SPN}
 C {lab_pin.sym} 1700 1580 0 1 {name=l110 lab=VDD}
 T {matched to MPCP} 1760 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=53.76 nf=6 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=53.76 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1370 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1660 1400 0 0 {name=l112 lab=XPN}
 C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
 C {lab_pin.sym} 1700 1400 0 1 {name=l114 lab=VDD}
 T {matched to MPOP} 1760 1390 0 0 0.2 0.2 {}
 T {Output cascodes} 2240 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=144 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 830 0 1 {name=l115 lab=OUTP}
 C {lab_pin.sym} 2220 860 0 0 {name=l116 lab=VCASP}
 C {lab_pin.sym} 2260 890 0 1 {name=l117 lab=DPP}
 C {lab_pin.sym} 2260 860 0 1 {name=l118 lab=VDD}
 T {144/0.5: the source peak without squeezing DP to VDD, narrow enough to keep the outputs and VCASP light} 2320 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=150 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2240 1040 0 0 {name=MCNP L=0.25 W=150 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1010 0 1 {name=l119 lab=OUTP}
 C {lab_pin.sym} 2220 1040 0 0 {name=l120 lab=VCASN}
 C {lab_pin.sym} 2260 1070 0 1 {name=l121 lab=DNP}
 C {lab_pin.sym} 2260 1040 0 1 {name=l122 lab=VSS}
 T {150/0.25 lvt: the sink peak with DN above 0.2 V, narrow enough to keep the outputs, DN and VCASN light} 2320 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=144 nf=24 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 860 0 0 {name=MCPN L=0.5 W=144 nf=8 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2820 830 0 1 {name=l127 lab=OUTN}
 C {lab_pin.sym} 2780 860 0 0 {name=l128 lab=VCASP}
 C {lab_pin.sym} 2820 890 0 1 {name=l129 lab=DPN}
 C {lab_pin.sym} 2820 860 0 1 {name=l130 lab=VDD}
 T {matched to MCPP} 2880 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=150 nf=25 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2800 1040 0 0 {name=MCNN L=0.25 W=150 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1010 0 1 {name=l131 lab=OUTN}
 C {lab_pin.sym} 2780 1040 0 0 {name=l132 lab=VCASN}
 C {lab_pin.sym} 2820 1070 0 1 {name=l133 lab=DNN}
@@ -237,7 +237,7 @@ C {lab_pin.sym} 2220 1760 0 0 {name=l144 lab=HOLD}
 C {lab_pin.sym} 2260 1790 0 1 {name=l145 lab=VCM}
 C {lab_pin.sym} 2260 1760 0 1 {name=l146 lab=VSS}
 T {output to VCM in HOLD} 2320 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1940 0 0 {name=MQPP L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 1940 0 0 {name=MQPP L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 1910 0 1 {name=l147 lab=VCM}
 C {lab_pin.sym} 2220 1940 0 0 {name=l148 lab=HOLDB}
 C {lab_pin.sym} 2260 1970 0 1 {name=l149 lab=OUTP}
@@ -249,7 +249,7 @@ C {lab_pin.sym} 2780 1760 0 0 {name=l152 lab=HOLD}
 C {lab_pin.sym} 2820 1790 0 1 {name=l153 lab=VCM}
 C {lab_pin.sym} 2820 1760 0 1 {name=l154 lab=VSS}
 T {as MQNP} 2880 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1940 0 0 {name=MQPN L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 1940 0 0 {name=MQPN L=0.35 W=20 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 1910 0 1 {name=l155 lab=VCM}
 C {lab_pin.sym} 2780 1940 0 0 {name=l156 lab=HOLDB}
 C {lab_pin.sym} 2820 1970 0 1 {name=l157 lab=OUTN}
