@@ -878,10 +878,10 @@ int1_settle`, extracted svma, every corner).
 Row                        tt        ss_hot    ss_cold   ff_cold   Limit
 =========================  ========  ========  ========  ========  ==========
 int1_settling (%)          0.172     0.934     0.444     0.057     <= 0.05
-svma_peak_current          above     4.80      above     above     >= 4
-svma_diff_stability (deg)  above     above     above     57.3      >= 45
-svma_cm_stability (deg)    above     above     above     53.7      >= 45
-svma_gain (dB)             above     57.3      above     above     >= 55
+svma_peak_current          5.23      4.80      6.30      5.77      >= 4
+svma_diff_stability (deg)  67.8      74.5      72.4      57.3      >= 45
+svma_cm_stability (deg)    58.4      67.2      68.2      53.7      >= 45
+svma_gain (dB)             59.6      57.3      61.9      61.1      >= 55
 =========================  ========  ========  ========  ========  ==========
 
 The peak ratio, both margins and the gain hold with margin. The settling row
