@@ -74,6 +74,11 @@ module chord_model (
         void'($value$plusargs("offset=%f", offset));
         void'($value$plusargs("seed=%d", seed));
 
+        if (fs <= 0.0 || vfs <= 0.0 || gain1 <= 0.0 || gain2 <= 0.0 ||
+            slew1 <= 0.0 || slew2 <= 0.0 || tau1 <= 0.0 || tau2 <= 0.0 ||
+            tset1 < 0.0 || tset2 < 0.0 || noise1 < 0.0 || noise2 < 0.0)
+            $fatal(1, "chord_model: fs, vfs, gain, slew and tau must be positive, tset and noise not negative");
+
         // two independent streams, one for each integrator
         state[0] = 64'h0123_4567_89AB_CDEF ^ longint'(seed);
         state[1] = 64'hFEDC_BA98_7654_3210 ^ (longint'(seed) << 32);

@@ -15,15 +15,16 @@ module model_top;
 
     chord_model loop (.clk(clk), .rst(rst), .dout(dout));
 
+    // clock starts once the period is known, to avoid a zero-delay loop
     initial begin
         void'($value$plusargs("fs=%f", fs));
         void'($value$plusargs("cycles=%d", cycles));
+        if (fs <= 0.0) $fatal(1, "model_top: +fs must be positive");
         half = 0.5e9 / fs;
-    end
-
-    always begin
-        #(half) clk = 1'b1;
-        #(half) clk = 1'b0;
+        forever begin
+            #(half) clk = 1'b1;
+            #(half) clk = 1'b0;
+        end
     end
 
     // reset over three periods, released at the start of phase 1
