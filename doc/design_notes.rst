@@ -734,3 +734,162 @@ the parasitics move the phase of the ringing at the end of the window and
 the short-run offset, so the rows stay several times over their limit in
 every attempt, while the schematic meets them with little margin
 (overshoot_pct near 300 % on both).
+
+6. Model
+========
+
+The loop model is a timed real-number SystemVerilog module (chord_model,
+in model/) that runs the equations of the architecture with finite gain,
+slew, settling, noise and comparator offset. Its states are in volts
+differential, the input is u = vin + amp sin(2 pi freq n / fs) for decision
+n, and the DAC gives +-vfs. Figures in this section are from the model, run
+through model_top (`make -C model run SIM=verilator PLUSARGS=...`) and
+measured with tools/sndr.py on the decisions that +bits writes.
+
+6.1 Equations
+-------------
+
+At the fall of CLK (end of phase 1) the model updates the second integrator
+and decides. At the rise of CLK (end of phase 2) it updates the first:
+
+    y2 <- S2(y2, L2(y2, a2 (y1 + n2) - b2 v' vfs)),   v = sign(y2 + offset)
+
+    y1 <- S1(0, L1(y1, a1 (u + n1 - v vfs) - g y2))
+
+v' is the previous decision (0 in the first cycle after reset). L is the
+charge balance of an integrator whose summing node carries -y/A, with A the
+amplifier gain and c the sum of its input capacitors over its integrating
+capacitor (a1 + abs(g) for the first, a2 + b2 for the second):
+
+    L(y, x) = ((1 + 1/A) y + x) / (1 + (1 + c)/A)
+
+S(start, target) slews at the slew rate until the remaining error equals
+slew x tau, then decays with tau for the rest of tset. What is left at the
+end of tset stays in the state. The first integrator starts every phase 2
+from 0, because its outputs are held at VCM through the DAC edge, so its
+error is a fraction of the whole of y1 and acts as a leak. The model keeps
+the whole output error, while the charge on Ci1 keeps only about (1 - 0.68)
+of it, so the model errs on the safe side. n1 and n2 are normal deviates
+of rms noise1 and noise2, drawn from two splitmix64 streams with the
+Box-Muller transform, so that Icarus and Verilator give the same decisions.
+A $dist_normal call would not.
+
+The model takes its parameters from plusargs, given in the next table with
+their defaults. model_top adds +cycles (256), the number of decisions after
+reset, which it holds for three clock periods.
+
+===================  =================  ==============================================
+Plusarg              Default            Meaning
+===================  =================  ==============================================
++vin, +amp           0 V, 0 V           DC input and tone amplitude, differential peak
++freq, +fs           0 Hz, 6.4 MHz      tone frequency and clock frequency
++vfs                 0.8 V              VREFP - VREFN
++a1, +a2, +b2, +g    1/3, 0.3, 0.1,     loop coefficients with their signs, g as the
+                     6.3e-4             resonator bench prints it
++gain1, +gain2       1e6                amplifier DC gains (V/V)
++slew1, +slew2       1e12 V/s           output slew rates, differential
++tau1, +tau2         1e-12 s            settling time constants
++tset1, +tset2       65 ns              settling time of each phase
++noise1, +noise2     0 V                input-referred noise per sample, rms
++offset              0 V                comparator offset
++seed                1                  seed of both noise streams
++bits                none               file of decisions, 0 or 1 a line
+===================  =================  ==============================================
+
+DOUT changes only at the fall of CLK and is unknown until the first decision
+after RST falls. The Verilator build sets unknowns to 0.
+
+6.2 SNDR script
+---------------
+
+tools/sndr.py reads one value a line (decisions 0 and 1 become -1 and +1),
+applies a four-term Blackman-Harris window and takes the largest bin in the
+band as the tone, or the bin given by +bin. The tone holds its bin and three
+either side, which is exactly where a coherent tone lies under this window,
+and bins 0 to 3 hold DC and are left out. Every other bin up to
+floor(band N / fs) is noise and distortion. The record must be coherent: a
+tone a quarter bin off reads no better than 73 dB. The script fails with a
+message on a missing, empty or garbled file, on fewer than 32 bins in the
+band, and where no tone stands above the in-band noise. `make check` runs
+its 23 tests (tests/test_sndr.py) and compares 8,192 decisions of the model
+with noise, offset, finite gain and slewing in Icarus and Verilator.
+
+Two choices were tried before the script was kept. Four signal bins either
+side hold a tone a quarter bin off to 89.7 dB against 72.8 dB with three,
+but with four a coherent tone can slip a bin unseen, so three are kept. One
+record at 25 kHz reads white noise within 0.35 dB rms (20 seeds), so the
+known-answer test averages four records and holds them to 0.5 dB, and the
+tighter tests use a 400 kHz band (8,192 bins). Faults were planted in a
+copy of the script to try the tests: noise doubled, amplitude in place of
+power, the band doubled, a Hann or a rectangular window, two signal bins or
+a shifted set, the sign of the ratio swapped, DC bins kept, and the smallest
+or the first tone picked. Each made at least one test fail.
+
+6.3 Figures
+-----------
+
+The record is 2^17 decisions with the tone in bin 101 (4,931.64 Hz) at
+amp = 0.4 V (-6 dBFS). The plan's behavioural run is the one quoted in the
+architecture, Section 1. The figures at ideal parameters are given in the
+next table.
+
+=================  =============  ===================  =============  ===============
+Resonator          Defaults       Gains 1e6 to 1e8     Gain 1e15      Plan
+=================  =============  ===================  =============  ===============
+g = 6.3e-4         88.43 dB       87.96 to 89.63 dB    89.14 dB       87.7 to 88.8 dB
+none (g = 0)       83.85 dB       83.85 to 84.98 dB    84.82 dB       84.8 to 85.6 dB
+g = -6.3e-4        80.82 dB       80.03 to 81.62 dB    80.31 dB       80.8 dB
+=================  =============  ===================  =============  ===============
+
+With a gain of 1e15 the model gives exactly the decisions of a plain
+double-precision run of the normalised equations for g = 6.3e-4 and g = 0.
+For -6.3e-4 rounding parts the two after 1,996 cycles, and the plain run
+reads 80.97 dB. The column of gains 1e6, 1.5e6, 2e6, 3e6, 5e6, 1e7 and 1e8
+shows how much a single-bit loop's SQNR moves with its trajectory. A leak of
+3e-7 a cycle changes the decisions after about 4,000 cycles, and the SQNR
+then lands anywhere in a band about 1.5 dB wide. The default run without
+the resonator lies 1 dB under the plan's range for that reason, and the
+exact-equation run lies inside it.
+
+The noise of the architecture's budget (Section 4), 8.6e-11 V^2 in band,
+is noise1 = sqrt(8.6e-11 x 128) = 105 uV rms per sample when it is taken as
+white. With it the record gives the figures of the next table (seeds 1 to
+5, other parameters at their defaults).
+
+=================  ==================  =======================
+Resonator          SNDR                Budget
+=================  ==================  =======================
+g = 6.3e-4         85.67 to 86.31 dB   86.0 dB
+none (g = 0)       83.07 to 83.78 dB   (seeds 1 to 3)
+=================  ==================  =======================
+
+The same noise with the SVMA gain of svma_gain at tt (63.1 dB) and tau1 =
+3.97 ns (the decay time of svma_loop at tt) gives 86.02 dB for seed 1, so
+neither costs anything at that size. The first-integrator settling error
+costs little until it nears 1 %, as the next table shows (tau1 =
+tset1 / ln(1 / error), noise off).
+
+==============  ==========  ==========
+Error of phase  tau1        SNDR
+==============  ==========  ==========
+0.05 %          8.55 ns     88.19 dB
+0.2 %           10.46 ns    88.20 dB
+0.5 %           12.27 ns    88.01 dB
+1 %             14.11 ns    87.55 dB
+==============  ==========  ==========
+
+One SNDR record takes 5.0 CPU-s in Icarus and 0.13 CPU-s in Verilator,
+which first spends about 9 s building the model. tools/sndr.py takes about
+0.3 s a record.
+
+6.4 Build notes
+---------------
+
+Icarus 13 does not take ref arguments in functions, so the two noise
+streams are one state array indexed by stream. A comment line that starts
+with the word Verilator is read by Verilator as a pragma and stops the
+build. The first model_top ran its clock from an always block whose half
+period was read from +fs in an initial block, and a run that ended at a
+$fatal hung in a zero-delay loop, because the clock had started before the
+period was set. The clock now starts in the same initial block, after
++fs is read.
