@@ -13,7 +13,7 @@ VERILATOR := $(BUILD)/verilator/model_top
 # tone record for the comparison, with noise and offset switched on
 COMPARE_ARGS := +cycles=8192 +amp=0.4 +freq=4.931640625e3 +noise1=1e-4 \
                 +noise2=1e-3 +offset=2e-3 +gain1=2000 +gain2=1000 \
-                +slew1=5e7 +tau1=7e-9 +tau2=5e-9 +seed=7
+                +slew1=2e7 +slew2=1e7 +tau1=7e-9 +tau2=5e-9 +seed=7
 
 .PHONY: all icarus verilator run compare clean
 
