@@ -890,6 +890,33 @@ of Section 5.16 at the same sizes), as Section 5.17 found for every layout
 change, because the SVMA overshoots by 230 to 280 % and the error at the end
 of the window is what is left of that ringing.
 
+5.19 Tails at 45 uA
+------------------
+
+The whole extracted integrator1 read 0.667, 3.43, 0.667 and 0.067 % at tt,
+ss_hot, ss_cold and ff_cold on the drawing of Section 5.18 (`signoff sim
+signoff/integrator1.toml int1_settle`), with a slow tail after the
+overshoot at ss_hot. Following the tail-current trial of Section 1.10, MT1
+and MT2 were widened from 14/1 to 18/1 (4.5 bias units, 45 uA each) in the
+schematic and the size table. The rows on the extracted svma then read as
+below (`signoff sim signoff/chord.toml int1_settle svma_slew svma_loop`,
+every corner).
+
+=========================  ========  ========  ========  ========  ==========
+Row                        tt        ss_hot    ss_cold   ff_cold   Limit
+=========================  ========  ========  ========  ========  ==========
+int1_settling (%)          0.229     0.597     0.386     0.019     <= 0.05
+svma_peak_current          4.85      4.62      5.73      5.26      >= 4
+svma_diff_stability (deg)  70.2      76.5      76.2      59.9      >= 45
+svma_cm_stability (deg)    62.6      78.9      70.8      53.2      >= 45
+SVMA power (uW)            293       250       235       329
+=========================  ========  ========  ========  ========  ==========
+
+The worst settling error fell from 0.934 to 0.597 %, and the other rows keep
+their margins. In the worst case at ss_hot (steps to -0.2 V) the short run
+ends 1.2 mV from the long one, after an overshoot of 232 %. The row stays
+pending.
+
 6. Model
 ========
 

@@ -14,8 +14,8 @@ set svma_devices {
     MI4   nfet_01v8_lvt   6      6     2   FP    INN    TS2   VSS
     MS1   nfet_01v8_lvt   10     0.15  2   TS1   EN     TT1   VSS
     MS2   nfet_01v8_lvt   10     0.15  2   TS2   EN     TT2   VSS
-    MT1   nfet_01v8       14     1     2   TT1   VBN    VSS   VSS
-    MT2   nfet_01v8       14     1     2   TT2   CMG    VSS   VSS
+    MT1   nfet_01v8       18     1     2   TT1   VBN    VSS   VSS
+    MT2   nfet_01v8       18     1     2   TT2   CMG    VSS   VSS
     MNAP  nfet_01v8       4      0.25  2   XNP   XNP    SNP   VSS
     MNBP  nfet_01v8       15.75  0.25  2   SNP   XNN    VSS   VSS
     MNCP  nfet_01v8       0.5    0.5   1   SNP   XNP    VSS   VSS

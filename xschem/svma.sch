@@ -39,12 +39,12 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=TT1}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
 T {tail switch: on from the hold release to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
-T {It = 35 uA: 3.5 bias units, the lowest that holds the peak ratio at ss_hot} 80 490 0 0 0.2 0.2 {}
+T {It = 45 uA: 4.5 bias units, for the slow tail of the settling at ss_hot} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 1100 320 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1140 350 0 1 {name=l27 lab=TT2}
 C {lab_pin.sym} 1140 320 0 1 {name=l28 lab=VSS}
 T {as MS1} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=14 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 470 0 1 {name=l29 lab=TT2}
 C {lab_pin.sym} 1100 500 0 0 {name=l30 lab=CMG}
 C {lab_pin.sym} 1140 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1140 500 0 1 {name=l32 lab=VSS}
-T {Icmfb = 35 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
+T {Icmfb = 45 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1680 500 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
