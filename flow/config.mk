@@ -21,6 +21,11 @@ export FAST_LIB_FILES  = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 35
 export PLACE_DENSITY    = 0.55
 
+# Pins on the top and bottom edges only. A word pin on the right edge sat
+# against a VSS via stack on met3 and held detailed routing at two violations
+# for 27 iterations.
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
+
 # Repair
 export HOLD_SLACK_MARGIN      = 0.1
 export SETUP_SLACK_MARGIN     = 0.1
