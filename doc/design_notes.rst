@@ -215,13 +215,13 @@ constant for every device type, so the split is an estimate.
 The int1_headroom row (transfer, at least 0.3 V from either rail) has had
 three attempts, listed in the next table with their best figures.
 
-=======  =====================================================  ==============================
-Attempt  Design                                                 int1_headroom (schematic)
-=======  =====================================================  ==============================
-1        outputs floating through the DAC edge, first SVMA      0.030 V tt, 0.019 V ff_cold
-2        outputs held until 1 ns after P2D, redesigned SVMA     0.082 V tt (convert)
-3        hold released 1 to 4 ns later, hold switches 4x, 8x   y1n still reaches 0.084 V
-=======  =====================================================  ==============================
+=======  ========================================================  ==============================
+Attempt  Design                                                    int1_headroom (schematic)
+=======  ========================================================  ==============================
+1        outputs floating through the DAC edge, first SVMA         0.030 V tt, 0.019 V ff_cold
+2        outputs held until 1 ns after P2D, redesigned SVMA        0.082 V tt (convert)
+3        hold released 1 to 4 ns later, hold switches 4x, 8x       y1n still reaches 0.084 V
+=======  ========================================================  ==============================
 
 Attempt 3 was run on a copy of the int1_settle deck at tt (schematic, the
 sizes of Section 1.1), outside the project, with the hold release moved from
@@ -441,8 +441,7 @@ difference, and vectors made with let vanish when the next analysis opens a
 new plot, so values are carried in set variables.
 
 4. CPU time of the modulator runs
-==========================
-
+=================================
 
 A 24-cycle copy of the convert deck at tt, run with ngspice's `rusage all`,
 spent 30.2 s of its 43.9 s transient in device evaluation (matrix load),
@@ -489,7 +488,7 @@ ideal of 0.75) with KLU alone, with bypass alone and with both, and
 int2_headroom spread over 0.418 to 0.462 V. The loop takes a different but
 equally valid path with any change of solver or tolerance, so a difference
 of one count and a few tens of millivolts is the resolution of these figures.
-=======
+
 5. Layout
 =========
 
