@@ -733,3 +733,160 @@ the parasitics move the phase of the ringing at the end of the window and
 the short-run offset, so the rows stay several times over their limit in
 every attempt, while the schematic meets them with little margin
 (overshoot_pct near 300 % on both).
+
+8. Decimator
+============
+
+The decimator (rtl/chord_decimator.sv) is a sinc3 filter by 128 that turns
+DOUT into a 22-bit unsigned word at 50 kS/s for sky130_fd_sc_hd. DOUT high
+counts 1 and low counts 0, so a word runs from 0 to 2^21 (2,097,152) and
+mid-scale is 2^20. A signed reading would wrap full scale to -2^21, which is
+finding R12 of the CHORD design review findings (Section 1).
+
+8.1 Ports and timing
+--------------------
+
+The ports are given in the next table.
+
+=====  =========  =====  ==================================================
+Port   Direction  Width  Function
+=====  =========  =====  ==================================================
+clk    input      1      modulator clock, 6.4 MHz, rising edge active
+rst    input      1      synchronous reset, active high
+dout   input      1      modulator decision, sampled on the rising edge
+word   output     22     unsigned sinc3 sum, 0 to 2,097,152
+valid  output     1      high for one clock when a new word is present
+=====  =========  =====  ==================================================
+
+A frame is 128 decisions, and the first frame starts with the decision
+taken on the second rising edge after RST falls. word and valid change on
+the rising edge after the one that takes the last decision of a frame. With
+DOUT held high the words after reset are 357,760, 1,755,776 and then
+2,097,152, and with DOUT held low every word is 0.
+
+8.2 Structure
+-------------
+
+Three integrators run at the clock rate and three combs at the output rate,
+all in 22-bit modular arithmetic, which holds the whole range of the word.
+The integrator sums are chained within one clock, so the next value of the
+third integrator already includes the decision being taken, and the tap
+takes it on the 128th edge of each frame. The combs work on the next edge
+from the tap and their own delay registers, and load the word.
+
+The register idle is RST delayed by one edge, and it clears every other
+register. RST falls 3 ns before a rising edge and the modulator's first
+decision comes at the falling edge after it, so the first edge that sees RST
+low must take nothing. idle is still high at that edge, and accumulation
+starts at the next one, so an unknown DOUT never enters an integrator, where
+it would never clear. The rst port drives the idle flip-flop alone, which
+keeps the 3 ns budget of RST easy to meet. The block holds 186 flip-flops.
+
+8.3 Bench
+---------
+
+The bench (tb/decimator_tb.sv, run by tb/run.sh) drives the model
+(chord_model) and the decimator from one clock and one RST. It computes its
+own reference from the decisions that it samples: at the end of each frame it
+forms the weighted sum of the last 384 decisions with the sinc3 weights
+(three boxcars of 128 convolved), with decisions before reset taken as 0.
+Decisions are sampled on the rising edge from the second edge after RST
+falls, and the outputs on the falling edge. One failure is counted for each
+word that differs from its reference, each word with no reference, each
+reference with no word within 4 clocks, each unknown decision and each word
+short of the case's count. The constant cases drive DOUT unknown until the
+first falling edge after RST falls, as the model does, and also compare every
+word with the exact values of Section 8.1. In Icarus every bit of word and
+valid is checked for x or z at every falling edge from the first rising edge
+after RST falls.
+
+The cases are given in the next table. The tone (-6 dBFS) lies on bin 25 of
+a 256-word record.
+
+=====  =======================================  =====  ==================
+Case   Stimulus                                 Words  Simulators
+=====  =======================================  =====  ==================
+tone   +amp=0.4 +freq=4882.8125 +seed=1         64     Icarus, Verilator
+dc     +vin=0.4 +seed=1                         64     Icarus, Verilator
+high   DOUT held high                           16     Icarus, Verilator
+low    DOUT held low                            16     Icarus, Verilator
+reset  tone, RST raised again after 20 words    48     Icarus
+=====  =======================================  =====  ==================
+
+`signoff sim signoff/chord.toml decimator --corner tt`, with the model of
+its first commit, gave icarus_failures = 0, verilator_failures = 0 and
+reset_unknowns = 0 in 16 s.
+
+To check that the bench sees a wrong decimator, four slips were put by hand
+into a scratch copy of the RTL and run through tb/run.sh with the same
+model. The failures of each are given in the next table. Verilator has no
+unknown, so there the first slip only shifts every frame by one decision,
+which DOUT held low cannot show.
+
+=================================================  ======  =========  ============
+Slip                                               Icarus  Verilator  Unknown bits
+=================================================  ======  =========  ============
+first edge after RST falls accumulated             208     119        569,536
+frame tap one decision early                       167     119        0
+third integrator adds the old second integrator    167     119        0
+combs signed and the word clamped at zero          14      14         0
+=================================================  ======  =========  ============
+
+The last slip is the planted fault tests/faults/word_signed.patch. Its 14
+failures are all in the constant-high case, words 3 to 16, where the word is
+full scale. The tone and the +0.4 V input never reach full scale, as the
+design review expects.
+
+8.4 Flow
+--------
+
+flow/run.sh takes the RTL through the stock OpenROAD flow on sky130hd
+(flow/config.mk) into build/flow, with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty of sky130_fd_sc_hd as its two corners. The SDC
+(flow/chord_decimator.sdc) gives the values in the next table.
+
+========================  ================================================
+Constraint                Value
+========================  ================================================
+Clock                     156.25 ns, uncertainty 0.2 ns setup, 0.05 ns hold
+Derate                    0.95 early, 1.05 late
+dout                      0 to 20 ns after the falling edge
+rst                       153.25 ns after the rising edge at most, and at
+                          least half a period, since it moves nowhere else
+word, valid               output delay 30 ns at most, 0 ns at least
+========================  ================================================
+
+Timing repair after the clock tree runs from flow/post_cts.tcl, which sources
+the SDC again with the clocks propagated. HOLD_SLACK_MARGIN and
+SETUP_SLACK_MARGIN are 0.1 ns. After the flow, one OpenROAD session reads
+6_final.odb and its SPEF at both corners, takes the worst setup and hold
+slack at each and runs check_antennas, and the routing DRC count comes from
+the detailed router's report. The script exits 1 when the flow fails or a
+figure can't be read.
+
+The flow attempts are given in the next table (`bash flow/run.sh` on 8
+cores, figures worst over both corners).
+
+=======  ===========================  ======  ======  ==========  ========  =========
+Attempt  Change                       Setup   Hold    Violations  Wall      CPU
+=======  ===========================  ======  ======  ==========  ========  =========
+1        utilisation 35 %, density    3.00    0.209   0           4 m 35 s  16.1 min
+         0.55, default pins
+2        pins on top and bottom       2.99    0.209   0           2 m 32 s  7.4 min
+         edges only
+=======  ===========================  ======  ======  ==========  ========  =========
+
+In the first attempt a word pin on the right edge sat against a VSS via
+stack on met3, and two metal spacing violations held the detailed router for
+27 iterations (163 s on 8 threads, and 11 min under `signoff sim`, which ran
+it on one thread). With the pins on the top and bottom edges the router
+converged in 4 iterations. The worst setup path in both attempts is the rst
+port to idle at the fast corner, inside its 3 ns budget, and the worst hold
+path is bit 0 of the frame counter at the fast corner. Register-to-register
+paths have about 139 ns of setup slack, and DOUT to the tap about 43 ns at
+the slow corner.
+
+`signoff sim signoff/chord.toml flow --corner tt` on the second attempt gave
+setup_slack_ns = 2.99, hold_slack_ns = 0.209 and violations = 0 in 2 m 58 s
+of wall time and 2.8 min of CPU time, on one thread. The placed design area
+is 12,271 um2 at 40 % utilisation.
