@@ -973,12 +973,13 @@ reset  tone, RST raised again after 20 words    48     Icarus
 =====  =======================================  =====  ==================
 
 `signoff sim signoff/chord.toml decimator --corner tt`, with the model of
-its first commit, gave icarus_failures = 0, verilator_failures = 0 and
-reset_unknowns = 0 in 16 s.
+Section 6, gave icarus_failures = 0, verilator_failures = 0 and
+reset_unknowns = 0 in 17 s. At +0.4 V the words settle at 1,572,664 against
+an ideal 1,572,864.
 
 To check that the bench sees a wrong decimator, four slips were put by hand
 into a scratch copy of the RTL and run through tb/run.sh with the same
-model. The failures of each are given in the next table. Verilator has no
+model (the first model and the one of Section 6 gave the same counts). The failures of each are given in the next table. Verilator has no
 unknown, so there the first slip only shifts every frame by one decision,
 which DOUT held low cannot show.
 
