@@ -974,8 +974,9 @@ reset  tone, RST raised again after 20 words    48     Icarus
 
 `signoff sim signoff/chord.toml decimator --corner tt`, with the model of
 Section 6, gave icarus_failures = 0, verilator_failures = 0 and
-reset_unknowns = 0 in 17 s. At +0.4 V the words settle at 1,572,664 against
-an ideal 1,572,864.
+reset_unknowns = 0 in 17 s. In a copy of the bench that prints its words
+(Icarus), words 3 to 12 at +0.4 V lay between 1,572,651 and 1,572,708,
+against 1,572,864 for an ideal +0.4 V.
 
 To check that the bench sees a wrong decimator, four slips were put by hand
 into a scratch copy of the RTL and run through tb/run.sh with the same
