@@ -62,8 +62,9 @@ hold=$(worst hold)
 antennas=$(awk '$1 == "antennas" { print $2 }' "$work/final.log")
 drc=$(grep -c "violation type" "$reports/5_route_drc.rpt" || true)
 
+[[ $(grep -c '^slack ' "$work/final.log") -eq 4 ]] || { echo "slack missing in $work/final.log"; exit 1; }
 for figure in "$setup" "$hold" "$antennas"; do
-    [[ $figure =~ ^-?[0-9.eE+-]+$ ]] || { echo "figure missing in $work/final.log"; exit 1; }
+    [[ $figure =~ ^-?[0-9]+(\.[0-9]+)?([eE][-+]?[0-9]+)?$ ]] || { echo "figure missing in $work/final.log"; exit 1; }
 done
 [[ -f $reports/5_route_drc.rpt ]] || { echo "no routing DRC report"; exit 1; }
 
