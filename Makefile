@@ -12,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlist layout pictures tools sim check test clean crossings
+.PHONY: all netlist layout pictures plots tools sim check test clean crossings
 
 all: netlist
 
@@ -58,6 +58,11 @@ $(BUILD)/layout/integrator1.spice: spice/integrator1.spice $(BUILD)/xschem/svma.
 # pictures of both cells for the documents, committed
 pictures: layout
 	$(PYTHON_EXE) layout/plot.py
+
+# datasheet curves from the last make test; needs matplotlib
+PLOT_PYTHON ?= python3
+plots: netlist layout
+	$(PLOT_PYTHON) tools/plots.py
 
 # -----------------------------------------------------------------------------
 # Typical conversion

@@ -125,9 +125,11 @@ Both hold for the plan and are kept here.
      - wrong output at full scale
      - The decimator counts DOUT high as 1 and low as 0 and gives an unsigned
        word from 0 to 2^21 in 22 bits.
-     - Decimator bench with constant-high (exactly 2097152) and constant-low
-       (0) cases. The decimator is not built yet; it is on the pending list
-       with this rule.
+     - The decimator bench (Icarus and Verilator) checks a DOUT held high
+       (357760, 1755776, then exactly 2097152) and held low (0) beside the
+       tone and the +0.4 V input. The planted fault word_signed of the
+       modulator's configuration reads the word as signed and must fail
+       decimator_icarus.
    * - R13
      - A 9.5 fF stray from Cg's switched plate to the opposite Cs1 top plates
        cancels g. SQNR falls to about 85.2 dB and SNDR to 83.9 dB, while LVS
