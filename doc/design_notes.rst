@@ -2,9 +2,9 @@
 CHORD design notes
 ===================
 
-Each note gives a design failure met while building the first transistor
-cut, its cause and its fix. Figures are from the schematic, from the run
-named in the note.
+Each note gives a design failure or attempt, its cause and its fix. Every
+figure names the run that made it and whether it comes from the schematic,
+the extracted layout or the model.
 
 1. SVMA
 =======
@@ -561,7 +561,7 @@ difference, and vectors made with let vanish when the next analysis opens a
 new plot, so values are carried in set variables.
 
 4. CPU time of the modulator runs
-==========================
+=================================
 
 
 A 24-cycle copy of the convert deck at tt, run with ngspice's `rusage all`,
@@ -609,7 +609,7 @@ ideal of 0.75) with KLU alone, with bypass alone and with both, and
 int2_headroom spread over 0.418 to 0.462 V. The loop takes a different but
 equally valid path with any change of solver or tolerance, so a difference
 of one count and a few tens of millivolts is the resolution of these figures.
-=======
+
 5. Layout
 =========
 
@@ -854,3 +854,383 @@ the parasitics move the phase of the ringing at the end of the window and
 the short-run offset, so the rows stay several times over their limit in
 every attempt, while the schematic meets them with little margin
 (overshoot_pct near 300 % on both).
+
+5.18 Fewer, wider fingers for simulation time
+---------------------------------------------
+
+Magic extracts every finger as a device of its own, so the drawn svma of
+Section 5.16 came out as 190 transistors against 38 in the schematic. In a
+24-cycle copy of the transfer deck at ss_hot and +0.6 V, the extracted svma
+took 40 s of CPU against 26 s for the schematic, and the same extraction with
+its parallel fingers merged by hand took 27 s with every parasitic capacitor
+kept. The device count, not the wiring, doubled the time of each 256-cycle
+run. The output cascodes MCNP, MCNN, MCPP and MCPN are now drawn with 8
+fingers instead of 24, MPBP and MPBN with 4 instead of 8, MPOP and MPON with
+2 instead of 6, MF1 to MF4 and MQPP, MQPN with 2, and the schematic carries
+the same finger counts. The extraction holds 98 transistors and the 24-cycle
+run takes 30 s. DRC and LVS of svma are clean at 23,950 um2.
+
+With the sizes of Section 1.10 (s2), the rows on this drawing read as
+follows (`signoff sim signoff/chord.toml svma_loop svma_slew svma_gain
+int1_settle`, extracted svma, every corner).
+
+=========================  ========  ========  ========  ========  ==========
+Row                        tt        ss_hot    ss_cold   ff_cold   Limit
+=========================  ========  ========  ========  ========  ==========
+int1_settling (%)          0.172     0.934     0.444     0.057     <= 0.05
+svma_peak_current          5.23      4.80      6.30      5.77      >= 4
+svma_diff_stability (deg)  67.8      74.5      72.4      57.3      >= 45
+svma_cm_stability (deg)    58.4      67.2      68.2      53.7      >= 45
+svma_gain (dB)             59.6      57.3      61.9      61.1      >= 55
+=========================  ========  ========  ========  ========  ==========
+
+The peak ratio, both margins and the gain hold with margin. The settling row
+moved again with the drawing (0.200, 0.641, 0.220 and 0.032 % on the layout
+of Section 5.16 at the same sizes), as Section 5.17 found for every layout
+change, because the SVMA overshoots by 230 to 280 % and the error at the end
+of the window is what is left of that ringing.
+
+5.19 Tails at 45 uA
+------------------
+
+The whole extracted integrator1 read 0.667, 3.43, 0.667 and 0.067 % at tt,
+ss_hot, ss_cold and ff_cold on the drawing of Section 5.18 (`signoff sim
+signoff/integrator1.toml int1_settle`), with a slow tail after the
+overshoot at ss_hot. Following the tail-current trial of Section 1.10, MT1
+and MT2 were widened from 14/1 to 18/1 (4.5 bias units, 45 uA each) in the
+schematic and the size table. The rows on the extracted svma then read as
+below (`signoff sim signoff/chord.toml int1_settle svma_slew svma_loop`,
+every corner).
+
+=========================  ========  ========  ========  ========  ==========
+Row                        tt        ss_hot    ss_cold   ff_cold   Limit
+=========================  ========  ========  ========  ========  ==========
+int1_settling (%)          0.229     0.597     0.386     0.019     <= 0.05
+svma_peak_current          4.85      4.62      5.73      5.26      >= 4
+svma_diff_stability (deg)  70.2      76.5      76.2      59.9      >= 45
+svma_cm_stability (deg)    62.6      78.9      70.8      53.2      >= 45
+SVMA power (uW)            293       250       235       329
+=========================  ========  ========  ========  ========  ==========
+
+The worst settling error fell from 0.934 to 0.597 %, and the other rows keep
+their margins. In the worst case at ss_hot (steps to -0.2 V) the short run
+ends 1.2 mV from the long one, after an overshoot of 232 %. The row stays
+pending.
+
+6. Model
+========
+
+The loop model is a timed real-number SystemVerilog module (chord_model,
+in model/) that runs the equations of the architecture with finite gain,
+slew, settling, noise and comparator offset. Its states are in volts
+differential, the input is u = vin + amp sin(2 pi freq n / fs) for decision
+n, and the DAC gives +-vfs. Figures in this section are from the model, run
+through model_top (`make -C model run SIM=verilator PLUSARGS=...`) and
+measured with tools/sndr.py on the decisions that +bits writes.
+
+6.1 Equations
+-------------
+
+At the fall of CLK (end of phase 1) the model updates the second integrator
+and decides. At the rise of CLK (end of phase 2) it updates the first:
+
+    y2 <- S2(y2, L2(y2, a2 (y1 + n2) - b2 v' vfs)),   v = sign(y2 + offset)
+
+    y1 <- S1(0, L1(y1, a1 (u + n1 - v vfs) - g y2))
+
+v' is the previous decision (0 in the first cycle after reset). L is the
+charge balance of an integrator whose summing node carries -y/A, with A the
+amplifier gain and c the sum of its input capacitors over its integrating
+capacitor (a1 + abs(g) for the first, a2 + b2 for the second):
+
+    L(y, x) = ((1 + 1/A) y + x) / (1 + (1 + c)/A)
+
+S(start, target) slews at the slew rate until the remaining error equals
+slew x tau, then decays with tau for the rest of tset. What is left at the
+end of tset stays in the state. The first integrator starts every phase 2
+from 0, because its outputs are held at VCM through the DAC edge, so its
+error is a fraction of the whole of y1 and acts as a leak. The model keeps
+the whole output error, while the charge on Ci1 keeps only about (1 - 0.68)
+of it, so the model errs on the safe side. n1 and n2 are normal deviates
+of rms noise1 and noise2, drawn from two splitmix64 streams with the
+Box-Muller transform, so that Icarus and Verilator give the same decisions.
+A $dist_normal call would not.
+
+The model takes its parameters from plusargs, given in the next table with
+their defaults. model_top adds +cycles (256), the number of decisions after
+reset, which it holds for three clock periods.
+
+===================  =================  ==============================================
+Plusarg              Default            Meaning
+===================  =================  ==============================================
++vin, +amp           0 V, 0 V           DC input and tone amplitude, differential peak
++freq, +fs           0 Hz, 6.4 MHz      tone frequency and clock frequency
++vfs                 0.8 V              VREFP - VREFN
++a1, +a2, +b2, +g    1/3, 0.3, 0.1,     loop coefficients with their signs, g as the
+                     6.3e-4             resonator bench prints it
++gain1, +gain2       1e6                amplifier DC gains (V/V)
++slew1, +slew2       1e12 V/s           output slew rates, differential
++tau1, +tau2         1e-12 s            settling time constants
++tset1, +tset2       65 ns              settling time of each phase
++noise1, +noise2     0 V                input-referred noise per sample, rms
++offset              0 V                comparator offset
++seed                1                  seed of both noise streams
++bits                none               file of decisions, 0 or 1 a line
+===================  =================  ==============================================
+
+DOUT changes only at the fall of CLK and is unknown until the first decision
+after RST falls. The Verilator build sets unknowns to 0.
+
+6.2 SNDR script
+---------------
+
+tools/sndr.py reads one value a line (decisions 0 and 1 become -1 and +1),
+applies a four-term Blackman-Harris window and takes the largest bin in the
+band as the tone, or the bin given by +bin. The tone holds its bin and three
+either side, which is exactly where a coherent tone lies under this window,
+and bins 0 to 3 hold DC and are left out. Every other bin up to
+floor(band N / fs) is noise and distortion. The record must be coherent: a
+tone a quarter bin off reads no better than 73 dB. The script fails with a
+message on a missing, empty or garbled file, on fewer than 32 bins in the
+band, and where no tone stands above the in-band noise. `make check` runs
+its 23 tests (tests/test_sndr.py) and compares 8,192 decisions of the model
+with noise, offset, finite gain and slewing in Icarus and Verilator.
+
+Two choices were tried before the script was kept. Four signal bins either
+side hold a tone a quarter bin off to 89.7 dB against 72.8 dB with three,
+but with four a coherent tone can slip a bin unseen, so three are kept. One
+record at 25 kHz reads white noise within 0.35 dB rms (20 seeds), so the
+known-answer test averages four records and holds them to 0.5 dB, and the
+tighter tests use a 400 kHz band (8,192 bins). Faults were planted in a
+copy of the script to try the tests: noise doubled, amplitude in place of
+power, the band doubled, a Hann or a rectangular window, two signal bins or
+a shifted set, the sign of the ratio swapped, DC bins kept, and the smallest
+or the first tone picked. Each made at least one test fail.
+
+6.3 Figures
+-----------
+
+The record is 2^17 decisions with the tone in bin 101 (4,931.64 Hz) at
+amp = 0.4 V (-6 dBFS). The plan's behavioural run is the one quoted in the
+architecture, Section 1. The figures at ideal parameters are given in the
+next table.
+
+=================  =============  ===================  =============  ===============
+Resonator          Defaults       Gains 1e6 to 1e8     Gain 1e15      Plan
+=================  =============  ===================  =============  ===============
+g = 6.3e-4         88.43 dB       87.96 to 89.63 dB    89.14 dB       87.7 to 88.8 dB
+none (g = 0)       83.85 dB       83.85 to 84.98 dB    84.82 dB       84.8 to 85.6 dB
+g = -6.3e-4        80.82 dB       80.03 to 81.62 dB    80.31 dB       80.8 dB
+=================  =============  ===================  =============  ===============
+
+With a gain of 1e15 the model gives exactly the decisions of a plain
+double-precision run of the normalised equations for g = 6.3e-4 and g = 0.
+For -6.3e-4 rounding parts the two after 1,996 cycles, and the plain run
+reads 80.97 dB. The column of gains 1e6, 1.5e6, 2e6, 3e6, 5e6, 1e7 and 1e8
+shows how much a single-bit loop's SQNR moves with its trajectory. A leak of
+3e-7 a cycle changes the decisions after about 4,000 cycles, and the SQNR
+then lands anywhere in a band about 1.5 dB wide. The default run without
+the resonator lies 1 dB under the plan's range for that reason, and the
+exact-equation run lies inside it.
+
+The noise of the architecture's budget (Section 4), 8.6e-11 V^2 in band,
+is noise1 = sqrt(8.6e-11 x 128) = 105 uV rms per sample when it is taken as
+white. With it the record gives the figures of the next table (seeds 1 to
+5, other parameters at their defaults).
+
+=================  ==================  =======================
+Resonator          SNDR                Budget
+=================  ==================  =======================
+g = 6.3e-4         85.67 to 86.31 dB   86.0 dB
+none (g = 0)       83.07 to 83.78 dB   (seeds 1 to 3)
+=================  ==================  =======================
+
+The same noise with the SVMA gain of svma_gain at tt (63.1 dB) and tau1 =
+3.97 ns (the decay time of svma_loop at tt) gives 86.02 dB for seed 1, so
+neither costs anything at that size. The first-integrator settling error
+costs little until it nears 1 %, as the next table shows (tau1 =
+tset1 / ln(1 / error), noise off).
+
+==============  ==========  ==========
+Error of phase  tau1        SNDR
+==============  ==========  ==========
+0.05 %          8.55 ns     88.19 dB
+0.2 %           10.46 ns    88.20 dB
+0.5 %           12.27 ns    88.01 dB
+1 %             14.11 ns    87.55 dB
+==============  ==========  ==========
+
+One SNDR record takes 5.0 CPU-s in Icarus and 0.13 CPU-s in Verilator,
+which first spends about 9 s building the model. tools/sndr.py takes about
+0.3 s a record.
+
+6.4 Build notes
+---------------
+
+Icarus 13 does not take ref arguments in functions, so the two noise
+streams are one state array indexed by stream. A comment line that starts
+with the word Verilator is read by Verilator as a pragma and stops the
+build. The first model_top ran its clock from an always block whose half
+period was read from +fs in an initial block, and a run that ended at a
+$fatal hung in a zero-delay loop, because the clock had started before the
+period was set. The clock now starts in the same initial block, after
++fs is read.
+
+8. Decimator
+============
+
+The decimator (rtl/chord_decimator.sv) is a sinc3 filter by 128 that turns
+DOUT into a 22-bit unsigned word at 50 kS/s for sky130_fd_sc_hd. DOUT high
+counts 1 and low counts 0, so a word runs from 0 to 2^21 (2,097,152) and
+mid-scale is 2^20. A signed reading would wrap full scale to -2^21, which is
+finding R12 of the CHORD design review findings (Section 1).
+
+8.1 Ports and timing
+--------------------
+
+The ports are given in the next table.
+
+=====  =========  =====  ==================================================
+Port   Direction  Width  Function
+=====  =========  =====  ==================================================
+clk    input      1      modulator clock, 6.4 MHz, rising edge active
+rst    input      1      synchronous reset, active high
+dout   input      1      modulator decision, sampled on the rising edge
+word   output     22     unsigned sinc3 sum, 0 to 2,097,152
+valid  output     1      high for one clock when a new word is present
+=====  =========  =====  ==================================================
+
+A frame is 128 decisions, and the first frame starts with the decision
+taken on the second rising edge after RST falls. word and valid change on
+the rising edge after the one that takes the last decision of a frame. With
+DOUT held high the words after reset are 357,760, 1,755,776 and then
+2,097,152, and with DOUT held low every word is 0.
+
+8.2 Structure
+-------------
+
+Three integrators run at the clock rate and three combs at the output rate,
+all in 22-bit modular arithmetic, which holds the whole range of the word.
+The integrator sums are chained within one clock, so the next value of the
+third integrator already includes the decision being taken, and the tap
+takes it on the 128th edge of each frame. The combs work on the next edge
+from the tap and their own delay registers, and load the word.
+
+The register idle is RST delayed by one edge, and it clears every other
+register. RST falls 3 ns before a rising edge and the modulator's first
+decision comes at the falling edge after it, so the first edge that sees RST
+low must take nothing. idle is still high at that edge, and accumulation
+starts at the next one, so an unknown DOUT never enters an integrator, where
+it would never clear. The rst port drives the idle flip-flop alone, which
+keeps the 3 ns budget of RST easy to meet. The block holds 186 flip-flops.
+
+8.3 Bench
+---------
+
+The bench (tb/decimator_tb.sv, run by tb/run.sh) drives the model
+(chord_model) and the decimator from one clock and one RST. It computes its
+own reference from the decisions that it samples: at the end of each frame it
+forms the weighted sum of the last 384 decisions with the sinc3 weights
+(three boxcars of 128 convolved), with decisions before reset taken as 0.
+Decisions are sampled on the rising edge from the second edge after RST
+falls, and the outputs on the falling edge. One failure is counted for each
+word that differs from its reference, each word with no reference, each
+reference with no word within 4 clocks, each unknown decision and each word
+short of the case's count. The constant cases drive DOUT unknown until the
+first falling edge after RST falls, as the model does, and also compare every
+word with the exact values of Section 8.1. In Icarus every bit of word and
+valid is checked for x or z at every falling edge from the first rising edge
+after RST falls.
+
+The cases are given in the next table. The tone (-6 dBFS) lies on bin 25 of
+a 256-word record.
+
+=====  =======================================  =====  ==================
+Case   Stimulus                                 Words  Simulators
+=====  =======================================  =====  ==================
+tone   +amp=0.4 +freq=4882.8125 +seed=1         64     Icarus, Verilator
+dc     +vin=0.4 +seed=1                         64     Icarus, Verilator
+high   DOUT held high                           16     Icarus, Verilator
+low    DOUT held low                            16     Icarus, Verilator
+reset  tone, RST raised again after 20 words    48     Icarus
+=====  =======================================  =====  ==================
+
+`signoff sim signoff/chord.toml decimator --corner tt`, with the model of
+Section 6, gave icarus_failures = 0, verilator_failures = 0 and
+reset_unknowns = 0 in 17 s. In a copy of the bench that prints its words
+(Icarus), words 3 to 12 at +0.4 V lay between 1,572,651 and 1,572,708,
+against 1,572,864 for an ideal +0.4 V.
+
+To check that the bench sees a wrong decimator, four slips were put by hand
+into a scratch copy of the RTL and run through tb/run.sh with the same
+model (the first model and the one of Section 6 gave the same counts). The failures of each are given in the next table. Verilator has no
+unknown, so there the first slip only shifts every frame by one decision,
+which DOUT held low cannot show.
+
+=================================================  ======  =========  ============
+Slip                                               Icarus  Verilator  Unknown bits
+=================================================  ======  =========  ============
+first edge after RST falls accumulated             208     119        569,536
+frame tap one decision early                       167     119        0
+third integrator adds the old second integrator    167     119        0
+combs signed and the word clamped at zero          14      14         0
+=================================================  ======  =========  ============
+
+The last slip is the planted fault tests/faults/word_signed.patch. Its 14
+failures are all in the constant-high case, words 3 to 16, where the word is
+full scale. The tone and the +0.4 V input never reach full scale, as the
+design review expects.
+
+8.4 Flow
+--------
+
+flow/run.sh takes the RTL through the stock OpenROAD flow on sky130hd
+(flow/config.mk) into build/flow, with the slow (ss_100C_1v60) and fast
+(ff_n40C_1v95) Liberty of sky130_fd_sc_hd as its two corners. The SDC
+(flow/chord_decimator.sdc) gives the values in the next table.
+
+========================  ================================================
+Constraint                Value
+========================  ================================================
+Clock                     156.25 ns, uncertainty 0.2 ns setup, 0.05 ns hold
+Derate                    0.95 early, 1.05 late
+dout                      0 to 20 ns after the falling edge
+rst                       153.25 ns after the rising edge at most, and at
+                          least half a period, since it moves nowhere else
+word, valid               output delay 30 ns at most, 0 ns at least
+========================  ================================================
+
+Timing repair after the clock tree runs from flow/post_cts.tcl, which sources
+the SDC again with the clocks propagated. HOLD_SLACK_MARGIN and
+SETUP_SLACK_MARGIN are 0.1 ns. After the flow, one OpenROAD session reads
+6_final.odb and its SPEF at both corners, takes the worst setup and hold
+slack at each and runs check_antennas, and the routing DRC count comes from
+the detailed router's report. The script exits 1 when the flow fails or a
+figure can't be read.
+
+The flow attempts are given in the next table (`bash flow/run.sh` on 8
+cores, figures worst over both corners).
+
+=======  ===========================  ======  ======  ==========  ========  =========
+Attempt  Change                       Setup   Hold    Violations  Wall      CPU
+=======  ===========================  ======  ======  ==========  ========  =========
+1        utilisation 35 %, density    3.00    0.209   0           4 m 35 s  16.1 min
+         0.55, default pins
+2        pins on top and bottom       2.99    0.209   0           2 m 32 s  7.4 min
+         edges only
+=======  ===========================  ======  ======  ==========  ========  =========
+
+In the first attempt a word pin on the right edge sat against a VSS via
+stack on met3, and two metal spacing violations held the detailed router for
+27 iterations (163 s on 8 threads, and 11 min under `signoff sim`, which ran
+it on one thread). With the pins on the top and bottom edges the router
+converged in 4 iterations. The worst setup path in both attempts is the rst
+port to idle at the fast corner, inside its 3 ns budget, and the worst hold
+path is bit 0 of the frame counter at the fast corner. Register-to-register
+paths have about 139 ns of setup slack, and DOUT to the tap about 43 ns at
+the slow corner.
+
+`signoff sim signoff/chord.toml flow --corner tt` on the second attempt gave
+setup_slack_ns = 2.99, hold_slack_ns = 0.209 and violations = 0 in 2 m 58 s
+of wall time and 2.8 min of CPU time, on one thread. The placed design area
+is 12,271 um2 at 40 % utilisation.
