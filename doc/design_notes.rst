@@ -1076,6 +1076,216 @@ $fatal hung in a zero-delay loop, because the clock had started before the
 period was set. The clock now starts in the same initial block, after
 +fs is read.
 
+7. Model parameters
+===================
+
+The model bench (`model` in chord.toml, tools/model_bench.py) takes every
+parameter of the model of Section 6 from short transistor runs at its own
+corner, runs the model for the SNDR record and for 256 decisions at +0.4 V,
+and runs the transistor modulator for the same 256 cycles. Its decks
+include the sign-off header and netlist (extracted svma, the other leaf
+cells from their schematics) and then an existing bench deck or one of the
+two decks in benches/model. After svma_slew and ota2_loop the bench adds a
+few control lines of its own. Each run writes its deck and log into the bench's folder,
+and an ngspice error, a failed measure or a figure outside its range stops
+the bench with a non-zero exit. Every parameter is printed with the bench
+that gave it.
+
+7.1 Parameters
+--------------
+
+The parameters and the way each is taken are given in the next table.
+
+==============  ==================  =====================================================
+Parameter       Bench               Taken as
+==============  ==================  =====================================================
+gain1           svma_gain           gain_db, small-signal DC gain with the real load
+slew1           svma_slew           steepest differential output slope in its step windows
+tau1, tset1     int1_settle         tset1 = 68 ns (hold release to the reading); tau1 leaves
+                                    error_pct after a 0.67 V step slewing at slew1
+a1, g           resonator           as printed; g is positive for Cg cross-coupled
+gain2           ota2_loop           gain_db
+slew2           ota2_loop           steepest slope of its 0.2 V step after the drive edge
+tau2, tset2     ota2_loop           tset2 = 60 ns (step to the reading); tau2 leaves
+                                    settle_pct at slew2
+a2, b2          int2_coeff          four integration phases each, see 7.2
+noise1          ktc_noise,          kT/C of Cs1 in both phases, SVMA thermal and flicker,
+                svma_noise          see 7.3
+noise2          ktc_noise           kT/C of Cs2 in both phases, referred to y1
+offset          comparator_offset   abs(mean) + 3 sigma of 8 mismatch samples, seeds 1 to 8
+==============  ==================  =====================================================
+
+tau1 is the time constant that makes the model's slew-then-decay step leave
+the error that int1_settle measured, so it stands for the ringing of the
+class-AB SVMA as well as its decay. The model keeps the whole output error of
+each phase (Section 6.1), so the settling figure errs on the safe side. The
+ota2_loop step is driven through Cs2 and Cd2, and its 0.5 ns drive edge
+first kicks the output 0.23 V the wrong way (tt). The steepest slope of the
+whole run, 621 V/us, lies inside that edge, so slew2 is read from 6 ns on,
+where the OTA brings its output back through 0.43 V. The mismatch samples use the header with MC_MM_SWITCH set
+and the seed of each sample, as signoff does for a row with samples.
+
+7.2 Second-integrator coefficients
+----------------------------------
+
+benches/model/int2_coeff.sp drives integrator2 as the modulator does: y1
+is VCM while the SVMA output is held and the run's value from the hold
+release to the next rise of P1, the DAC selects follow P1D, the comparator
+is clocked from the fall of P1D, and each output carries a Cg unit. After
+one reset period, four phase-1 integrations give y2. a2 comes from y1 =
++-0.4 V with the DAC alternating, and b2 from y1 = 0 with the DAC held at
+v = +1 and at v = -1, so the difference of each pair cancels what the two
+runs share. At tt the four runs end at +0.4796, -0.4797, -0.3203 and
++0.3202 V, which gives a2 = 0.2998 and b2 = 0.1001 against 0.3 and 0.1.
+
+7.3 Noise estimates
+-------------------
+
+ngspice's devices are silent in transient, so noise1 is an estimate from
+.noise, per sample and differential, referred to the modulator input. It
+is the sum of three variances:
+
+- kT/C: benches/model/ktc_noise.sp integrates the .noise spectrum across
+  one side of Cs1 with its phase-1 switches (input and top plate) and with
+  its phase-2 switches (DAC and summing node), each from 1 kHz to 1 THz.
+  Both sides and both phases give 2 (v1^2 + v2^2).
+- SVMA thermal: the input-referred density of svma_noise (thermal_nv, read
+  at 5 MHz) over a noise bandwidth of 1/(4 tau1). The charge that Cs1 takes
+  away from the summing node at the end of phase 2 carries the amplifier's
+  input noise with a gain of one to the input.
+- SVMA flicker: the in-band excess of svma_noise (flicker_v2) times the
+  oversampling ratio, which, taken as white, puts the same power in band.
+
+The first ktc_noise deck took .noise's own onoise_total, which read
+1.07e-4 V^2 across the 0.3 pF of Cs2, where kT/C is 1.4e-8 V^2, although
+the spectrum itself was flat below the switch's RC corner and fell above
+it. The deck now sums the spectrum itself (trapezoids in frequency, 20
+points a decade), which gives 1.15e-8 V^2 for Cs2 and 6.9e-10 and 6.7e-10
+V^2 for the two phases of Cs1, against 8.3e-10 V^2 for kT/C of 5 pF at
+27 C. noise2 leaves out the noise of the fc_ota and of Cd2, because the
+first integrator's gain shapes them.
+
+At tt the flicker term is 30 times the thermal term and 900 times the
+kT/C term (Section 7.4), so noise1 is the SVMA's flicker. svma_noise reads
+1.9e-8 V^2 in band at tt for the drawn svma, and this alone sets the SNR
+of the -6 dBFS tone to 10 log(0.08 / 1.9e-8) = 66.2 dB. The model's SNDR
+is therefore held by the svma_flicker row, 4.0e-11 V^2, which is still
+unmet (Section 1.7).
+
+7.4 Figures
+-----------
+
+The bench's figures at each corner are given in the next table (`signoff
+sim signoff/chord.toml model --corner C`, extracted svma, the other leaf
+cells and the SPICE levels from their sources). SNDR and the means are from
+the model with the parameters above it, and mean_transistors from the
+convert deck. sndr_noiseless_db is the same record with noise1 and noise2
+at zero, which no row judges.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          ss_hot      ss_cold     ff_cold
+=====================  ==========  ==========  ==========  ==========
+gain1 (dB)             58.43       56.33       60.51       59.83
+slew1 (V/us)           580         535         731         577
+settle1 (%)            0.229       0.597       0.386       0.019
+tau1 (ns)              11.18       13.28       12.24       7.92
+a1                     0.3328      0.3324      0.3327      0.3328
+g                      6.196e-4    6.733e-4    6.832e-4    5.716e-4
+gain2 (dB)             69.27       67.34       69.37       69.58
+slew2 (V/us)           42.7        37.7        37.8        48.2
+tau2 (ns)              4.07        4.14        4.02        4.11
+a2                     0.2998      0.2996      0.2998      0.2998
+b2                     0.1001      0.1000      0.0999      0.1002
+kT/C (V^2)             2.71e-9     2.83e-9     1.72e-9     2.44e-9
+thermal (V^2)          8.0e-8      9.0e-8      4.7e-8      7.5e-8
+flicker (V^2)          2.42e-6     2.83e-6     1.73e-6     1.83e-6
+noise1 (uV rms)        1583        1710        1332        1382
+noise2 (uV rms)        214         213         162         199
+offset (mV)            8.30        8.71        7.67        7.13
+sndr_db                65.94       65.29       67.43       67.10
+sndr_noiseless_db      88.17       87.49       88.90       88.09
+mean_model             0.5         0.4922      0.4922      0.5
+mean_transistors       0.5         0.5         0.5         0.4922
+agreement_pct          0           0.39        0.39        0.39
+=====================  ==========  ==========  ==========  ==========
+
+The sndr row (84 dB) is missed at every corner by 16.6 to 18.7 dB, and the
+shortfall is the SVMA's flicker noise, as Section 7.3 shows. With the
+noise terms at zero the same parameters give 87.5 to 88.9 dB, within a dB
+of the ideal model (88.43 dB, Section 6.3), so gain, settling, the measured
+coefficients and the comparator offset cost little. model_agreement holds
+at every corner within one count of 256.
+
+7.5 Resonator fault
+-------------------
+
+tests/faults/resonator_own_side.patch dumps each Cg into its own side's
+summing node, as a designer copying Cs1's switching would draw it (review
+finding R3). The bench was run on a copy of the project with the patch
+applied, at tt, with the header and netlist of the clean tt run. The figures
+are given in the next table.
+
+=====================  ==========  ==========
+Figure                 Clean       Patched
+=====================  ==========  ==========
+g                      6.196e-4    -6.196e-4
+sndr_db                65.94       65.76
+sndr_noiseless_db      88.17       81.38
+mean_model             0.5         0.5
+mean_transistors       0.5         0.5
+=====================  ==========  ==========
+
+g turns sign and keeps its size, and without noise the SNDR falls from
+88.17 to 81.38 dB, near the 80.8 dB of the plan's behavioural run. The DC
+means do not move. With the flicker noise of the present SVMA, however,
+the record is noise-bound in both cases, and the sndr row fails with and
+without the fault. The row can catch the fault only once the SVMA's
+in-band flicker is near its 4.0e-11 V^2 line, where the model gives 85.7
+to 86.3 dB with the resonator (Section 6.3). Until then the printed g shows
+the wiring slip.
+
+7.6 Runs and CPU time
+---------------------
+
+The attempts are listed in the next table. The first was a hand run of
+tools/model_bench.py with the header and netlist of a `signoff sim` at tt,
+on the svma before Sections 5.18 and 5.19, and its patched copy. The bench
+was then run on the present svma at each corner, and again after the change
+of slew2, which gives the figures of Section 7.4.
+
+=======================  =====================================  ======================================
+Run                      Figures at tt                          Why it was changed
+=======================  =====================================  ======================================
+ktc_noise, onoise_total  1.07e-4 V^2 for Cs2                    four decades over kT/C; the deck now
+                                                                sums the spectrum itself
+earlier svma, clean      gain1 59.47 dB, tau1 11.20 ns,         the svma of Sections 5.18 and 5.19
+                         g 6.197e-4, noise1 1480 uV, sndr       was merged
+                         66.50 dB, noiseless 87.73 dB,
+                         agreement 0.39 %, 11.56 CPU-min
+earlier svma, patched    g -6.197e-4, sndr 66.38 dB,            as above
+                         noiseless 81.44 dB, agreement 0.39 %
+slew2 over the whole     621 V/us, the kick inside the drive    read from 6 ns on, after the edge
+ota2_loop run            edge (time 5.2 ns, output -0.12 V);
+                         sndr 65.94 dB, noiseless 88.17 dB,
+                         agreement 0 %; patched copy g
+                         -6.196e-4, sndr 65.77 dB, noiseless
+                         80.92 dB
+ff_cold, first run       slew2 as above; stopped at the         the bench took ngspice's warning
+                         convert deck                           "Dynamic gmin stepping failed" for a
+                                                                failure; it now stops on errors and
+                                                                failed measures only
+present svma             Section 7.4                            kept
+=======================  =====================================  ======================================
+
+One run at tt took 7.26 CPU-minutes (cpu_minutes of the bench, user and
+system time of its simulations), of which 2.38 went to the parameter runs
+and the three model runs and the rest to the 256-cycle convert deck.
+ss_hot took 7.15, ss_cold 7.25 and ff_cold 9.57 CPU-minutes. int1_settle
+and resonator are the longest parameter runs, and the eight comparator
+samples take about 4 s each. The four corners add about 31 CPU-minutes to
+CI, and the resonator fault reruns the bench at every corner, which adds as
+much again.
+
 8. Decimator
 ============
 

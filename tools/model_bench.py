@@ -38,8 +38,11 @@ TSET1  = 68e-9
 STEP1  = 0.67
 TSET2  = 60e-9
 
+# A failed measure is a failure too, because ngspice computes on with the old
+# value. Warnings such as a failed gmin step are not.
 SPICE_TROUBLE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted"
-                           r"|no such vector|failed!?\s*$|unable to open|undefined parameter", re.I)
+                           r"|no such vector|unable to open|undefined parameter"
+                           r"|^\s*meas\w*\s.*failed!|^\s*\w+\s*=\s*failed\s*$", re.I)
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 
 
@@ -161,8 +164,10 @@ echo "slew_v_us = $&slew_v_us"
 
 
 def second_integrator(parameters):
+    # The drive edge (5 to 5.5 ns) first kicks the output the wrong way
+    # through the capacitors, so the slope is read after it.
     slope = """.control
-let slope = abs(deriv(vout))
+let slope = abs(deriv(vout)) * (time ge 6e-9)
 let slew_v_us = vecmax(slope) / 1e6
 let step_v = abs(step)
 echo "slew_v_us = $&slew_v_us"
@@ -177,7 +182,7 @@ echo "step_v = $&step_v"
                                        parameters["slew2"], TSET2)
     report("gain2_db", loop["gain_db"], "ota2_loop")
     report("slew2_v_us", loop["slew_v_us"],
-           f"ota2_loop, steepest slope of its {loop['step_v']:.3g} V step, which may not slew")
+           f"ota2_loop, steepest slope of its {loop['step_v']:.3g} V step after the drive edge")
     report("settle2_pct", loop["settle_pct"], "ota2_loop")
     report("tset2_ns", TSET2 * 1e9, "ota2_loop, step to the reading of its error")
     report("tau2_ns", parameters["tau2"] * 1e9,
@@ -295,6 +300,11 @@ def transistor_mean():
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
+def cpu_minutes():
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (used.ru_utime + used.ru_stime) / 60
+
+
 def main():
     parameters = {}
     try:
@@ -303,6 +313,7 @@ def main():
         noise(parameters)
         comparator(parameters)
         mean_model = model_runs(parameters)
+        before = cpu_minutes()
         mean_transistors = transistor_mean()
     except BenchFailure as failure:
         print(f"model bench: {failure}", file=sys.stderr)
@@ -311,8 +322,7 @@ def main():
     print(f"mean_model = {mean_model:.6f}  (model, {CYCLES} decisions at +{VIN} V)")
     print(f"mean_transistors = {mean_transistors:.6f}  (convert deck, {CYCLES} cycles at +{VIN} V)")
     print(f"agreement_pct = {50 * abs(mean_model - mean_transistors):.4f}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_minutes = {(used.ru_utime + used.ru_stime) / 60:.2f}  (every simulation of this run)")
+    print(f"cpu_minutes = {cpu_minutes():.2f}  (every simulation of this run, {before:.2f} before the convert deck)")
     return 0
 
 

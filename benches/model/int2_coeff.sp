@@ -53,7 +53,7 @@ rgrst  grst  rsti 50
 rgrstb grstb rstb 50
 
 * y1 as the first integrator gives it: VCM while the SVMA output is held,
-* the run's value from the hold release to the end of phase 2
+* the run's value from the hold release to the next rise of P1
 vgyp  gyp   0  pulse(0.9 {0.9 + y1d/2} 81n {e} {e} {tper-81n-2*e} {tper})
 vgyn  gyn   0  pulse(0.9 {0.9 - y1d/2} 81n {e} {e} {tper-81n-2*e} {tper})
 rgyp  gyp   y1p  50
