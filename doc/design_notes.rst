@@ -506,10 +506,12 @@ ff_cold, 1.56 ns at ss_cold).
 2.8 Corner crossings
 --------------------
 
-`make crossings` (doc/crossings.rst, schematic) misses two rows, listed in
-signoff/pending: svma_peak_current reads 3.68 at ff, 85 C and 1.62 V, and
-int1_settling reads 0.098 % at ss, 85 C and 1.62 V with low passives. Their
-causes have not been examined yet. Every other row of the block benches holds at the four
+`make crossings` (doc/crossings.rst, schematic) first missed two rows:
+svma_peak_current read 3.68 at ff, 85 C and 1.62 V, and int1_settling read
+0.098 % at ss, 85 C and 1.62 V with low passives. After the resizing of
+Sections 1.10 and 5.19 both hold there (4.23 and 0.029 %), but svma_gain
+reads 54.4 dB at ff, 85 C and 1.62 V, against 55 dB, which is listed in
+signoff/pending. Every other row of the block benches holds at the four
 crossings.
 
 2.9 Second-integrator swing at ss_hot
