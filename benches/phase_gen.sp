@@ -24,7 +24,7 @@ adac  [vd]   [vs]   dacm
 .model dacm dac_bridge(out_low=0 out_high={vsup} t_rise=0.5n t_fall=0.5n)
 
 xpg   clk rst v p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb ckc
-+     d1p d1pb d1n d1nb d2p d2pb d2n d2nb rsti rstb vddp 0 phase_gen
++     d1p d1pb d1n d1nb d2p d2pb d2n d2nb rsti rstb ch chb cho chob vddp 0 phase_gen
 
 * switch loads: unit gate 10 fF (x) or 35 fF (xB) plus 5 fF wire, MIM units
 .subckt cload a c=1f
@@ -53,10 +53,14 @@ xld   d2n  cload c=30f
 xldb  d2nb cload c=80f
 xlr   rsti cload c=90f
 xlrb  rstb cload c=240f
+xlch  ch   cload c=300f
+xlchb chb  cload c=300f
+xlco  cho  cload c=200f
+xlcob chob cload c=200f
 
 .save v(vdd) v(v) i(vprb) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(en) v(enb) v(ckc) v(d1p) v(d1pb) v(d1n) v(d1nb) v(d2p) v(d2pb) v(d2n) v(d2nb)
-+ v(rsti) v(rstb) v(hold) v(holdb)
++ v(rsti) v(rstb) v(hold) v(holdb) v(ch) v(chb) v(cho) v(chob)
 
 .control
 set num_threads=1
@@ -70,7 +74,7 @@ let vlo = 0.1 * vt
 let vhi = 0.9 * vt
 
 * every measured time starts at zero, so a failed measure fails its figure
-foreach name f_p1 f_p1d r_p1b r_p1db r_p2 r_p2d f_p2b f_p2db f_p2 f_p2d r_p2b r_p2db r_p1 r_p1d f_p1b f_p1db r_d1a r_d1b r_p2d2 r_ckc f_ckc r_v1 r_v2 idd f_hold r_hold r_en f_en
+foreach name t_ch t_chb t_cho t_chob t_ch2 f_p1n f_en2 r_hold2 f_p1 f_p1d r_p1b r_p1db r_p2 r_p2d f_p2b f_p2db f_p2 f_p2d r_p2b r_p2db r_p1 r_p1d f_p1b f_p1db r_d1a r_d1b r_p2d2 r_ckc f_ckc r_v1 r_v2 idd f_hold r_hold r_en f_en
   let $name = 0
 end
 
@@ -112,6 +116,17 @@ meas tran r_ckc  when v(ckc)=$&vh  rise=1 td=$&ta
 meas tran f_ckc  when v(ckc)=$&vh  fall=1 td=$&tb
 meas tran r_v1   when v(v)=$&vh   cross=1 td=$&ta
 meas tran r_v2   when v(v)=$&vh   cross=1 td=$&tc2
+
+* chop edges, two periods, each after the fall of EN
+let tb2 = tb + tc
+meas tran t_ch   when v(ch)=$&vh   cross=1 td=$&tb
+meas tran t_chb  when v(chb)=$&vh  cross=1 td=$&tb
+meas tran t_cho  when v(cho)=$&vh  cross=1 td=$&tb
+meas tran t_chob when v(chob)=$&vh cross=1 td=$&tb
+meas tran t_ch2  when v(ch)=$&vh   cross=1 td=$&tb2
+meas tran f_p1n  when v(p1)=$&vh   fall=1 td=$&tb
+meas tran f_en2  when v(en)=$&vh   fall=1 td=$&tb2
+meas tran r_hold2 when v(hold)=$&vh rise=1 td=$&tb2
 
 * supply power over three periods
 let tp0 = tc
@@ -181,6 +196,21 @@ if idd gt 0
   let pw = idd * vt / 1u
 end
 
+* input chop inside the gap from EN to the hold, output chop done before P1 falls
+let ch_en   = -bad
+let ch_hold = -bad
+let cho_p1  = -bad
+if (t_ch gt tb) and (t_chb gt tb) and (t_cho gt tb) and (t_chob gt tb) and (t_ch2 gt tb2) and (f_en2 gt tb2) and (r_hold2 gt tb2) and (f_p1n gt tb)
+  let first = (t_ch + t_chb - abs(t_ch - t_chb)) / 2
+  let last  = (t_ch + t_chb + abs(t_ch - t_chb)) / 2
+  let lasto = (t_cho + t_chob + abs(t_cho - t_chob)) / 2
+  let ch_en1  = first - f_en
+  let ch_en2  = t_ch2 - f_en2
+  let ch_en   = (ch_en1 + ch_en2 - abs(ch_en1 - ch_en2)) / 2 / 1n
+  let ch_hold = (r_hold - last) / 1n
+  let cho_p1  = (f_p1n - lasto) / 1n
+end
+
 * slowest 10-90 % edge over the last two periods
 let edge = 0
 let td0  = 2 * tc - 5n
@@ -216,5 +246,8 @@ echo "v_setup_ns = $&vset"
 echo "release_ns = $&release"
 echo "hold_window_ns = $&window"
 echo "en_lag_ns = $&enlag"
+echo "chop_after_en_ns = $&ch_en"
+echo "chop_before_hold_ns = $&ch_hold"
+echo "chop_out_before_p1_ns = $&cho_p1"
 .endc
 .end
