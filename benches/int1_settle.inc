@@ -80,8 +80,8 @@ rgin   gin   inn  50
 * Device under test and next-stage load
 * -----------------------------------------------------------------------------
 xint1 inp inn outp outn y2p y2n vrefp vrefn vcm vcmi vbn vcasn vcasp
-+ p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb d1p d1pb d1n d1nb rsti rstb vdd 0
-+ integrator1
++ p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb d1p d1pb d1n d1nb rsti rstb
++ ch chb cho chob vdd 0 integrator1
 
 * resonator input held at VCM
 vy2p  y2p  0  0.9

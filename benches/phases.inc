@@ -17,6 +17,14 @@ vgholb gholb 0  pulse({vsup} 0 0        {e} {e} {81n-e}    {tper})
 vgen   gen   0  pulse(0 {vsup} 81n      {e} {e} {tph2-1n-e} {tper})
 vgenb  genb  0  pulse({vsup} 0 81n      {e} {e} {tph2-1n-e} {tper})
 
+* Chop clocks toggle 1 ns after EN falls, from the end of the reset period
+* on, and the output pair follows 0.5 ns later.
+.param tch={tper + 81n + tph2}
+vgch   gch   0  pulse(0 {vsup} {tch}      {e} {e} {tper-e}   {2*tper})
+vgchb  gchb  0  pulse({vsup} 0 {tch}      {e} {e} {tper-e}   {2*tper})
+vgcho  gcho  0  pulse(0 {vsup} {tch+0.5n} {e} {e} {tper-e}   {2*tper})
+vgchob gchob 0  pulse({vsup} 0 {tch+0.5n} {e} {e} {tper-e}   {2*tper})
+
 rgp1   gp1   p1    50
 rgp1b  gp1b  p1b   50
 rgp1d  gp1d  p1d   50
@@ -29,3 +37,7 @@ rghold ghold hold  50
 rgholb gholb holdb 50
 rgen   gen   en    50
 rgenb  genb  enb   50
+rgch   gch   ch    50
+rgchb  gchb  chb   50
+rgcho  gcho  cho   50
+rgchob gchob chob  50

@@ -64,7 +64,7 @@ rgyn  gyn   y2n  1k
 * -----------------------------------------------------------------------------
 xint1 inp inn outp outn y2p y2n vrefp vrefn vcm vcmi vbn vcasn vcasp
 + p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb d1p d1pb d1n d1nb
-+ rsti rstb vdd 0 integrator1
++ rsti rstb ch chb cho chob vdd 0 integrator1
 
 * Cs2 of the second integrator, 3 units a side, far plate to VCM in phase 2
 * and to a 1 pF stand-in for the second summing node in phase 1

@@ -94,6 +94,8 @@ set switch_rows {
     {xtcp1 xtcp2 xtcp3 xtcn1 xtcn2 xtcn3}
     {xtsp1 xtsp2 xtsp3 xtsp4 xtsp5 xtsn1 xtsn2 xtsn3 xtsn4 xtsn5}
     {xrsp1 xrsp2 xrsn1 xrsn2 xrop1 xrop2 xron1 xron2}
+    {xcosp1 xcosp2 xcosn1 xcosn2 xcocp1 xcocp2 xcocn1 xcocn2}
+    {xcisn1 xcisn2 xcisn3 xcisp1 xcisp2 xcisp3 xcicp1 xcicp2 xcicp3 xcicn1 xcicn2 xcicn3}
 }
 # resonator switches and Cg, in the band across the middle of the array
 set resonator_row {xgap1 xgbp1 xgap2 xgbp2 xcgp xcgn xgan1 xgbn1 xgan2 xgbn2}
@@ -111,7 +113,7 @@ array set array_groups {a xcsp b xcsn P xcip N xcin}
 
 set integrator_ports {INP INN OUTP OUTN Y2P Y2N VREFP VREFN VCM VCMI VBN VCASN
     VCASP P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB HOLD HOLDB D1P D1PB D1N D1NB
-    RSTI RSTB VDD VSS}
+    RSTI RSTB CH CHB CHO CHOB VDD VSS}
 
 # -----------------------------------------------------------------------------
 # Drawing rules (um)

@@ -10,14 +10,14 @@
 * -----------------------------------------------------------------------------
 xbias IREF VBN VBP VCASN VCASP VDD VSS bias
 xphase CLK RST DOUT P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB HOLD HOLDB CKC
-+ D1P D1PB D1N D1NB D2P D2PB D2N D2NB RSTI RSTB VDD VSS phase_gen
++ D1P D1PB D1N D1NB D2P D2PB D2N D2NB RSTI RSTB CH CHB CHO CHOB VDD VSS phase_gen
 
 * -----------------------------------------------------------------------------
 * Loop
 * -----------------------------------------------------------------------------
 xint1 INP INN Y1P Y1N Y2P Y2N VREFP VREFN VCM VCMI VBN VCASN VCASP
 + P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB HOLD HOLDB D1P D1PB D1N D1NB
-+ RSTI RSTB VDD VSS integrator1
++ RSTI RSTB CH CHB CHO CHOB VDD VSS integrator1
 xint2 Y1P Y1N Y2P Y2N VREFP VREFN VCM VBN VBP VCASN VCASP
 + P1 P1B P1D P1DB P2 P2B P2D P2DB D2P D2PB D2N D2NB RSTI RSTB VDD VSS
 + integrator2

@@ -9,13 +9,49 @@
 
 .subckt integrator1 INP INN OUTP OUTN Y2P Y2N VREFP VREFN VCM VCMI
 + VBN VCASN VCASP P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB
-+ HOLD HOLDB D1P D1PB D1N D1NB RSTI RSTB VDD VSS
++ HOLD HOLDB D1P D1PB D1N D1NB RSTI RSTB CH CHB CHO CHOB VDD VSS
 
 * -----------------------------------------------------------------------------
 * Amplifier
 * -----------------------------------------------------------------------------
-* SP drives the inverting side so that OUTP falls when SP rises.
-xamp SN SP OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS svma
+* SP drives the inverting side so that OUTP falls when SP rises, in either
+* chop state.
+xamp AMPINP AMPINN AMPOUTP AMPOUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS svma
+
+* -----------------------------------------------------------------------------
+* Input chopper, three units a switch
+* -----------------------------------------------------------------------------
+* CH low joins SN to AMPINP, CH high joins SP to it. CH must move after EN
+* falls and before the hold, while SP and SN still sit together at VCMI,
+* because the input gates carry their charge from one summing node to the
+* other.
+xcisn1 CHB CH SN AMPINP VDD VSS tgate
+xcisn2 CHB CH SN AMPINP VDD VSS tgate
+xcisn3 CHB CH SN AMPINP VDD VSS tgate
+xcisp1 CHB CH SP AMPINN VDD VSS tgate
+xcisp2 CHB CH SP AMPINN VDD VSS tgate
+xcisp3 CHB CH SP AMPINN VDD VSS tgate
+xcicp1 CH CHB SP AMPINP VDD VSS tgate
+xcicp2 CH CHB SP AMPINP VDD VSS tgate
+xcicp3 CH CHB SP AMPINP VDD VSS tgate
+xcicn1 CH CHB SN AMPINN VDD VSS tgate
+xcicn2 CH CHB SN AMPINN VDD VSS tgate
+xcicn3 CH CHB SN AMPINN VDD VSS tgate
+
+* -----------------------------------------------------------------------------
+* Output chopper, two units a switch (1.2 kOhm at 0.9 V, ss_cold)
+* -----------------------------------------------------------------------------
+* CHO follows CH, so the output swap never overlaps the input swap. Wider
+* switches settled worse, because their diffusion loads the amplifier
+* outputs more than their resistance costs.
+xcosp1 CHOB CHO AMPOUTP OUTP VDD VSS tgate
+xcosp2 CHOB CHO AMPOUTP OUTP VDD VSS tgate
+xcosn1 CHOB CHO AMPOUTN OUTN VDD VSS tgate
+xcosn2 CHOB CHO AMPOUTN OUTN VDD VSS tgate
+xcocp1 CHO CHOB AMPOUTP OUTN VDD VSS tgate
+xcocp2 CHO CHOB AMPOUTP OUTN VDD VSS tgate
+xcocn1 CHO CHOB AMPOUTN OUTP VDD VSS tgate
+xcocn2 CHO CHOB AMPOUTN OUTP VDD VSS tgate
 
 * -----------------------------------------------------------------------------
 * Input sampling, Cs1 bottom plates (three units, 0.8 kOhm at 0.9 V, ss_cold)
