@@ -49,6 +49,12 @@ lhcm   xdut.cmc  vbn   1e12
 * figures are estimates from .noise at the integration-phase operating point.
 * flicker_v2 is the input-referred differential noise from 50 Hz to 25 kHz
 * above the thermal floor, which is read at 5 MHz.
+*
+* Chopped at fs/2, the flicker from fs/2 - 25 kHz to fs/2 + 25 kHz lands in
+* the band. Flicker still outweighs the thermal floor at 5 MHz, so the floor
+* cannot be read beside fs/2. The excess is fitted as a power law between
+* 1 kHz and 10 kHz, where the floor is under 1 % of it, and integrated over
+* that band. fs2_density_nv is the total density read at fs/2 for reference.
 .control
 set num_threads=1
 op
@@ -88,5 +94,40 @@ end
 echo "density_1k_nv = $&at_1k"
 echo "thermal_nv = $&thermal_nv"
 echo "flicker_v2 = $&flicker"
+
+* chopped flicker from the in-band law
+let k = 0
+while freq[k] < 10k
+  let k = k + 1
+end
+let excess_10k = density[k] - thermal
+let f_10k = freq[k]
+let k = 0
+while freq[k] < 1k
+  let k = k + 1
+end
+let excess_1k = density[k] - thermal
+let f_1k = freq[k]
+let chopped = 1e9
+let slope = 0
+if (excess_1k > 0) and (excess_10k > 0)
+  let slope = ln(excess_1k / excess_10k) / ln(f_10k / f_1k)
+  let f_low  = 3.175meg
+  let f_high = 3.225meg
+  let scale = excess_1k * f_1k ^ slope
+  if abs(1 - slope) > 1e-3
+    let chopped = scale * (f_high ^ (1 - slope) - f_low ^ (1 - slope)) / (1 - slope)
+  else
+    let chopped = scale * ln(f_high / f_low)
+  end
+end
+echo "flicker_slope = $&slope"
+echo "chopped_flicker_v2 = $&chopped"
+
+* total density at fs/2
+noise v(outp, outn) vind lin 3 3.175meg 3.225meg
+setplot noise3
+let fs2_nv = 1e9 * inoise_spectrum[1]
+echo "fs2_density_nv = $&fs2_nv"
 .endc
 .end
