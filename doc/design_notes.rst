@@ -208,8 +208,8 @@ it. Four times the area of every NMOS core device, the PMOS core and the
 input devices together still left 8.7e-10 V^2 (trial netlists), and the
 short core of note 1.1 reads 5.97e-9 V^2. The way out is chopping the SVMA at
 fs/2 while it is off, which needs a chopping phase that the ports do not
-carry. svma_noise gives both figures as estimates from .noise at the
-integration-phase operating point.
+carry. Note 2.10 adds that phase and the chopper. svma_noise gives both
+figures as estimates from .noise at the integration-phase operating point.
 
 svma_offset reads 6.6 mV sigma, 21.1 mV at three sigma over 30 samples at tt
 against the 5 mV stretch row. A 1 mV shift of each device's threshold, run
@@ -550,6 +550,184 @@ mV at three sigma of 30 samples, 30 fixed seeds, tt), so it was not adopted,
 and the row stays pending. A remedy that keeps the pair's area has to keep
 that charge off the y2 nodes, for example an input switch that opens ahead of
 the comparator's reset.
+
+2.10 Chopped first integrator
+-----------------------------
+
+The SVMA's input-referred flicker reads 1.1e-8 to 2.0e-8 V^2 over the
+corners (svma_noise, extracted svma) against the 4e-11 V^2 line, and the
+core lengths that the class-AB settling needs cannot be traded for it (note
+1.7). The SVMA is therefore chopped at fs/2. An input chopper sits between
+the summing nodes SP and SN and the amplifier inputs AMPINP and AMPINN, and
+an output chopper between the amplifier outputs AMPOUTP and AMPOUTN and the
+integrator outputs OUTP and OUTN. Both are unit switches repeated as
+instances, and the svma cell is unchanged. With CH low the connections are
+those of the unchopped integrator (SN to AMPINP, AMPOUTP to OUTP). With CH
+high both sides are crossed, so the loop keeps its sign while the SVMA's
+offset and flicker reverse at every period. The switches are listed in the
+next table.
+
+=================  ====================  =====  ==========================================
+Switch             Nets                  Units  Reason
+=================  ====================  =====  ==========================================
+xcis, xcic         SP, SN to AMPINP,     3      gate current only, 350 Ohm at 1.1 V and
+                   AMPINN                       ss_cold against about 0.5 pF of gates
+xcos, xcoc         AMPOUTP, AMPOUTN to   2      1.2 kOhm at 0.9 V and ss_cold, wider
+                   OUTP, OUTN                   switches settled worse (note 2.10.2)
+=================  ====================  =====  ==========================================
+
+The input chopper is not in the charge path of Cs1 and Cg, so the 250 Ohm
+budget of the summing-node switches is untouched. The output chopper carries
+the output current and the hold, which pulls OUTP and OUTN to VCM through it
+in phase 1.
+
+The chop clock is a divide-by-two in phase_gen. A static master-slave
+flip-flop with transmission-gate latches toggles on the fall of EN, seen
+through an inverter of L = 0.5, and both latches are cleared by RST, so the
+first period after reset is unchopped. CH and CHB drive the input chopper.
+CHO and CHOB drive the output chopper from two more inverter stages, so the
+output swap follows the input swap.
+
+2.10.1 Chop timing
+~~~~~~~~~~~~~~~~~~
+
+The chop edges fall after the SVMA is off and before the output hold starts.
+Inside that gap SP and SN still sit together at VCMI. Once the hold forces
+the outputs to VCM, the floating summing nodes move apart by y1 (0.42 V in
+the modulator at tt), and a swap then carries the charge of the input gates
+and of the switch diffusion from one summing node to the other. A copy of
+the int1_settle deck at ff_cold (output chopper of eight units) with the chop
+edges moved 3 ns into the hold lost 6.1 % of y1 at each swap (0.6374 V
+against 0.6657 V after the second step). That leak is far larger than the
+1.8 % per cycle that costs 3.5 dB of SQNR (CHORD architecture, Section 3).
+The output swap moves no charge that matters, because the summing-node
+islands float while it is made and the hold then sets both outputs to VCM.
+It must not overlap the input swap, which the later CHO edges ensure.
+
+The phase generator places the edges as the next table shows (phase_gen,
+schematic, 50 % crossings, final sizing).
+
+=========  ===============  ==================  ===============  =======================
+Corner     EN fall to CH    CH to hold start    CH to CHO        CHO before P1 falls
+=========  ===============  ==================  ===============  =======================
+tt         0.89 ns          2.94 ns             0.24 ns          75.0 ns
+ss_hot     1.35 ns          5.36 ns             0.39 ns          72.8 ns
+ss_cold    1.41 ns          4.45 ns             0.36 ns          73.4 ns
+ff_cold    0.61 ns          1.57 ns             0.16 ns          76.2 ns
+=========  ===============  ==================  ===============  =======================
+
+Every phase_gen row holds at the four corners with the chop clock and its
+loads (300 fF on CH and CHB, 200 fF on CHO and CHOB). The tightest,
+hold_window at ss_cold, reads 63.313 ns against 63.320 ns before the change.
+In a 16-cycle copy of the transfer deck at tt and +0.6 V (final sizing,
+waveforms of CH, CHO, EN, HOLD, SP and SN) every chop edge fell 0.71 to 0.73
+ns after EN, with EN below 5 mV, and 2.72 to 2.75 ns before HOLD, and CHO
+followed CH by 0.14 to 0.19 ns. SP - SN at the edge was -0.1 to 14 mV while
+y1 reached 416 mV, and 5 ns into the hold it had reached 358 mV. The bench
+clocks of benches/phases.inc toggle CH 1 ns after EN falls and CHO 0.5 ns
+later.
+
+2.10.2 Attempts
+~~~~~~~~~~~~~~~
+
+The next table lists the sizings that were run. int1_settle is given on the
+schematic integrator around the extracted svma at tt, ss_hot, ss_cold and
+ff_cold, and on the extracted integrator1 at tt (`signoff sim
+signoff/integrator1.toml int1_settle`). The lines marked as copies are ss_hot
+runs of a copy of the schematic deck, and attempts 3 and 5 were run at
+ss_hot and on the extracted cell only.
+
+=======  ===============================  ===================================  ==========  =================================
+Attempt  Output chopper                   int1_settle, schematic (tt, ss_hot,  Extracted   Result
+                                          ss_cold, ff_cold)                    tt
+=======  ===============================  ===================================  ==========  =================================
+0        none (unchopped)                 0.172, 0.934, 0.444, 0.057 %         0.667 %     reference
+1        8 units                          0.044, 1.325, 0.397, 0.038 %         1.243 %     worse at ss_hot
+1a       copy: 16 units                   1.777 % ss_hot                                   worse
+1b       copy: 8 units, input 6 units     1.344 % ss_hot                                   no gain from the input side
+1c       copy: 8 units held in one state  1.156 % ss_hot                                   the toggling adds 0.17 %
+2        4 units                          0.071, 0.971, 0.397, 0.030 %         0.885 %     better, still worse at ss_hot
+3        3 units                          0.825 % ss_hot                       0.807 %     between 2 and 4 units
+4        2 units                          0.123, 0.579, 0.403, 0.034 %         0.718 %     kept
+5        1 unit                           0.970 % ss_hot                       0.555 %     worse at ss_hot
+=======  ===============================  ===================================  ==========  =================================
+
+Held in either state, attempt 1 read 0.046 % at tt on the schematic, so the
+gain at tt comes from the switches and not from the chopping. The diffusion
+of the output switches on AMPOUTP and AMPOUTN costs more than their
+resistance saves, and the extracted cell adds about 50 fF of wiring between
+and around those nodes. The toggling leaves a small part of the SVMA's own
+residue with the chop sign, which int1_settle counts in full although the
+loop sees it at fs/2. The figures move by tenths of a percent between
+neighbouring sizes, because the large-signal recovery of note 1.10 sets them.
+
+On the extracted integrator1 the final sizing compares with the unchopped
+cell of the same SVMA as the next table shows (int1_settle of
+integrator1.toml, both cells drawn and extracted in the same session).
+
+=========  ==============  ==============
+Corner     Unchopped       Chopped
+=========  ==============  ==============
+tt         0.667 %         0.718 %
+ss_hot     3.426 %         3.818 %
+ss_cold    0.667 %         0.492 %
+ff_cold    0.067 %         0.047 %
+=========  ==============  ==============
+
+The chopper costs 0.05 % at tt and 0.39 % at ss_hot and gains at both cold
+corners. The drawn cell misses the row by far at ss_hot either way.
+
+2.10.3 Results
+~~~~~~~~~~~~~~
+
+svma_noise also prints chopped_flicker_v2, the flicker that chopping at fs/2
+folds into the band. Flicker still exceeds the thermal floor near fs/2, so
+the floor cannot be read there. The excess over the 5 MHz floor is fitted as
+a power law between 1 kHz and 10 kHz, where the floor is under 1 % of it, and
+integrated from fs/2 - 25 kHz to fs/2 + 25 kHz. A .noise run of the same deck
+that summed the flicker generators of the svma alone (per-device output of
+ngspice) agreed within 3 to 6 %. The figures are listed in the next table
+(svma_noise, extracted svma). The existing figures are unchanged.
+
+=========  ===============  ==============  ===================  ===============  ==================
+Corner     flicker_v2       Slope           chopped_flicker_v2   Generator sum    Density at fs/2
+=========  ===============  ==============  ===================  ===============  ==================
+tt         1.66e-8 V^2      0.846           1.39e-10 V^2         1.43e-10 V^2     65.2 nV/rtHz
+ss_hot     1.98e-8 V^2      0.846           1.65e-10 V^2         1.70e-10 V^2     75.1 nV/rtHz
+ss_cold    1.14e-8 V^2      0.846           9.43e-11 V^2         9.65e-11 V^2     51.7 nV/rtHz
+ff_cold    1.23e-8 V^2      0.845           1.03e-10 V^2         1.09e-10 V^2     53.3 nV/rtHz
+=========  ===============  ==============  ===================  ===============  ==================
+
+Chopping takes the in-band flicker down by a factor of 120 at tt, but it
+still reads 2.4 to 4.1 times the 4e-11 V^2 line, because the flicker corner
+of the SVMA lies near 1 MHz (53.5 nV/rtHz of flicker against about 37
+nV/rtHz of the rest at fs/2, tt). With the other two noise lines of the
+plan, 1.65e-10 V^2 at ss_hot gives a total of 2.1e-10 V^2 and 85.8 dB of
+SNR for the -6 dBFS tone, or about 83.9 dB of SNDR with the plan's 88.4 dB
+SQNR, just under the 84 dB limit.
+The flicker near 3fs/2 and above also folds into the band once the SVMA
+output is sampled, and it is not counted in this figure. Note also that
+about 60 % of the density behind thermal_nv, read at 5 MHz, is flicker.
+
+The other figures with the chopper in place are given in the next table
+(schematic integrator around the extracted svma, final sizing).
+
+=================================  ==================  ==================
+Run                                Before              After
+=================================  ==================  ==================
+resonator g, tt                    6.197e-4            6.199e-4
+resonator g, ss_hot                6.734e-4            6.731e-4
+transfer +0.6 V tt, mean           0.742               0.742
+transfer +0.6 V tt, error          0.391 % FS          0.391 % FS
+transfer +0.6 V tt, int1 headroom  0.043 V             0.059 V
+transfer +0.6 V tt, int2 headroom  0.538 V             0.537 V
+transfer +0.6 V tt, power          455.3 uW            461.4 uW
+=================================  ==================  ==================
+
+integrator1 stays clean in DRC and LVS (`make layout`, `signoff run
+signoff/integrator1.toml --only drc,lvs`). The chopper is placed as two more
+switch rows next to the amplifier, the output chopper in a row of 8 units
+and the input chopper in a row of 12.
 
 3. Simulator traps
 ==================

@@ -23,7 +23,7 @@ The loop is a feedback structure with a local resonator, shown below.
                  +---- Cg (-g*Y2, cross-coupled) <----------+                        |
                  |                            |                                      |
       VREFP/N ---+ DAC1 (b1 = a1)             + DAC2 Cd2 (b2 = 0.1) <----------------+
-                             phase_gen (P1, P1D, P2, P2D, EN, CKC)   bias (IREF 10 uA)
+                             phase_gen (P1, P1D, P2, P2D, EN, CH, CKC)   bias (IREF 10 uA)
 ```
 
 One clock cycle does, with the input u and the decision v normalised to full
