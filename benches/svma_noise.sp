@@ -124,6 +124,17 @@ end
 echo "flicker_slope = $&slope"
 echo "chopped_flicker_v2 = $&chopped"
 
+* white floor: the 5 MHz density less the in-band law carried up to it
+let white = 0
+if slope > 0
+  let white = thermal - scale * 5meg ^ (-slope)
+end
+if white <= 0
+  let white = 1e-6
+end
+let white_nv = 1e9 * sqrt(white)
+echo "white_nv = $&white_nv"
+
 * total density at fs/2
 noise v(outp, outn) vind lin 3 3.175meg 3.225meg
 setplot noise3
