@@ -1329,12 +1329,14 @@ is the sum of three variances:
   one side of Cs1 with its phase-1 switches (input and top plate) and with
   its phase-2 switches (DAC and summing node), each from 1 kHz to 1 THz.
   Both sides and both phases give 2 (v1^2 + v2^2).
-- SVMA thermal: the input-referred density of svma_noise (thermal_nv, read
-  at 5 MHz) over a noise bandwidth of 1/(4 tau1). The charge that Cs1 takes
-  away from the summing node at the end of phase 2 carries the amplifier's
-  input noise with a gain of one to the input.
-- SVMA flicker: the in-band excess of svma_noise (flicker_v2) times the
-  oversampling ratio, which, taken as white, puts the same power in band.
+- SVMA thermal: the input-referred white floor of svma_noise (white_nv,
+  the 5 MHz density less its in-band flicker law) over a noise bandwidth of
+  1/(4 tau1). The charge that Cs1 takes away from the summing node at the
+  end of phase 2 carries the amplifier's input noise with a gain of one to
+  the input.
+- SVMA flicker: the flicker that the fs/2 chopper of Section 2.10 folds into
+  the band (chopped_flicker_v2 of svma_noise) times the oversampling ratio,
+  which, taken as white, puts the same power in band.
 
 The first ktc_noise deck took .noise's own onoise_total, which read
 1.07e-4 V^2 across the 0.3 pF of Cs2, where kT/C is 1.4e-8 V^2, although
@@ -1345,56 +1347,63 @@ V^2 for the two phases of Cs1, against 8.3e-10 V^2 for kT/C of 5 pF at
 27 C. noise2 leaves out the noise of the fc_ota and of Cd2, because the
 first integrator's gain shapes them.
 
-At tt the flicker term is 30 times the thermal term and 900 times the
-kT/C term (Section 7.4), so noise1 is the SVMA's flicker. svma_noise reads
-1.9e-8 V^2 in band at tt for the drawn svma, and this alone sets the SNR
-of the -6 dBFS tone to 10 log(0.08 / 1.9e-8) = 66.2 dB. The model's SNDR
-is therefore held by the svma_flicker row, 4.0e-11 V^2, which is still
-unmet (Section 1.7).
+With the chopped integrator at tt the three terms are 2.7e-9, 3.9e-8 and
+2.0e-8 V^2 a sample (Section 7.4), so the SVMA's white floor (37.6 nV/rtHz
+over 27 MHz) leads, and the sum, 4.8e-10 V^2 in band, sets the SNR of the
+-6 dBFS tone to 10 log(0.08 / 4.8e-10) = 82.2 dB. The thermal term rests
+on the noise bandwidth 1/(4 tau1), with tau1 from the settling error, and is
+the least certain of the three. Before the chopper was merged, the bench
+took the unchopped in-band flicker (flicker_v2, 1.9e-8 V^2 in band at tt),
+which was 30 times the thermal term and set the SNR near 66 dB.
 
 7.4 Figures
 -----------
 
-The bench's figures at each corner are given in the next table (`signoff
-sim signoff/chord.toml model --corner C`, extracted svma, the other leaf
-cells and the SPICE levels from their sources). SNDR and the means are from
-the model with the parameters above it, and mean_transistors from the
-convert deck. sndr_noiseless_db is the same record with noise1 and noise2
-at zero, which no row judges.
+The bench's figures are given in the next table (`signoff sim
+signoff/chord.toml model --corner C`, extracted svma, the other leaf cells
+and the SPICE levels from their sources). The first four columns are from
+the integrator before the chopper of Section 2.10, with the unchopped
+flicker and the 5 MHz density (thermal_nv) in noise1, and the last from the
+chopped integrator at tt. SNDR and
+the means are from the model with the parameters above them, and
+mean_transistors from the convert deck. sndr_noiseless_db is the same
+record with noise1 and noise2 at zero, which no row judges.
 
-=====================  ==========  ==========  ==========  ==========
-Figure                 tt          ss_hot      ss_cold     ff_cold
-=====================  ==========  ==========  ==========  ==========
-gain1 (dB)             58.43       56.33       60.51       59.83
-slew1 (V/us)           580         535         731         577
-settle1 (%)            0.229       0.597       0.386       0.019
-tau1 (ns)              11.18       13.28       12.24       7.92
-a1                     0.3328      0.3324      0.3327      0.3328
-g                      6.196e-4    6.733e-4    6.832e-4    5.716e-4
-gain2 (dB)             69.27       67.34       69.37       69.58
-slew2 (V/us)           42.7        37.7        37.8        48.2
-tau2 (ns)              4.07        4.14        4.02        4.11
-a2                     0.2998      0.2996      0.2998      0.2998
-b2                     0.1001      0.1000      0.0999      0.1002
-kT/C (V^2)             2.71e-9     2.83e-9     1.72e-9     2.44e-9
-thermal (V^2)          8.0e-8      9.0e-8      4.7e-8      7.5e-8
-flicker (V^2)          2.42e-6     2.83e-6     1.73e-6     1.83e-6
-noise1 (uV rms)        1583        1710        1332        1382
-noise2 (uV rms)        214         213         162         199
-offset (mV)            8.30        8.71        7.67        7.13
-sndr_db                65.94       65.29       67.43       67.10
-sndr_noiseless_db      88.17       87.49       88.90       88.09
-mean_model             0.5         0.4922      0.4922      0.5
-mean_transistors       0.5         0.5         0.5         0.4922
-agreement_pct          0           0.39        0.39        0.39
-=====================  ==========  ==========  ==========  ==========
+=====================  ==========  ==========  ==========  ==========  ==========
+Figure                 tt          ss_hot      ss_cold     ff_cold     tt, chop
+=====================  ==========  ==========  ==========  ==========  ==========
+gain1 (dB)             58.43       56.33       60.51       59.83       58.43
+slew1 (V/us)           580         535         731         577         580
+settle1 (%)            0.229       0.597       0.386       0.019       0.057
+tau1 (ns)              11.18       13.28       12.24       7.92        9.11
+a1                     0.3328      0.3324      0.3327      0.3328      0.3329
+g                      6.196e-4    6.733e-4    6.832e-4    5.716e-4    6.197e-4
+gain2 (dB)             69.27       67.34       69.37       69.58       69.27
+slew2 (V/us)           42.7        37.7        37.8        48.2        42.7
+tau2 (ns)              4.07        4.14        4.02        4.11        4.07
+a2                     0.2998      0.2996      0.2998      0.2998      0.2998
+b2                     0.1001      0.1000      0.0999      0.1002      0.1001
+kT/C (V^2)             2.71e-9     2.83e-9     1.72e-9     2.44e-9     2.71e-9
+thermal (V^2)          8.0e-8      9.0e-8      4.7e-8      7.5e-8      3.9e-8
+flicker (V^2)          2.42e-6     2.83e-6     1.73e-6     1.83e-6     2.02e-8
+noise1 (uV rms)        1583        1710        1332        1382        249
+noise2 (uV rms)        214         213         162         199         214
+offset (mV)            8.30        8.71        7.67        7.13        8.30
+sndr_db                65.94       65.29       67.43       67.10       81.04
+sndr_noiseless_db      88.17       87.49       88.90       88.09       88.48
+mean_model             0.5         0.4922      0.4922      0.5         0.5
+mean_transistors       0.5         0.5         0.5         0.4922      0.5
+agreement_pct          0           0.39        0.39        0.39        0
+=====================  ==========  ==========  ==========  ==========  ==========
 
-The sndr row (84 dB) is missed at every corner by 16.6 to 18.7 dB, and the
-shortfall is the SVMA's flicker noise, as Section 7.3 shows. With the
-noise terms at zero the same parameters give 87.5 to 88.9 dB, within a dB
-of the ideal model (88.43 dB, Section 6.3), so gain, settling, the measured
+Without the chopper the sndr row (84 dB) is missed at every corner by 16.6
+to 18.7 dB, and the shortfall is the SVMA's flicker. With the chopper it is
+missed at tt by 3.0 dB, and the shortfall is the SVMA's white floor
+(Section 7.3). The other corners have not been run with the chopper. With
+the noise terms at zero the parameters give 87.5 to 88.9 dB, within a dB of
+the ideal model (88.43 dB, Section 6.3), so gain, settling, the measured
 coefficients and the comparator offset cost little. model_agreement holds
-at every corner within one count of 256.
+in every run within one count of 256.
 
 7.5 Resonator fault
 -------------------
@@ -1405,24 +1414,24 @@ finding R3). The bench was run on a copy of the project with the patch
 applied, at tt, with the header and netlist of the clean tt run. The figures
 are given in the next table.
 
-=====================  ==========  ==========
-Figure                 Clean       Patched
-=====================  ==========  ==========
-g                      6.196e-4    -6.196e-4
-sndr_db                65.94       65.76
-sndr_noiseless_db      88.17       81.38
-mean_model             0.5         0.5
-mean_transistors       0.5         0.5
-=====================  ==========  ==========
+=====================  ==========  ==========  ==========  ==========
+Figure                 Clean       Patched     Clean,      Patched,
+                                               chopped     chopped
+=====================  ==========  ==========  ==========  ==========
+g                      6.196e-4    -6.196e-4   6.197e-4    -6.197e-4
+sndr_db                65.94       65.76       81.04       78.28
+sndr_noiseless_db      88.17       81.38       88.48       80.81
+mean_model             0.5         0.5         0.5         0.5
+mean_transistors       0.5         0.5         0.5         0.5
+=====================  ==========  ==========  ==========  ==========
 
 g turns sign and keeps its size, and without noise the SNDR falls from
-88.17 to 81.38 dB, near the 80.8 dB of the plan's behavioural run. The DC
-means do not move. With the flicker noise of the present SVMA, however,
-the record is noise-bound in both cases, and the sndr row fails with and
-without the fault. The row can catch the fault only once the SVMA's
-in-band flicker is near its 4.0e-11 V^2 line, where the model gives 85.7
-to 86.3 dB with the resonator (Section 6.3). Until then the printed g shows
-the wiring slip.
+88.5 to about 81 dB, near the 80.8 dB of the plan's behavioural run. The
+DC means do not move. Without the chopper the record is noise-bound in
+both cases. With the chopper the fault costs 2.8 dB (81.04 to 78.28 dB),
+but the clean bench is itself 3.0 dB under the 84 dB row, so the row fails
+with and without the fault and cannot yet tell them apart. The printed g
+shows the wiring slip in every run.
 
 7.6 Runs and CPU time
 ---------------------
@@ -1430,8 +1439,9 @@ the wiring slip.
 The attempts are listed in the next table. The first was a hand run of
 tools/model_bench.py with the header and netlist of a `signoff sim` at tt,
 on the svma before Sections 5.18 and 5.19, and its patched copy. The bench
-was then run on the present svma at each corner, and again after the change
-of slew2, which gives the figures of Section 7.4.
+was then run on the present svma at each corner, again after the change of
+slew2, and at tt once more with the chopper, which gives the figures of
+Section 7.4.
 
 =======================  =====================================  ======================================
 Run                      Figures at tt                          Why it was changed
@@ -1454,17 +1464,19 @@ ff_cold, first run       slew2 as above; stopped at the         the bench took n
                          convert deck                           "Dynamic gmin stepping failed" for a
                                                                 failure; it now stops on errors and
                                                                 failed measures only
-present svma             Section 7.4                            kept
+unchopped integrator     Section 7.4, first four columns        the chopper of Section 2.10 was merged
+chopped integrator       Section 7.4, last column               kept
 =======================  =====================================  ======================================
 
-One run at tt took 7.26 CPU-minutes (cpu_minutes of the bench, user and
-system time of its simulations), of which 2.38 went to the parameter runs
-and the three model runs and the rest to the 256-cycle convert deck.
-ss_hot took 7.15, ss_cold 7.25 and ff_cold 9.57 CPU-minutes. int1_settle
-and resonator are the longest parameter runs, and the eight comparator
-samples take about 4 s each. The four corners add about 31 CPU-minutes to
-CI, and the resonator fault reruns the bench at every corner, which adds as
-much again.
+With the chopped integrator one run at tt took 9.25 CPU-minutes (cpu_minutes
+of the bench, user and system time of its simulations), of which about 3
+went to the parameter runs and the three model runs and the rest to the
+256-cycle convert deck. Before the chopper, tt took 7.26 (2.38 before the
+convert deck), ss_hot 7.15, ss_cold 7.25 and ff_cold 9.57 CPU-minutes.
+int1_settle and resonator are the longest parameter runs, and the eight
+comparator samples take about 4 s each. The four corners add about 35 to 40
+CPU-minutes to CI, and the resonator fault reruns the bench at every
+corner, which adds as much again.
 
 8. Decimator
 ============

@@ -198,15 +198,16 @@ echo "step_v = $&step_v"
 def noise(parameters):
     switches = ngspice("ktc_noise", include("benches/model/ktc_noise.sp"),
                        ["ktc_phase1_v2", "ktc_phase2_v2", "ktc_cs2_v2"])
-    amplifier = ngspice("svma_noise", include("benches/svma_noise.sp"), ["thermal_nv", "flicker_v2"])
+    amplifier = ngspice("svma_noise", include("benches/svma_noise.sp"), ["white_nv", "chopped_flicker_v2"])
 
     # Per sample and differential, referred to the modulator input: both
-    # sides of Cs1 in both phases, the SVMA's thermal density over the noise
-    # bandwidth of a loop that settles with tau1, and its in-band flicker
-    # spread as white noise with the same in-band power.
+    # sides of Cs1 in both phases, the SVMA's white floor over the noise
+    # bandwidth of a loop that settles with tau1, and the flicker that the
+    # fs/2 chopper folds into the band, spread as white noise with the same
+    # in-band power.
     ktc = 2 * (switches["ktc_phase1_v2"] + switches["ktc_phase2_v2"])
-    thermal = (within(amplifier, "thermal_nv", 0, 1e4) * 1e-9) ** 2 / (4 * parameters["tau1"])
-    flicker = OSR * within(amplifier, "flicker_v2", 0, 1e-3)
+    thermal = (within(amplifier, "white_nv", 0, 1e4) * 1e-9) ** 2 / (4 * parameters["tau1"])
+    flicker = OSR * within(amplifier, "chopped_flicker_v2", 0, 1e-3)
     parameters["noise1"] = math.sqrt(ktc + thermal + flicker)
 
     # Cs2 in both phases and on both sides, referred to y1; the fc_ota's own
@@ -214,8 +215,9 @@ def noise(parameters):
     parameters["noise2"] = math.sqrt(4 * switches["ktc_cs2_v2"])
 
     report("ktc1_v2", ktc, "ktc_noise, estimate from .noise, Cs1 both phases, per sample")
-    report("thermal1_v2", thermal, f"svma_noise, estimate from .noise, {amplifier['thermal_nv']:.3g} nV/rtHz over 1/(4 tau1)")
-    report("flicker1_v2", flicker, f"svma_noise, estimate from .noise, {amplifier['flicker_v2']:.3g} V^2 in band times OSR")
+    report("thermal1_v2", thermal, f"svma_noise, estimate from .noise, {amplifier['white_nv']:.3g} nV/rtHz over 1/(4 tau1)")
+    report("flicker1_v2", flicker,
+           f"svma_noise, estimate from .noise, chopped {amplifier['chopped_flicker_v2']:.3g} V^2 in band times OSR")
     report("noise1_uv", parameters["noise1"] * 1e6, "rms per sample at the input, sum of the three")
     report("noise2_uv", parameters["noise2"] * 1e6, "ktc_noise, estimate from .noise, Cs2 kT/C referred to y1")
 
