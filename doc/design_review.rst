@@ -45,8 +45,11 @@ check.
      - Cg is cross-coupled: CgP samples Y2P and is dumped into SN.
      - The resonator bench measures g and a1 with their signs (row
        resonator, every corner, schematic and extracted integrator1). The
-       model bench that feeds g to the sndr row and the planted fault that
-       swaps the coupling are not built yet and are on the pending list.
+       model bench takes g with its sign into the sndr row, and the planted
+       fault resonator_own_side dumps Cg into its own side: g reads -6.2e-4
+       and the model's SNDR falls by 2.8 dB at tt. The clean sndr row is
+       itself below 84 dB, so the fault check stays on the pending list
+       until the noise is closed.
    * - R4
      - A PMOS input pair at a 0.9 V summing node needs 0.87 V at ss_cold and
        1.62 V, and half the amplifier is off.
@@ -88,7 +91,10 @@ check.
      - loses margin
      - Cs1 5 pF, Ci1 15 pF, a flicker line in the budget; the model takes
        noise from .noise.
-     - The model bench is to print each noise term for the sndr row; pending.
+     - The model bench prints kT/C, the SVMA's white floor and its chopped
+       flicker, each an estimate from .noise, and takes their sum into the
+       sndr row at every corner. The white floor (about 38 nV/rtHz at tt)
+       leads, and the row is pending.
    * - R10
      - Five serial 256-cycle runs make one transfer bench 25 to 75 minutes a
        corner.
@@ -208,8 +214,10 @@ the loop equations. Five findings held.
      - Core lengths the shortest that keep the whole SVMA's flicker from
        .noise inside its line; chopping at fs/2 as the fallback.
      - svma_noise prints the whole SVMA's flicker from .noise (row
-       svma_flicker, pending at 150 times the line); the model bench and
-       the sndr row are pending.
+       svma_flicker, pending at about 500 times the line), so the
+       integrator is chopped at fs/2; the flicker folded into the band
+       (chopped_flicker_v2) is 2.4 to 4.1 times the line, and the model
+       bench takes it into the sndr row (pending).
    * - R18
      - The peak-ratio design point sits on its own bound while the first
        build realised about half of its Equation (3) peak.
