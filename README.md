@@ -6,10 +6,15 @@ samples at 6.4 MHz with an oversampling ratio of 128 (25 kHz band), takes a
 1.6 Vpp differential full scale and runs from 1.62 to 1.98 V over -40 to
 85 C. Its first integrator is a switched-opamp stage around a class-AB
 switched variable-mirror amplifier (SVMA), which draws its peak current only
-while it slews and is cut off in its idle phase. The second integrator uses a
-folded-cascode OTA with switched-capacitor common-mode feedback, the
-quantizer is a StrongARM comparator with an SR latch, and the phase
-generator and bias distribution are built from transistors.
+while it slews and is cut off in its idle phase. The SVMA is chopped at fs/2
+while it is off, which moves its flicker and offset out of the band. The
+second integrator uses a folded-cascode OTA with switched-capacitor
+common-mode feedback, the quantizer is a StrongARM comparator with an SR
+latch, and the phase generator and bias distribution are built from
+transistors. A sinc3 decimator by 128 in SystemVerilog turns DOUT into an
+unsigned 22-bit word at 50 kS/s, and a timed real-number SystemVerilog model
+of the loop gives the SNDR from parameters measured on the transistors. The
+datasheet is doc/datasheet.rst.
 
 ## 1. Block diagram
 
@@ -100,15 +105,19 @@ The make targets are listed below.
 | Command | Does |
 |---|---|
 | `make sim` | the typical conversion of +0.4 V over 256 cycles; prints the mean, its error and the power |
-| `make test` | builds every netlist and the layout from source, runs `signoff run` on each configuration in signoff/ and prints the pending list |
+| `make test` | runs `make check`, builds every netlist and the layout from source, runs `signoff run` on each configuration in signoff/ and prints the pending list |
+| `make check` | the tests of the SNDR script (tests/) and the model's Icarus and Verilator runs compared bit for bit |
 | `make netlist` | xschem netlists of the leaf cells in build/xschem |
 | `make layout` | svma and integrator1 drawn by layout/integrator1.tcl into build/layout, with the LVS source of integrator1 |
 | `make pictures` | doc/svma_layout.png and doc/integrator1_layout.png from the layout |
+| `make plots` | the datasheet curves in doc/ from the last `make test` (needs matplotlib; `PLOT_PYTHON` names the interpreter) |
 | `make crossings` | each block's shortest bench at four corner crossings, outside CI; writes doc/crossings.rst |
+| `make -C model run SIM=icarus PLUSARGS=...` | one run of the loop model, in Icarus or Verilator |
 
 CI runs `.ci/run`, which installs what it uses and calls `make test`.
 `python3 tools/results.py` prints the results table of Section 2 from the
-last sign-off run.
+last sign-off run, and `python3 tools/sndr.py FILE` gives the SNDR of a
+bitstream or sample record.
 
 ## 4. Tools
 
@@ -121,9 +130,12 @@ machine.
 | ngspice 45 | every transistor bench |
 | xschem 3.4.7 | netlists of the leaf cells |
 | Magic, netgen | layout of svma and integrator1, extraction and LVS (through signoff) |
+| Icarus Verilog, Verilator | the loop model and the decimator bench |
+| Yosys, OpenROAD (the flow under $FLOW_HOME) | the decimator through the stock flow, platform sky130hd |
 | KLayout Python module ($PYTHON_EXE) | the layout pictures |
-| SKY130A PDK ($PDK_ROOT) | devices and models |
-| make, git, Python 3.11 or later | the build and the scripts |
+| SKY130A PDK ($PDK_ROOT) | devices, models and sky130_fd_sc_hd |
+| make, git, Python 3.11 or later with numpy | the build, the scripts and the SNDR script |
+| matplotlib | the datasheet curves only (`make plots`), not needed by CI |
 
 ## 5. Layout of the tree
 
@@ -134,9 +146,13 @@ The sources are arranged as follows.
 | xschem/ | leaf cells: svma, fc_ota, comparator, phase_gen, bias, tgate |
 | spice/ | SPICE levels integrator1, integrator2, chord |
 | layout/ | the Magic script of svma and integrator1, and the picture script |
-| benches/ | ngspice testbenches |
+| benches/ | ngspice testbenches; benches/model/ holds the model bench's own decks |
+| model/ | the timed real-number loop model and its top |
+| rtl/ | the sinc3 decimator |
+| tb/ | the decimator's self-checking bench |
+| flow/ | the decimator's OpenROAD flow script, configuration and SDC |
 | signoff/ | the configurations (chord, svma, integrator1), the locked limits and the pending list |
 | crossings/ | the configuration of the corner crossings, run outside CI |
-| tests/faults/ | planted faults, each a deliberate test bug applied to a copy |
-| tools/ | the crossings and results scripts |
-| doc/ | design review, design notes, crossings table, layout pictures |
+| tests/ | the SNDR script tests, their inputs (tests/cases/) and the planted faults (tests/faults/) |
+| tools/ | the model bench, the SNDR script, the crossings, results and plot scripts |
+| doc/ | datasheet, design review, design notes, crossings table, pictures |
