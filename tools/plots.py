@@ -56,7 +56,7 @@ def transfer():
     for corner in CORNERS:
         means = []
         for vin in INPUTS:
-            log = os.path.join(RUN, "transfer", f"{corner}_vin_{vin:g}", "run.log")
+            log = os.path.join(RUN, "transfer", f"{corner}_vin_{vin:.1f}", "run.log")
             means.append(figure_of(log, "mean"))
         axis.plot(INPUTS, means, "o-", label=corner)
     ideal = np.array([-0.6, 0.6])
@@ -112,7 +112,7 @@ def step():
 # Model spectrum at tt
 # -----------------------------------------------------------------------------
 def spectrum():
-    bits = os.path.join(RUN, "model", "tt", "tone.bits")
+    bits = os.path.join(RUN, "model", "tt", "model_sndr.bits")
     record = sndr.read_record(bits)
     points = len(record)
     window = sndr.blackman_harris(points)

@@ -42,61 +42,66 @@ scale:
 ## 2. Results
 
 The figures below come from one sign-off run of every configuration
-(`make test` on 2026-12-22, commit after the merge of the redesigned SVMA
-layout), printed by `python3 tools/results.py`. In the chord configuration
-svma is the extracted layout and every other block is its schematic (the
-netlist column of that table reads "schematic" for the whole
-configuration); svma and integrator1 are extracted whole. Rows at several
+(`.ci/run` on a clean clone of commit fd6905c, 2026-12-23, empty HOME),
+printed by `python3 tools/results.py`. In the chord configuration svma is
+the extracted layout and every other block is its schematic (signoff labels
+the whole configuration "schematic"); svma and integrator1 are extracted
+whole. The sndr and model_agreement rows come from the model, with
+parameters measured on those netlists at each corner. Rows at several
 inputs give the worst input at each corner, and mismatch rows give three
-sigma of 30 samples at tt. Nothing here comes from the model, which is not
-built yet. The rows not met are on the pending list with their causes.
+sigma of 30 samples at tt. The rows not met are on the pending list with
+their causes, and doc/datasheet.rst gives every row with its margin.
 
 | Row | Configuration | Netlist | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| int1_settling | chord | schematic | 0.1416 | 0.08019 | 0.2159 | 0.9743 | <= 0.05 % |
-| svma_gain | chord | schematic | 62.93 | 60.42 | 65.68 | 64.68 | >= 55 dB |
-| svma_peak_current | chord | schematic | 3.78 | 3.634 | 5.161 | 4.236 | >= 4 x |
-| svma_offset | chord | schematic | 24.49 |  |  |  | <= 5 stretch mV |
+| sndr | chord | schematic | 81.04 | 80.51 | 83.39 | 82.88 | >= 84 dB |
+| sndr_stretch | chord | schematic | 81.04 |  |  |  | >= 90 stretch dB |
+| model_agreement | chord | schematic | 0 | 0 | 0 | 0.3906 | <= 1 % FS |
+| int1_settling | chord | schematic | 0.05716 | 0.3501 | 0.38 | 0.01704 | <= 0.05 % |
+| svma_gain | chord | schematic | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
+| svma_peak_current | chord | schematic | 4.847 | 4.619 | 5.729 | 5.265 | >= 4 x |
+| svma_offset | chord | schematic | 35.94 |  |  |  | <= 5 stretch mV |
 | convert_typical | chord | schematic | 2.776e-15 |  |  |  | <= 1 % FS |
-| transfer_error | chord | schematic | 0.3906 | 0.3906 | 0.3906 | 0.3906 | <= 2 % FS |
+| transfer_error | chord | schematic | 5.551e-15 | 5.551e-15 | 0.3906 | 0.3906 | <= 2 % FS |
 | transfer_order | chord | schematic | 1 | 1 | 1 | 1 | >= 1 1 = true |
-| int1_headroom | chord | schematic | 0.05523 | 0.0817 | 0.09816 | 0.02901 | >= 0.3 V |
-| int2_headroom | chord | schematic | 0.5368 | 0.1671 | 0.4694 | 0.6456 | >= 0.3 V |
-| power | chord | schematic | 509.6 |  |  |  | <= 900 uW |
-| svma_diff_stability | chord | schematic | 56.57 | 64.37 | 58.64 | 44.79 | >= 45 deg |
-| svma_cm_stability | chord | schematic | 57.59 | 60.97 | 67.24 | 55.2 | >= 45 deg |
+| int1_headroom | chord | schematic | 0.06 | 0.08126 | 0.1015 | 0.03524 | >= 0.3 V |
+| int2_headroom | chord | schematic | 0.5189 | 0.1889 | 0.4319 | 0.6387 | >= 0.3 V |
+| power | chord | schematic | 521.2 |  |  |  | <= 900 uW |
+| svma_diff_stability | chord | schematic | 70.24 | 76.52 | 76.19 | 59.9 | >= 45 deg |
+| svma_cm_stability | chord | schematic | 62.64 | 78.94 | 70.76 | 53.23 | >= 45 deg |
 | ota2_diff_stability | chord | schematic | 79.75 | 81.07 | 80.59 | 78.38 | >= 45 deg |
 | ota2_cm_stability | chord | schematic | 83.68 | 84.25 | 84.06 | 82.97 | >= 45 deg |
 | bias_startup | chord | schematic | 0 | 0 | 0 | 0 | <= 10 us |
+| decimator_icarus | chord | configured | 0 |  |  |  | <= 0 failures |
+| decimator_verilator | chord | configured | 0 |  |  |  | <= 0 failures |
+| decimator_reset | chord | configured | 0 |  |  |  | <= 0 outputs |
+| decimator_setup | chord | configured | 2.99 |  |  |  | >= 0 ns |
+| decimator_hold | chord | configured | 0.2091 |  |  |  | >= 0 ns |
+| decimator_routed | chord | configured | 0 |  |  |  | <= 0 violations |
 | comparator_delay | chord | schematic | 0.9907 | 1.369 | 1.564 | 0.76 | <= 1.8 ns |
 | comparator_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 errors |
-| phase_gap | chord | schematic | 3.304 | 5.497 | 5.128 | 1.948 | >= 1.5 ns |
-| precharge_gap | chord | schematic | 3.931 | 6.835 | 5.961 | 2.27 | >= 1.5 ns |
+| phase_gap | chord | schematic | 3.305 | 5.5 | 5.127 | 1.948 | >= 1.5 ns |
+| precharge_gap | chord | schematic | 3.93 | 6.834 | 5.963 | 2.269 | >= 1.5 ns |
 | phase2_width | chord | schematic | 72.8 | 69.11 | 68.8 | 74.95 | >= 65 ns |
-| hold_window | chord | schematic | 69.82 | 64.27 | 63.32 | 73.08 | >= 63 ns |
-| hold_release | chord | schematic | 1.271 | 2.018 | 2.123 | 0.8206 | >= 0.5 ns |
-| decision_window | chord | schematic | 4.725 | 7.873 | 9.262 | 2.811 | >= 2.6 ns |
-| svma_flicker | chord | schematic | 6.556e-09 | 7.79e-09 | 4.171e-09 | 4.859e-09 | <= 4e-11 V^2 |
+| hold_window | chord | schematic | 69.82 | 64.27 | 63.31 | 73.08 | >= 63 ns |
+| hold_release | chord | schematic | 1.272 | 2.018 | 2.123 | 0.8197 | >= 0.5 ns |
+| decision_window | chord | schematic | 4.726 | 7.871 | 9.269 | 2.813 | >= 2.6 ns |
+| svma_flicker | chord | schematic | 1.893e-08 | 2.212e-08 | 1.348e-08 | 1.431e-08 | <= 4e-11 V^2 |
 | input_switch | chord | schematic | 456.7 | 1312 | 2400 | 206.1 | <= 4500 Ohm |
 | summing_switch | chord | schematic | 794.4 | 1076 | 1044 | 301.1 | <= 1250 Ohm |
-| resonator | chord | schematic | 0.0006202 | 0.0006754 | 0.0006846 | 0.0005721 | >= 0.0004 <= 0.0008 1 |
+| resonator | chord | schematic | 0.0006197 | 0.0006731 | 0.0006824 | 0.0005715 | >= 0.0004 <= 0.0008 1 |
 | comparator_offset | chord | schematic | 6.477 |  |  |  | <= 10 mV |
-| svma_gain_extracted | svma | layout | 62.93 | 60.42 | 65.68 | 64.68 | >= 55 dB |
-| int1_settling_extracted | integrator1 | layout | 0.1454 | 0.528 | 0.08595 | 0.04565 | <= 0.05 % |
-| resonator_extracted | integrator1 | layout | 0.0006836 | 0.000731 | 0.0007425 | 0.0006462 | >= 0.0004 <= 0.0008 1 |
+| svma_gain_extracted | svma | layout | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
+| int1_settling_extracted | integrator1 | layout | 0.4037 | 3.081 | 0.4258 | 0.01795 | <= 0.05 % |
+| resonator_extracted | integrator1 | layout | 0.0006827 | 0.0007261 | 0.0007433 | 0.0006459 | >= 0.0004 <= 0.0008 1 |
 
-The schematic svma meets int1_settling (0.029 to 0.046 %), svma_peak_current
-(4.28 to 7.18) and svma_diff_stability (52.0 deg at ff_cold) at every corner
-(signoff sim of each bench with --schematic, see doc/design_notes.rst,
-Section 1), so the misses of those rows in the table come from the layout's
-parasitics. The transfer means all lie within one count of their ideal.
-
-Each 256-cycle modulator run took 7.1 to 10.8 CPU-minutes in this run
-(wall time of each single-threaded run with eight side by side), against
-4.2 to 4.35 CPU-minutes with the schematic svma: the extracted svma doubles
-the time. The whole `make test` took 30 minutes of wall time on
-8 cores and 198 CPU-minutes of user time (clean clone, empty HOME), nearly all of it in the 21 modulator
-runs.
+The run took 51 minutes of wall time on 8 cores and 245 CPU-minutes of user
+time. The 20 transfer points, convert and the four model benches (each with
+its own 256-cycle transistor run) are 25 modulator runs of 5 to 12
+CPU-minutes with the extracted svma, and the faults check reruns the model
+bench at every corner for the resonator fault. That is over the 200
+CPU-minute aim; design notes Section 5.18 halved the extracted device count
+of the svma to bring each run down.
 
 ## 3. Using it
 
