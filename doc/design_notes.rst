@@ -514,6 +514,34 @@ reads 54.4 dB at ff, 85 C and 1.62 V, against 55 dB, which is listed in
 signoff/pending. Every other row of the block benches holds at the four
 crossings.
 
+The gain at that crossing was traced from the operating point of the
+svma_gain deck (schematic svma, `signoff sim crossings/crossings.toml
+svma_gain --schematic`, with each device's current, vds, vdsat, gm and gds
+printed after `op`). With the transconductance taken as the gain over the
+cascoded output resistance, the next table compares it with the corners.
+
+=============  ========  ===========  ===========  ===========  =========
+Corner         Gain      Rout, PMOS   Rout, NMOS   Rout         Gm
+=============  ========  ===========  ===========  ===========  =========
+tt             58.70 dB  986 kOhm     886 kOhm     466 kOhm     1.85 mS
+ss_hot         56.56 dB  799 kOhm     1049 kOhm    454 kOhm     1.48 mS
+ff_cold        60.16 dB  1013 kOhm    716 kOhm     420 kOhm     2.43 mS
+ff, 85 C,      54.40 dB  604 kOhm     777 kOhm     340 kOhm     1.54 mS
+1.62 V, low
+=============  ========  ===========  ===========  ===========  =========
+
+The transconductance is no lower than at ss_hot, so the loss is the output
+resistance, which falls by 2.5 dB from ss_hot. Both halves lose it, because
+every output device is short. The PMOS source MPOP (53.76/0.35) has a gm/gds
+of only 7.9 there, and its cascode MCPP (144/0.5) 70 with 0.35 V across it
+at 1.62 V. The NMOS output MNOP (16/0.25) and its low-Vt cascode MCNP
+(150/0.25) have 35.9 and 36.4. Fast devices at 85 C have the lowest intrinsic
+gain, and the low supply leaves the PMOS cascode the least drain voltage.
+Longer output devices or cascodes would mend it at a cost in output-node
+capacitance and in the headroom that the class-AB peak needs. Because the
+output stage is resized with the quieter SVMA, the crossing stays on the
+pending list with this cause until that design is run at the crossing.
+
 2.9 Second-integrator swing at ss_hot
 -------------------------------------
 
