@@ -518,7 +518,8 @@ The gain at that crossing was traced from the operating point of the
 svma_gain deck (schematic svma, `signoff sim crossings/crossings.toml
 svma_gain --schematic`, with each device's current, vds, vdsat, gm and gds
 printed after `op`). With the transconductance taken as the gain over the
-cascoded output resistance, the next table compares it with the corners.
+cascoded output resistance, the next table compares the crossing
+(ff_hot_vlow: ff, 85 C, 1.62 V, low passives) with the corners.
 
 =============  ========  ===========  ===========  ===========  =========
 Corner         Gain      Rout, PMOS   Rout, NMOS   Rout         Gm
@@ -526,8 +527,7 @@ Corner         Gain      Rout, PMOS   Rout, NMOS   Rout         Gm
 tt             58.70 dB  986 kOhm     886 kOhm     466 kOhm     1.85 mS
 ss_hot         56.56 dB  799 kOhm     1049 kOhm    454 kOhm     1.48 mS
 ff_cold        60.16 dB  1013 kOhm    716 kOhm     420 kOhm     2.43 mS
-ff, 85 C,      54.40 dB  604 kOhm     777 kOhm     340 kOhm     1.54 mS
-1.62 V, low
+ff_hot_vlow    54.40 dB  604 kOhm     777 kOhm     340 kOhm     1.54 mS
 =============  ========  ===========  ===========  ===========  =========
 
 The transconductance is no lower than at ss_hot, so the loss is the output
