@@ -15,7 +15,7 @@ SCRIPT = os.path.join(ROOT, "tools", "flicker_share.py")
 CASES = os.path.join(ROOT, "tests", "cases")
 
 DEVICE = "onoise.m.xint1.xamp.xmi1.msky130_fd_pr__nfet_01v8_lvt"
-LOAD = "onoise.r.xint1.rload"
+LOAD = "onoise_r.xint1.rload"
 
 
 def write_raw(path, vectors, flags="real", points=None, cut=0):
@@ -31,18 +31,22 @@ def write_raw(path, vectors, flags="real", points=None, cut=0):
         handle.write(body[:len(body) - cut])
 
 
-def spectrum(flicker, channel, load):
+def spectrum(flicker, channel, load, load_flicker=None):
     # densities in V/rtHz; the device's total and the output add in power
     flicker, channel, load = (np.asarray(values, dtype=float) for values in (flicker, channel, load))
+    load_flicker = np.zeros_like(load) if load_flicker is None else np.asarray(load_flicker, dtype=float)
     device = np.hypot(flicker, channel)
+    resistor = np.hypot(load, load_flicker)
     return {
         "frequency": np.arange(len(flicker)) * 6.4e6 + 3.2e6,
         "inoise_spectrum": np.ones(len(flicker)),
         DEVICE: device,
         DEVICE + ".1overf": flicker,
         DEVICE + ".id": channel,
-        LOAD: load,
-        "onoise_spectrum": np.hypot(device, load),
+        LOAD: resistor,
+        LOAD + "_1overf": load_flicker,
+        LOAD + "_thermal": load,
+        "onoise_spectrum": np.hypot(device, resistor),
     }
 
 
@@ -84,6 +88,11 @@ class KnownAnswer(FlickerRun):
         vectors = spectrum([1e-8, 0.0], [1e-8, 3e-8], [np.sqrt(2) * 1e-8, 0.0])
         self.assertAlmostEqual(self.share(vectors), 1 / 13, delta=1e-6)
 
+    def test_resistor_flicker_counts(self):
+        # the resistor's flicker is named with an underscore
+        vectors = spectrum([1e-8, 0.0], [1e-8, 3e-8], [1e-8, 0.0], [1e-8, 0.0])
+        self.assertAlmostEqual(self.share(vectors), 2 / 13, delta=1e-6)
+
     def test_all_flicker_and_none(self):
         self.assertAlmostEqual(self.share(spectrum([2e-8, 1e-8], [0.0, 0.0], [0.0, 0.0])), 1.0, delta=1e-9)
         self.assertAlmostEqual(self.share(spectrum([0.0, 0.0], [2e-8, 1e-8], [1e-8, 1e-8])), 0.0, delta=1e-9)
@@ -123,9 +132,9 @@ class BadInput(FlickerRun):
 
     def test_no_generators(self):
         vectors = spectrum([1e-8], [1e-8], [1e-8])
-        del vectors[DEVICE + ".1overf"], vectors[DEVICE + ".id"]
+        del vectors[DEVICE + ".1overf"], vectors[LOAD + "_1overf"]
         write_raw(self.path, vectors)
-        self.assert_fails("no .1overf generator", self.path)
+        self.assert_fails("no 1overf generator", self.path)
 
     def test_parts_do_not_add_up(self):
         vectors = spectrum([1e-8, 1e-8], [1e-8, 1e-8], [1e-8, 1e-8])

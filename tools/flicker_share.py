@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 SPECTRUM = "onoise_spectrum"
-FLICKER = ".1overf"
+FLICKER = "1overf"
 
 # Every device's total must match the output spectrum this closely, point by
 # point, or the file is not what the deck wrote.
@@ -74,9 +74,10 @@ def read_raw(path):
 # -----------------------------------------------------------------------------
 # Share of the summed output power that is flicker
 # -----------------------------------------------------------------------------
-# Every vector is a density in V/rtHz. A device's generators are its name with
-# a suffix (.id, .1overf, ...); the device totals add up, in power, to the
-# output spectrum. Each point stands for a window of the same width.
+# Every vector is a density in V/rtHz. A generator's vector is its device's
+# name with a suffix (.id and .1overf for a MOSFET, _thermal and _1overf for
+# a resistor), and the device totals add up, in power, to the output
+# spectrum. Each point stands for a window of the same width.
 def flicker_share(vectors, path="raw file"):
     if SPECTRUM not in vectors:
         raise RawError(f"{path}: no {SPECTRUM} vector")
@@ -89,11 +90,12 @@ def flicker_share(vectors, path="raw file"):
     flicker = np.zeros_like(total)
     generators = 0
     for name, values in vectors.items():
-        if not name.startswith("onoise.") or name == SPECTRUM:
+        if not name.startswith("onoise") or name == SPECTRUM:
             continue
-        if name.rpartition(".")[0] not in names:
+        device, generator = split(name, names)
+        if device is None:
             devices += values ** 2
-        if name.endswith(FLICKER):
+        elif generator.startswith(FLICKER):
             flicker += values ** 2
             generators += 1
     if generators == 0:
@@ -102,6 +104,14 @@ def flicker_share(vectors, path="raw file"):
     if mismatch > TOLERANCE:
         raise RawError(f"{path}: device contributions do not add up to {SPECTRUM} ({100 * mismatch:.3g} % off)")
     return float(np.sum(flicker) / np.sum(total)), generators
+
+
+def split(name, names):
+    for separator in (".", "_"):
+        device, found, generator = name.rpartition(separator)
+        if found and device in names:
+            return device, generator
+    return None, None
 
 
 def main(arguments):
