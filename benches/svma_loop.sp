@@ -198,7 +198,30 @@ izn    0         sp        dc 0 ac 0 180
 vzc    xdut.cmg  xdut.cmc  dc 0 ac 0
 izc    0         xdut.cmc  dc 0 ac 0
 
+* -----------------------------------------------------------------------------
+* Transconductance against one input device
+* -----------------------------------------------------------------------------
+* A second svma at the same operating point drives its outputs into VCM
+* through sense sources. Its bias comes through buffers, so that it does not
+* load the loop under test. A lone MI1 device takes MI1's bias from the
+* run's operating point.
+ebvbn  bufvbn   0       vbn   0  1
+ebcasn bufcasn  0       vcasn 0  1
+ebcasp bufcasp  0       vcasp 0  1
+vgmp   gmip     vcmi    dc 0 ac 0
+vgmn   gmin     vcmi    dc 0 ac 0
+vgop   vcm      gmop    dc 0
+vgon   vcm      gmon    dc 0
+xgm    gmip gmin gmop gmon vcm bufvbn bufcasn bufcasp vdda 0 0 vdda vdda 0 svma
+lgmcm  xgm.cmc  bufvbn  1e12
+
+vrefd  refd     0       dc 1.1
+vrefg  refg     0       dc 1.1 ac 0
+vrefs  refs     0       dc 0.3
+xmi    refd refg refs 0 sky130_fd_pr__nfet_01v8_lvt L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
 .save v(inp) v(inn) v(sp) v(sn) v(xdut.cmc) v(xdut.cmg) i(vzp) i(vzn) i(vzc)
+.save i(vgop) i(vgon) i(vrefd) v(xdut.xpp) v(xdut.ts1)
 
 * -----------------------------------------------------------------------------
 * Measurement
@@ -206,12 +229,25 @@ izc    0         xdut.cmc  dc 0 ac 0
 .control
 set num_threads=1
 op
+let vmi_d = v(xdut.xpp)
+let vmi_g = v(inp)
+let vmi_s = v(xdut.ts1)
+alter @vrefd[dc] = $&vmi_d
+alter @vrefg[dc] = $&vmi_g
+alter @vrefs[dc] = $&vmi_s
 
 alter @vzp[acmag] = 0.5
 alter @vzn[acmag] = 0.5
+alter @vgmp[acmag] = 0.5
+alter @vgmn[acmag] = 0.5
+alter @vgmn[acphase] = 180
+alter @vrefg[acmag] = 1
 ac dec 20 10 10g
 alter @vzp[acmag] = 0
 alter @vzn[acmag] = 0
+alter @vgmp[acmag] = 0
+alter @vgmn[acmag] = 0
+alter @vrefg[acmag] = 0
 
 alter @izp[acmag] = 0.5
 alter @izn[acmag] = 0.5
@@ -301,5 +337,19 @@ echo "diff_ugf_mhz = $&ugf_mhz_diff"
 echo "cm_pm_deg = $&pm_cm"
 echo "cm_ugf_mhz = $&ugf_mhz_cm"
 echo "decay_ns = $&decay_ns"
+
+* Gm is the output current of one side per volt of differential input, so
+* a plain pair with output mirrors of ratio K reads K.
+let gm_big = abs(ac1.i(vgop)[0] - ac1.i(vgon)[0]) / 2
+let gm_one = abs(ac1.i(vrefd)[0])
+let gm_ratio = -1
+if gm_one > 0
+  let gm_ratio = gm_big / gm_one
+end
+let gm_ms = 1e3 * gm_big
+let gm_input_us = 1e6 * gm_one
+echo "gm_ms = $&gm_ms"
+echo "gm_input_us = $&gm_input_us"
+echo "gm_ratio = $&gm_ratio"
 .endc
 .end
