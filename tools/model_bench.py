@@ -196,29 +196,26 @@ echo "step_v = $&step_v"
 
 
 def noise(parameters):
-    switches = ngspice("ktc_noise", include("benches/model/ktc_noise.sp"),
-                       ["ktc_phase1_v2", "ktc_phase2_v2", "ktc_cs2_v2"])
-    amplifier = ngspice("svma_noise", include("benches/svma_noise.sp"), ["white_nv", "chopped_flicker_v2"])
+    switches = ngspice("ktc_noise", include("benches/model/ktc_noise.sp"), ["ktc_cs2_v2"])
+    integrator = ngspice("int1_noise", include("benches/int1_noise.sp"), ["inband_v2", "ktc1_v2", "referral"])
 
-    # Per sample and differential, referred to the modulator input: both
-    # sides of Cs1 in both phases, the SVMA's white floor over the noise
-    # bandwidth of a loop that settles with tau1, and the flicker that the
-    # fs/2 chopper folds into the band, spread as white noise with the same
-    # in-band power.
-    ktc = 2 * (switches["ktc_phase1_v2"] + switches["ktc_phase2_v2"])
-    thermal = (within(amplifier, "white_nv", 0, 1e4) * 1e-9) ** 2 / (4 * parameters["tau1"])
-    flicker = OSR * within(amplifier, "chopped_flicker_v2", 0, 1e-3)
-    parameters["noise1"] = math.sqrt(ktc + thermal + flicker)
+    # Per sample and differential, referred to the modulator input: the
+    # in-band noise of the closed phase-2 integrator after the fs/2 chop and
+    # the phase-1 kT/C of Cs1, each spread as white noise with the same
+    # power in band.
+    inband = within(integrator, "inband_v2", 0, 1e-3)
+    integration = OSR * inband
+    sampling = OSR * within(integrator, "ktc1_v2", 0, 1e-6)
+    parameters["noise1"] = math.sqrt(integration + sampling)
 
     # Cs2 in both phases and on both sides, referred to y1; the fc_ota's own
     # noise is left out.
     parameters["noise2"] = math.sqrt(4 * switches["ktc_cs2_v2"])
 
-    report("ktc1_v2", ktc, "ktc_noise, estimate from .noise, Cs1 both phases, per sample")
-    report("thermal1_v2", thermal, f"svma_noise, estimate from .noise, {amplifier['white_nv']:.3g} nV/rtHz over 1/(4 tau1)")
-    report("flicker1_v2", flicker,
-           f"svma_noise, estimate from .noise, chopped {amplifier['chopped_flicker_v2']:.3g} V^2 in band times OSR")
-    report("noise1_uv", parameters["noise1"] * 1e6, "rms per sample at the input, sum of the three")
+    report("int1_inband_v2", inband, f"int1_noise, estimate from .noise, chopped band, referral {integrator['referral']:.4g}")
+    report("int1_v2", integration, "int1_noise in band times OSR, per sample")
+    report("ktc1_v2", sampling, "int1_noise, phase-1 kT/C of Cs1, both sides, per sample")
+    report("noise1_uv", parameters["noise1"] * 1e6, "rms per sample at the input, sum of the two")
     report("noise2_uv", parameters["noise2"] * 1e6, "ktc_noise, estimate from .noise, Cs2 kT/C referred to y1")
 
 
