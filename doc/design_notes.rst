@@ -1289,8 +1289,8 @@ slew2           ota2_loop           steepest slope of its 0.2 V step after the d
 tau2, tset2     ota2_loop           tset2 = 60 ns (step to the reading); tau2 leaves
                                     settle_pct at slew2
 a2, b2          int2_coeff          four integration phases each, see 7.2
-noise1          ktc_noise,          kT/C of Cs1 in both phases, SVMA thermal and flicker,
-                svma_noise          see 7.3
+noise1          int1_noise          chopped in-band noise of the closed first integrator
+                                    and phase-1 kT/C of Cs1, see 7.3
 noise2          ktc_noise           kT/C of Cs2 in both phases, referred to y1
 offset          comparator_offset   abs(mean) + 3 sigma of 8 mismatch samples, seeds 1 to 8
 ==============  ==================  =====================================================
@@ -1321,40 +1321,54 @@ runs share. At tt the four runs end at +0.4796, -0.4797, -0.3203 and
 7.3 Noise estimates
 -------------------
 
-ngspice's devices are silent in transient, so noise1 is an estimate from
-.noise, per sample and differential, referred to the modulator input. It
-is the sum of three variances:
+ngspice's devices are silent in transient, so noise1 and noise2 are
+estimates from .noise, per sample and differential. noise1 is referred to
+the modulator input and comes from int1_noise (Section 7.7) as the sum of
+two variances:
 
-- kT/C: benches/model/ktc_noise.sp integrates the .noise spectrum across
-  one side of Cs1 with its phase-1 switches (input and top plate) and with
-  its phase-2 switches (DAC and summing node), each from 1 kHz to 1 THz.
-  Both sides and both phases give 2 (v1^2 + v2^2).
-- SVMA thermal: the input-referred white floor of svma_noise (white_nv,
-  the 5 MHz density less its in-band flicker law) over a noise bandwidth of
-  1/(4 tau1). The charge that Cs1 takes away from the summing node at the
-  end of phase 2 carries the amplifier's input noise with a gain of one to
-  the input.
-- SVMA flicker: the flicker that the fs/2 chopper of Section 2.10 folds into
-  the band (chopped_flicker_v2 of svma_noise) times the oversampling ratio,
-  which, taken as white, puts the same power in band.
+- Phase 2: the in-band noise of the closed phase-2 integrator after the fs/2
+  chop (inband_v2) times the oversampling ratio, so that the model's white
+  noise puts the same power in band. It holds the SVMA, the input and output
+  choppers and the summing-node and DAC switches.
+- Phase 1: the kT/C of Cs1 on both sides, 2kT/Cs1 with Cs1 and T of the
+  corner (ktc1_v2 of int1_noise times the oversampling ratio).
 
-The first ktc_noise deck took .noise's own onoise_total, which read
-1.07e-4 V^2 across the 0.3 pF of Cs2, where kT/C is 1.4e-8 V^2, although
-the spectrum itself was flat below the switch's RC corner and fell above
-it. The deck now sums the spectrum itself (trapezoids in frequency, 20
-points a decade), which gives 1.15e-8 V^2 for Cs2 and 6.9e-10 and 6.7e-10
-V^2 for the two phases of Cs1, against 8.3e-10 V^2 for kT/C of 5 pF at
-27 C. noise2 leaves out the noise of the fc_ota and of Cd2, because the
-first integrator's gain shapes them.
+noise2 is the kT/C of Cs2 in both phases and on both sides, referred to y1.
+benches/model/ktc_noise.sp integrates the .noise spectrum across one side
+of Cs2 with its switches from 1 kHz to 1 THz. The first ktc_noise deck took
+.noise's own onoise_total, which read 1.07e-4 V^2 across the 0.3 pF of Cs2,
+where kT/C is 1.4e-8 V^2, although the spectrum itself was flat below the
+switch's RC corner and fell above it. The deck now sums the spectrum itself
+(trapezoids in frequency, 20 points a decade), which gives 1.15e-8 V^2 for
+Cs2. noise2 leaves out the noise of the fc_ota and of Cd2, because the first
+integrator's gain shapes them.
 
-With the chopped integrator at tt the three terms are 2.7e-9, 3.9e-8 and
-2.0e-8 V^2 a sample (Section 7.4), so the SVMA's white floor (37.6 nV/rtHz
-over 27 MHz) leads, and the sum, 4.8e-10 V^2 in band, sets the SNR of the
--6 dBFS tone to 10 log(0.08 / 4.8e-10) = 82.2 dB. The thermal term rests
-on the noise bandwidth 1/(4 tau1), with tau1 from the settling error, and is
-the least certain of the three. Before the chopper was merged, the bench
-took the unchopped in-band flicker (flicker_v2, 1.9e-8 V^2 in band at tt),
-which was 30 times the thermal term and set the SNR near 66 dB.
+At tt the model bench reads 2.01e-9 V^2 in band from int1_noise and 1.30e-11
+V^2 of phase-1 kT/C, which give noise1 = 509 uV (extracted svma, `signoff
+sim signoff/chord.toml model --corner tt`). The in-band total of 2.03e-9
+V^2 sets the SNR of the -6 dBFS tone to 10 log(0.08 / 2.03e-9) = 76.0 dB.
+
+Two earlier estimates were replaced. Before the chopper was merged, the
+bench took the unchopped in-band flicker of svma_noise (flicker_v2, 1.9e-8
+V^2 in band at tt), which set the SNR near 66 dB. With the chopper it took
+three terms a sample: the kT/C of Cs1 in both phases from ktc_noise (2.7e-9
+V^2), the SVMA's open-loop white floor (white_nv, 37.6 nV/rtHz) over a noise
+bandwidth of 1/(4 tau1) with tau1 from the settling error (3.9e-8 V^2), and
+chopped_flicker_v2 times the oversampling ratio (2.0e-8 V^2). Their sum,
+4.8e-10 V^2 in band and noise1 = 249 uV at tt, gave 81.04 dB of SNDR. That
+estimate was 4.2 times under the closed-loop figure, and its thermal term
+alone was 6.6 times under the closed-loop term. Three factors multiply to
+that. The density of x at fs/2 is the SVMA's whole input-referred density
+there (67.6 nV/rtHz in int1_noise against 67.8 nV/rtHz in svma_noise, tt,
+extracted svma), of which flicker is 70 %, and not the 37.6 nV/rtHz floor
+(3.2 in power). The charge that the input chopper carries adds the referral
+factor of 1.23 (1.51 in power). The folded windows add up to the fs/2
+density over 37 MHz, where 1/(4 tau1) gave 27 MHz (1.36).
+
+ktc_noise still prints the kT/C of Cs1 in each phase (6.9e-10 and 6.7e-10
+V^2 a side at 27 C, against 8.3e-10 V^2 for kT/C of 5 pF). The model no
+longer takes them, because int1_noise holds the phase-2 switches and the
+phase-1 term is taken from the formula, which is the larger.
 
 7.4 Figures
 -----------
@@ -1477,6 +1491,207 @@ int1_settle and resonator are the longest parameter runs, and the eight
 comparator samples take about 4 s each. The four corners add about 35 to 40
 CPU-minutes to CI, and the resonator fault reruns the bench at every
 corner, which adds as much again.
+
+7.7 First-integrator noise from the closed loop
+-----------------------------------------------
+
+int1_noise (benches/int1_noise.sp) runs .noise on integrator1 held in
+phase 2 at its settled operating point. P2, P2D and EN are high, P1, P1D,
+the hold and the reset are low, the chop clock stands with CH and CHO low,
+and the DAC is held at v = +1. Each output is held at VCM, each summing node at VCMI
+and the SVMA's CMC node at VBN by a 1e12 H inductor, so the loop is open at
+DC only. The outputs carry Cs2 of the second integrator with its phase-2
+switch, as in int1_settle. The deck takes the density of the differential
+summing-node voltage x = v(SP) - v(SN) and folds it at fs. After the fs/2
+chop, the band holds a 50 kHz window around every odd multiple of fs/2.
+The density is smooth over 50 kHz there, so a `lin` sweep with one point at
+the centre of each window, from fs/2 to 156.5 fs (1.0016 GHz), gives each
+window as its centre value times 50 kHz. The same sum over the multiples of
+fs, with the band itself integrated from 10 Hz to 25 kHz, gives the
+unchopped figure. With CH and CHO high instead, the figures agree to six
+digits (schematic svma, tt).
+
+Over a cycle the input chopper moves everything on its amplifier side to
+the other summing-node island, so the charge kept in band is (Cs1 + 2
+Ccarried) x and x is referred to the input by (Cs1 + 2 Ccarried)/Cs1 (CHORD
+architecture, Section 4). The deck takes Ccarried, the capacitance carried
+on one side, from an ac run at 1 MHz of a second svma at the same operating
+point behind a copy of the input chopper in the same state, with the
+amplifier side and the summing-node side driven together and
+differentially. Ccarried is the sum of the SVMA's pin capacitance
+(cgate_pf) and the amplifier-side part of the six chopper switches
+(chopper_pf). Cs1 is taken from an ac run of ten Cs1
+units. ktc1_v2 is the phase-1 kT/C of Cs1 on both sides in band,
+2kT/Cs1/128, with T read from the circuit. flicker_share is the share of
+inband_v2 held by the devices' flicker generators (the .1overf and _1overf
+parts of the per-device output of the chopped sweep), which
+tools/flicker_share.py sums from the sweep's raw file. It checks that the
+device totals add up to the output spectrum within 0.1 % at every point.
+Every measurement that fails prints an ngspice error, which voids the run.
+
+The figures are given in the next table (`signoff sim signoff/chord.toml
+int1_noise --corner C`, extracted svma, and the schematic svma at tt in the
+last column).
+
+=================  ==========  ==========  ==========  ==========  ==========
+Figure             tt          ss_hot      ss_cold     ff_cold     tt, sch.
+=================  ==========  ==========  ==========  ==========  ==========
+cgate_pf           0.473       0.472       0.478       0.475       0.417
+chopper_pf         0.098       0.102       0.097       0.094       0.098
+cs1_pf             4.974       5.613       5.613       4.374       4.974
+referral           1.2296      1.2044      1.2050      1.2602      1.2071
+inband_v2          2.01e-9     2.27e-9     1.46e-9     1.61e-9     1.84e-9
+unchopped_v2       3.48e-8     3.90e-8     2.39e-8     2.77e-8     3.00e-8
+fs2_density_nv     83.2        92.6        66.1        70.8        77.7
+flicker_share      0.324       0.285       0.347       0.378       0.294
+ktc1_v2            1.30e-11    1.38e-11    8.96e-12    1.15e-11    1.30e-11
+=================  ==========  ==========  ==========  ==========  ==========
+
+The int1_noise row (1.1e-10 V^2) is missed at every corner by 13 to 21
+times, and the int1_flicker_share row (0.1) by 2.9 to 3.8 times. The cause
+is the present SVMA, whose NMOS mirror inputs hold about half of the figure
+and whose flicker corner lies above fs/2. The fix is the SVMA redesign,
+which is not part of this change, and both rows are on the pending list.
+chopped_flicker_v2 of svma_noise reads 1.58e-10 V^2 at tt (1.40e-10 V^2 on
+the schematic), so the svma_flicker row, which now judges it, is missed as
+well. svma_loop reads gm_ratio = 7.02 at tt (Gm 0.747 mS over 106 uS for
+one input device, extracted svma, 7.08 on the schematic).
+
+The windows stop at 1 GHz. The last one holds 0.01 % of inband_v2 and the
+windows above 100 MHz hold 18 %. Above 1 GHz, x still carries the channel
+and series-resistance noise of the switches through their capacitances,
+falling only as f^-1.3 to f^-0.5. Summed as windows, it would add 4.8 % up
+to 10 GHz and 15 % up to 1 THz (tt, extracted svma). It is left out,
+because the sampling switches open with 0.5 ns edges, which average it.
+
+7.7.1 Referral factor
+~~~~~~~~~~~~~~~~~~~~~
+
+The factor was checked with short transients of integrator1 (schematic
+svma, tt, 24 periods, 0.1 ns steps, about 45 CPU-seconds each), with the
+decisions forced to alternate, zero input and the chop clock of
+benches/phases.inc. Each run is compared with a reference run without the
+disturbance. y1 then drifts by a constant amount a cycle, and the factor is
+Ci1 times the drift over Cs1 times x, with x the summing-node difference
+just before P2 falls. The runs are listed in the next table.
+
+=============  ========  ===========  ======  ==========================================
+Run            x         y1 drift a   Factor  Disturbance
+                         cycle
+=============  ========  ===========  ======  ==========================================
+series         9.94 mV   3.580 mV     1.081   10 mV square wave at fs/2, differential,
+                                              in series with the SVMA pins and toggled
+                                              with CH
+summing side   9.94 mV   3.495 mV     1.055   10 mV DC, differential, between the
+                                              summing nodes and the input chopper
+drain current  42.16 mV  17.12 mV     1.218   2 uA in parallel with each input device,
+                                              opposite on the two sides, while EN is
+                                              high, its sign following CH
+=============  ========  ===========  ======  ==========================================
+
+The series run is the transient of CHORD architecture, Section 4.
+int1_noise uses 1.2071 at this corner, and the pin capacitance alone would
+give 1.1677. A device's noise is a current in its channel, which the loop
+answers by moving the pins, so the gates sit at the summing-node voltages
+when the chopper swaps them. The drain-current run reproduces that and
+agrees with int1_noise's factor within 0.9 %. With a source in series with
+the pins, the loop holds the pins together instead, the gates carry no
+differential charge, and only the chopper's own switches move charge. That
+run therefore cannot see Cgate, and reads 1.081 where (Cs1 + 2 Cgate)/Cs1
+gives 1.168. The summing-side run reads 1.055 where the rule gives 1,
+because the top-plate parasitics of Cs1 (its switches and wiring) take part
+of x away with Cs1 every cycle, and int1_noise leaves that part out.
+
+The parts do not add up one for one. In the drain-current run x has fallen
+from 42.2 to 39.8 mV when the chopper swaps, as the SVMA turns off. The
+top-plate part (0.055), the chopper's part from the series run (0.026) and
+the pins (0.168), the last two scaled by that fall, would give 1.238 against
+the 1.218 measured, so the factor is known to about 2 %. The first version
+of the deck referred x by the pin capacitance alone (1.1677 and 1.72e-9 V^2
+at tt on the schematic), and the drain-current run moved it to the carried
+capacitance.
+
+7.7.2 Noise by device
+~~~~~~~~~~~~~~~~~~~~~
+
+The noise of x at tt is split by device in the next table, integrated from
+100 kHz to 1 GHz and at 3.2 MHz (fs/2), from the per-device output of
+`noise v(xint1.sp, xint1.sn) vrp dec 20 100k 1g 1` and of the chopped sweep
+of int1_noise (extracted svma, devices matched to the schematic by their
+nets).
+
+=========================================  ========  ========  ========  ========
+Devices                                    100 kHz   of which  3.2 MHz   of which
+                                           to 1 GHz  flicker             flicker
+=========================================  ========  ========  ========  ========
+NMOS mirror inputs MNAP, MNAN              51.5 %    32.1 %    68.6 %    60.3 %
+PMOS flip MF1 to MF4                       19.4 %    0.2 %     9.7 %     0.4 %
+NMOS outputs MNOP, MNON                    8.4 %     5.1 %     10.4 %    9.3 %
+input pair on MT2, MI3 and MI4             6.9 %     0.0 %     3.8 %     0.0 %
+NMOS mirror MNBP, MNBN, MNCP, MNCN         4.1 %     0.1 %     2.0 %     0.3 %
+PMOS mirror and outputs, MPAP to MPON      4.0 %     0.2 %     2.8 %     0.5 %
+input pair on MT1, MI1 and MI2             3.7 %     0.0 %     2.5 %     0.0 %
+summing-node and DAC switches              1.2 %     0.0 %     0.0 %     0.0 %
+input chopper                              0.4 %     0.0 %     0.2 %     0.0 %
+cascodes, tails, output chopper, rest      0.5 %     0.0 %     0.0 %     0.0 %
+=========================================  ========  ========  ========  ========
+
+The schematic svma gives the same order, as the next table shows (same
+runs, schematic svma).
+
+=========================================  ========  ========  ========  ========
+Devices                                    100 kHz   of which  3.2 MHz   of which
+                                           to 1 GHz  flicker             flicker
+=========================================  ========  ========  ========  ========
+NMOS mirror inputs MNAP, MNAN              49.2 %    29.3 %    67.1 %    58.5 %
+PMOS flip MF1 to MF4                       20.0 %    0.2 %     10.0 %    0.5 %
+NMOS outputs MNOP, MNON                    8.2 %     4.8 %     10.6 %    9.4 %
+input pair on MT2, MI3 and MI4             7.0 %     0.0 %     3.9 %     0.0 %
+NMOS mirror MNBP, MNBN, MNCP, MNCN         4.7 %     0.2 %     2.3 %     0.3 %
+PMOS mirror and outputs, MPAP to MPON      4.5 %     0.2 %     3.2 %     0.5 %
+input pair on MT1, MI1 and MI2             4.1 %     0.0 %     2.8 %     0.0 %
+summing-node and DAC switches              1.4 %     0.0 %     0.0 %     0.0 %
+input chopper                              0.4 %     0.0 %     0.2 %     0.0 %
+cascodes, tails, output chopper, rest      0.5 %     0.0 %     0.0 %     0.0 %
+=========================================  ========  ========  ========  ========
+
+Over the chopped windows of inband_v2 the mirror inputs hold 48.5 % (27.5 %
+their flicker) and the flip 21.0 % (extracted svma).
+
+7.7.3 Model at every corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+noise1 comes from int1_noise as Section 7.3 gives it. The model bench was
+run at tt (`signoff sim signoff/chord.toml model --corner tt`, 9.54
+CPU-minutes). At the other corners the model was run by hand (the bench's
+Icarus build, its tone settings and tools/sndr.py) with noise1 from
+int1_noise at that corner, the other parameters from the first four
+columns of Section 7.4, and tau1 made again from the chopped int1_settle
+errors of the last sign-off run (0.350, 0.380 and 0.017 %), which gives
+12.03, 12.20 and 7.83 ns. The hand runs were repeated with model seeds 1
+to 4, because a change in the fourth digit of a parameter moves a record by
+a few tenths of a dB. The figures are given in the next table.
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          ss_hot      ss_cold     ff_cold
+=====================  ==========  ==========  ==========  ==========
+noise1 (uV rms)        509.4       540.5       434.0       456.1
+sndr_db, bench         75.59
+sndr_db, by hand       75.73       75.18       76.95       76.66
+noiseless, by hand     88.92       88.09       88.90       88.83
+=====================  ==========  ==========  ==========  ==========
+
+The hand figures are means over the four seeds, which spread over 0.45 to
+0.84 dB. At tt with the bench's parameters as printed, seed 1 reads 75.37 dB
+against the bench's 75.59 dB. The sndr row (84 dB) is missed by 7 to 9 dB,
+and the first integrator's noise sets it. The same bench run gave
+agreement_pct = 0.39 % (the model's DC mean one count of 256 from the
+transistors'), where it read 0 % with the earlier noise1.
+
+One int1_noise run takes 3.4 CPU-seconds of ngspice and 0.7 of
+tools/flicker_share.py at tt (extracted svma), so the four corners add
+about 16 CPU-seconds to CI. The model bench also runs int1_noise, in place
+of svma_noise.
 
 8. Decimator
 ============
