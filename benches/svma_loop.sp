@@ -340,14 +340,14 @@ echo "decay_ns = $&decay_ns"
 
 * Gm is the output current of one side per volt of differential input, so
 * a plain pair with output mirrors of ratio K reads K.
-let gm_big = abs(ac1.i(vgop)[0] - ac1.i(vgon)[0]) / 2
-let gm_one = abs(ac1.i(vrefd)[0])
-let gm_ratio = -1
-if gm_one > 0
-  let gm_ratio = gm_big / gm_one
+let gm_svma = abs(ac1.i(vgop)[0] - ac1.i(vgon)[0]) / 2
+let gm_device = abs(ac1.i(vrefd)[0])
+if (gm_svma <= 0) or (gm_device <= 0)
+  echo "Error: svma_loop: Gm $&gm_svma S, input device gm $&gm_device S"
 end
-let gm_ms = 1e3 * gm_big
-let gm_input_us = 1e6 * gm_one
+let gm_ratio = gm_svma / gm_device
+let gm_ms = 1e3 * gm_svma
+let gm_input_us = 1e6 * gm_device
 echo "gm_ms = $&gm_ms"
 echo "gm_input_us = $&gm_input_us"
 echo "gm_ratio = $&gm_ratio"
