@@ -55,30 +55,30 @@ C {lab_pin.sym} 780 60 0 0 {name=l26 lab=XP}
 C {lab_pin.sym} 820 90 0 1 {name=l27 lab=XN}
 C {lab_pin.sym} 820 60 0 1 {name=l28 lab=VDD}
 T {MPN 2/0.15: matched to MPP} 880 50 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 220 0 0 {name=MRXP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 190 0 1 {name=l29 lab=VDD}
+C {sky130_fd_pr/pfet_01v8.sym} 800 220 0 0 {name=MRXP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 190 0 1 {name=l29 lab=SRXP}
 C {lab_pin.sym} 780 220 0 0 {name=l30 lab=CLK}
 C {lab_pin.sym} 820 250 0 1 {name=l31 lab=XP}
 C {lab_pin.sym} 820 220 0 1 {name=l32 lab=VDD}
-T {MRXP 1/0.15: output reset, small to keep the latch nodes light} 880 210 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 380 0 0 {name=MRXN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 350 0 1 {name=l33 lab=VDD}
+T {MRXP 0.42/0.15: output reset switch, minimum width to keep XP light} 880 210 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 380 0 0 {name=MRXN L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 350 0 1 {name=l33 lab=SRXN}
 C {lab_pin.sym} 780 380 0 0 {name=l34 lab=CLK}
 C {lab_pin.sym} 820 410 0 1 {name=l35 lab=XN}
 C {lab_pin.sym} 820 380 0 1 {name=l36 lab=VDD}
-T {MRXN 1/0.15: output reset} 880 370 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 540 0 0 {name=MRDP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 510 0 1 {name=l37 lab=VDD}
+T {MRXN 0.42/0.15: matched to MRXP} 880 370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 540 0 0 {name=MRDP L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 510 0 1 {name=l37 lab=SRDP}
 C {lab_pin.sym} 780 540 0 0 {name=l38 lab=CLK}
 C {lab_pin.sym} 820 570 0 1 {name=l39 lab=DP}
 C {lab_pin.sym} 820 540 0 1 {name=l40 lab=VDD}
-T {MRDP 1/0.15: input-pair drain reset, clears memory of the last decision} 880 530 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MRDN L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 670 0 1 {name=l41 lab=VDD}
+T {MRDP 0.42/0.15: input-pair drain reset, clears memory of the last decision} 880 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 700 0 0 {name=MRDN L=0.15 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 670 0 1 {name=l41 lab=SRDN}
 C {lab_pin.sym} 780 700 0 0 {name=l42 lab=CLK}
 C {lab_pin.sym} 820 730 0 1 {name=l43 lab=DN}
 C {lab_pin.sym} 820 700 0 1 {name=l44 lab=VDD}
-T {MRDN 1/0.15: input-pair drain reset} 880 690 0 0 0.2 0.2 {}
+T {MRDN 0.42/0.15: matched to MRDP} 880 690 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 800 860 0 0 {name=MB1PP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 780 860 0 0 {name=l46 lab=XP}
@@ -175,3 +175,30 @@ C {lab_pin.sym} 3180 380 0 0 {name=l106 lab=RB}
 C {lab_pin.sym} 3220 410 0 1 {name=l107 lab=VSS}
 C {lab_pin.sym} 3220 380 0 1 {name=l108 lab=VSS}
 T {MQBN2 1/0.15: reset input at the rail} 3280 370 0 0 0.2 0.2 {}
+T {Reset limiters. The reset switches draw from long-L PMOS, so the input pair returns its channel charge} 4000 160 0 0 0.25 0.25 {}
+T {to INP and INN over tens of ns, slowly enough for the second integrator's CMFB to follow.} 4000 190 0 0 0.25 0.25 {}
+T {The last node is within 20 mV of VDD about 47 ns after CLK falls at ss_hot, ahead of the next rise at 78 ns.} 4000 220 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 540 0 0 {name=MLXP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 510 0 1 {name=l109 lab=VDD}
+C {lab_pin.sym} 3180 540 0 0 {name=l110 lab=VSS}
+C {lab_pin.sym} 3220 570 0 1 {name=l111 lab=SRXP}
+C {lab_pin.sym} 3220 540 0 1 {name=l112 lab=VDD}
+T {MLXP 0.42/4: reset current limit, gate on VSS} 3280 530 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 700 0 0 {name=MLXN L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 670 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 3180 700 0 0 {name=l114 lab=VSS}
+C {lab_pin.sym} 3220 730 0 1 {name=l115 lab=SRXN}
+C {lab_pin.sym} 3220 700 0 1 {name=l116 lab=VDD}
+T {MLXN 0.42/4: matched to MLXP} 3280 690 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3200 860 0 0 {name=MLDP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3220 830 0 1 {name=l117 lab=VDD}
+C {lab_pin.sym} 3180 860 0 0 {name=l118 lab=VSS}
+C {lab_pin.sym} 3220 890 0 1 {name=l119 lab=SRDP}
+C {lab_pin.sym} 3220 860 0 1 {name=l120 lab=VDD}
+T {MLDP 0.42/4: same limit on the input-pair drain} 3280 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4000 60 0 0 {name=MLDN L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4020 30 0 1 {name=l121 lab=VDD}
+C {lab_pin.sym} 3980 60 0 0 {name=l122 lab=VSS}
+C {lab_pin.sym} 4020 90 0 1 {name=l123 lab=SRDN}
+C {lab_pin.sym} 4020 60 0 1 {name=l124 lab=VDD}
+T {MLDN 0.42/4: matched to MLDP} 4080 50 0 0 0.2 0.2 {}
