@@ -177,7 +177,7 @@ C {lab_pin.sym} 3220 380 0 1 {name=l108 lab=VSS}
 T {MQBN2 1/0.15: reset input at the rail} 3280 370 0 0 0.2 0.2 {}
 T {Reset limiters. The reset switches draw from long-L PMOS, so the input pair returns its channel charge} 4000 160 0 0 0.25 0.25 {}
 T {to INP and INN over tens of ns, slowly enough for the second integrator's CMFB to follow.} 4000 190 0 0 0.25 0.25 {}
-T {The last node is within 20 mV of VDD about 47 ns after CLK falls at ss_hot, ahead of the next rise at 78 ns.} 4000 220 0 0 0.25 0.25 {}
+T {The last node is within 20 mV of VDD about 46 ns after CLK falls at ss_hot, ahead of the next rise at 78 ns.} 4000 220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3200 540 0 0 {name=MLXP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3220 510 0 1 {name=l109 lab=VDD}
 C {lab_pin.sym} 3180 540 0 0 {name=l110 lab=VSS}
