@@ -410,6 +410,42 @@ Every 1 mV decision at ff_cold first followed the previous cycle's sign. The
 input is 1e-3 of its common mode, and the default tolerances blurred it; the
 bench now uses the Gear method and reltol = 1e-4.
 
+The reset is current-limited, so that the input pair returns its channel
+charge to Y2P and Y2N slowly (Section 2.9). Each reset switch (MRXP, MRXN,
+MRDP, MRDN, pfet_01v8 0.42/0.15) draws from its own pfet_01v8 of 0.42/4 with
+its gate on VSS (MLXP, MLXN, MLDP, MLDN). XP, XN, DP, DN and the tail then
+reach their reset levels over tens of nanoseconds instead of 0.6 ns. A copy
+of the comparator bench with each input fed through 10 kOhm and 0.22 pF
+(schematic) put the last of those nodes within 20 mV of VDD 46 ns after CLK
+falls at ss_hot, 40 ns at ss_cold and 15 ns at ff_cold, against 78 ns to the
+next evaluation. At that evaluation DP or DN still sits up to 5.6 mV under
+VDD at ss_hot, on the side of the higher input, whose device is still
+charging the tail below threshold (the tail rises 0.15 V over the last 56
+ns). The residue therefore follows the present input and not the last
+decision. The comparator rows before and after the change are given in the
+next table (comparator, schematic, `signoff sim` at each corner), and every
+corner read 0 errors before the change too.
+
+=========  ============  ============  ======  ===========
+Corner     Delay before  Delay after   Errors  Power after
+=========  ============  ============  ======  ===========
+tt         0.991 ns      0.987 ns      0       2.46 uW
+ss_hot     1.369 ns      1.363 ns      0       2.10 uW
+ss_cold    1.564 ns      1.557 ns      0       1.80 uW
+ff_cold    0.760 ns      0.759 ns      0       2.84 uW
+=========  ============  ============  ======  ===========
+
+The narrower switches load the latch nodes less, which shortens the delay a
+little. comparator_offset reads 6.566 mV at tt against 6.477 mV before (three
+sigma about the mean of 30 fixed-seed samples). The bench power at tt rises
+from 2.28 to 2.46 uW. A copy with the PMOS of the first output buffers
+(MB1PP, MB1NP) on a separate supply put the whole 0.19 uW in those buffers,
+because the latch node that fell now rises slowly through their threshold.
+The clock input takes 7.2 fF of charge per volt at ss_hot against 9.9 fF
+before (the same copy), so the 30 fF CKC load of the phase_gen bench still
+covers it. The comparator rows of doc/crossings.rst were not rerun after the
+change.
+
 2.5 Second-integrator common mode after reset
 ---------------------------------------------
 
@@ -531,16 +567,27 @@ transient sets the row.
 
 A 24-cycle copy of the deck at ss_hot and +0.6 V (schematic svma, saving the
 bias lines, CKC, EN and the CMFB node of the fc_ota) placed the jump at the
-fall of CKC, EN and P2D, which coincide. Two attempts followed, and the next
-table lists them with the mean common-mode jump of y2 over cycles 4 to 25.
+fall of CKC, EN and P2D, which coincide. The attempts that followed are
+listed in the next table with the mean common-mode jump of y2 over cycles 4
+to 25, read as the highest common mode within 20 ns of the fall of CKC less
+its value 1 ns before.
 
-=======  ==================================================  ===============  ======================================
+=======  ==================================================  ===============  ==========================================
 Attempt  Change                                              Jump of y2 CM    Result
-=======  ==================================================  ===============  ======================================
+=======  ==================================================  ===============  ==========================================
 0        as built                                            0.108 V          VBN falls 28 mV as the SVMA tails open
 1        2 pF and 4 pF of MIM from VBN to VSS in bias        0.108 V          VBN moves 4 mV, the jump stays
 2        comparator input pair MINP/MINN 8/0.5 for 16/0.5    0.068 V          comparator_offset 10.02 mV at tt
-=======  ==================================================  ===============  ======================================
+0a       as built, extracted svma                            0.105 V          reference for attempts 3 to 7
+3        dummy pair nfet_01v8 16/0.5 on INP and INN, source  0.010 V          0.041 V at a 0.05 ns step, the dummy
+         and drain on CLK through two inverters                               takes its charge 0.2 ns late
+4        the same pair with source and drain on CLK itself,  0.011 V          0.086 V within 10 ns of the rise of CKC,
+         CKC driver 1.5/4.5                                                   0.012 V as built
+5        reset switches 0.42/2, then 0.42/4                  0.028, 0.020 V   12 and 28 fF more on CKC
+6        one 0.42/4 limiter for all four reset switches      0.059 V (test)   0.012 V for attempt 7 in the same test
+7        a 0.42/4 limiter for each reset switch, switches    0.021 V          adopted, 0.027 V at a 0.05 ns step
+         0.42/0.15 (Section 2.4)
+=======  ==================================================  ===============  ==========================================
 
 Attempt 1 showed that the shared VBN line is not the path. Attempt 2 showed
 that the jump is the comparator's kickback: when CKC falls, the StrongARM
@@ -548,10 +595,77 @@ precharges DP and DN to VDD and the channel charge of its input pair returns
 to the y2 nodes, which see only about 0.35 pF at that instant. A pair of the
 same area at L = 1 (8/1) jumped 0.097 V, so the channel charge and not the
 overlap carries it. The smaller pair missed the comparator_offset row (10.02
-mV at three sigma of 30 samples, 30 fixed seeds, tt), so it was not adopted,
-and the row stays pending. A remedy that keeps the pair's area has to keep
-that charge off the y2 nodes, for example an input switch that opens ahead of
-the comparator's reset.
+mV at three sigma of 30 samples, 30 fixed seeds, tt), so it was not adopted.
+
+Attempts 3 to 7 keep the pair at 16/0.5. Their jumps come from the same
+24-cycle copy with the extracted svma of the sign-off runs and the solver
+options of the deck (KLU, bypass, 0.5 ns step limit), which reads 0.105 V as
+built (0a). Attempt 6 was run only in the comparator test copy of Section
+2.4, which reads 0.094 V as built at ss_hot. The copies of attempts 5 and 6
+also carried an unloaded two-inverter buffer on CLK, which moved the jump of
+attempt 7 by less than 1 mV. An input switch that opens ahead of the reset
+was not tried. The gates would float up with the pair's charge and hand it
+to y2 when the switch closed again, unless they were also reset to VCM while
+it is open, which would need two more phases.
+
+A clocked dummy cancels the pair's charge only while both move at the same
+instant. The pair returns its charge as DP, DN and the tail rise and takes
+it again as the tail falls, while a device on CLK crosses its threshold at
+another point of each edge. Attempt 3 therefore left a 0.04 V peak at the
+fall in the run at a 0.05 ns step, and attempt 4 moved the jump to the rise,
+where the dummy gives its charge back before the pair takes it. Spreading
+the pair's return works at any edge rate instead. In the copy of attempt 7,
+DP and DN take about 30 ns after the fall of CKC to reach 1.5 V and the tail
+follows them to 0.52 V, so the channel charge leaves over that time and the
+CMFB of the fc_ota carries it. The y2 common mode rises 0.020 V over the
+first 3 ns, against 0.10 V within 0.4 ns as built. At the rise of CKC both
+outputs still fall together by about 0.095 V, as they did as built, which
+moves the upper output away from VDD. The lower output stayed at least
+0.485 V above VSS in the runs of the next table.
+
+The sign-off deck also resolves some decisions wrongly. A copy of the ss_hot,
++0.6 V deck as built that saved CKC and the comparator's drain nodes gave the
+same 0.189 V, and in it 9 of 259 decisions disagree with the sign of y2 0.5
+ns before CKC rises, the largest at +59 mV (10.86 us). There the solver
+crossed the regeneration in two steps of 0.34 and 0.32 ns and ended in the
+other state, although DP had fallen 0.44 V below DN at the first of them.
+After that decision y1 stepped by 0.46 V, y2 climbed to 0.855 V differential
+over eight cycles and Y2P settled at 1.339 V, and the kickback jump took it to
+the 1.431 V that sets the 0.189 V. The copy at -0.6 V, as built, read 0.252 V
+with 15 such decisions. The 24-cycle copy of attempt 3 made two of them at
+the 0.5 ns step and none in 13 cycles at a 0.05 ns step without bypass, where
+it followed the path of the as-built copy. The figure therefore depends on
+the step limit of benches/modulator.inc as well as on the kickback.
+
+Whole 256-cycle runs with attempt 7 are compared with the as-built runs in
+the next table (`signoff sim signoff/chord.toml transfer --corner C --at
+vin=V`, or convert, extracted svma, schematic elsewhere). The line marked
+as a copy ran the sign-off deck outside signoff. CPU time is the user time
+of one core on a shared machine.
+
+=============================  ==========  ======  =========  =============  =============  ========
+Run                            Comparator  Mean    error_pct  int1_headroom  int2_headroom  CPU time
+=============================  ==========  ======  =========  =============  =============  ========
+transfer, ss_hot, +0.6 V       as built    0.75    0.00 %     0.0813 V       0.189 V        8.1 min
+transfer, ss_hot, +0.6 V       attempt 7   0.75    0.00 %     0.0934 V       0.358 V        8.7 min
+transfer copy, ss_hot, -0.6 V  as built    -0.75   0.00 %     0.0868 V       0.252 V        8.7 min
+transfer, ss_hot, -0.6 V       attempt 7   -0.742  0.39 %     0.0861 V       0.321 V        8.6 min
+transfer, ss_cold, +0.6 V      attempt 7   0.75    0.00 %     0.1048 V       0.491 V        7.8 min
+transfer, ss_cold, -0.6 V      attempt 7   -0.75   0.00 %     0.0995 V       0.485 V        7.5 min
+convert, tt                    attempt 7   0.5     0.00 %     0.0628 V       0.647 V        8.3 min
+=============================  ==========  ======  =========  =============  =============  ========
+
+transfer_order holds in every run. At ss_hot and -0.6 V the mean moved by
+one count of 256, within the spread of Section 4. At ss_hot int1_headroom
+rose 12 mV at +0.6 V and fell 0.7 mV at -0.6 V. The convert run at tt reads
+520.9 uW against the 521.2 uW of the last sign-off run.
+
+int2_headroom holds at every point run with attempt 7, the least being
+0.321 V at ss_hot and -0.6 V, so the row is no longer pending. The inputs of
+-0.3, 0 and +0.3 V and the ff_cold corner were not rerun. The margin at
+ss_hot is small. A run that takes another path through a wrongly resolved
+decision can still read less there, because such a decision raised the
+settled Y2P from about 1.22 V to 1.339 V in the as-built copy.
 
 2.10 Chopped first integrator
 -----------------------------
