@@ -1,35 +1,24 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model_bench.py               model parameters, SNDR and agreement
+# model_bench.py               model parameters and SNDR from short runs
 # =============================================================================
 import math
-import os
 import re
-import resource
 import statistics
 import subprocess
 import sys
-from pathlib import Path
 
-ROOT = Path.cwd()
-WORK = Path(os.environ["SIGNOFF_DIR"])
-HEADER = Path(os.environ["SIGNOFF_HEADER"])
-NETLIST = Path(os.environ["SIGNOFF_NETLIST"])
-CORNER = os.environ["SIGNOFF_CORNER"]
-ENVIRONMENT = dict(os.environ, ROOT=str(ROOT))
+from bench_runs import (CORNER, FS, HEADER, MODEL_SEED, NETLIST, ROOT, VFS, WORK, BenchFailure,
+                        build_model, cpu_minutes, figures, include, int2_coefficients, ngspice,
+                        report, resonator_coefficients, run_model, within)
 
 # -----------------------------------------------------------------------------
 # Record and run settings
 # -----------------------------------------------------------------------------
-FS          = 6.4e6
-VFS         = 0.8
 OSR         = 128
 RECORD      = 2**17
 TONE_BIN    = 101
 TONE_V      = 0.4
-VIN         = 0.4
-CYCLES      = 256
-MODEL_SEED  = 1
 OFFSET_RUNS = 8
 
 # int1_settle reads its error 68 ns after the hold release, after a step of
@@ -37,68 +26,6 @@ OFFSET_RUNS = 8
 TSET1  = 68e-9
 STEP1  = 0.67
 TSET2  = 60e-9
-
-# A failed measure is a failure too, because ngspice computes on with the old
-# value. Warnings such as a failed gmin step are not.
-SPICE_TROUBLE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted"
-                           r"|no such vector|unable to open|undefined parameter"
-                           r"|^\s*meas\w*\s.*failed!|^\s*\w+\s*=\s*failed\s*$", re.I)
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
-
-
-class BenchFailure(Exception):
-    pass
-
-
-def report(name, value, source):
-    print(f"{name} = {value:.6g}  ({source})", flush=True)
-
-
-# -----------------------------------------------------------------------------
-# ngspice runs
-# -----------------------------------------------------------------------------
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            try:
-                found[match[1].lower()] = float(match[2])
-            except ValueError:
-                found[match[1].lower()] = math.nan
-    return found
-
-
-def ngspice(name, body, wanted, header=HEADER):
-    deck = WORK / f"{name}.sp"
-    log = WORK / f"{name}.log"
-    deck.write_text(f"* {name} at {CORNER}\n.include \"{header}\"\n.include \"{NETLIST}\"\n{body}\n.end\n")
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", str(deck)], stdout=out, stderr=subprocess.STDOUT,
-                              cwd=WORK, env=ENVIRONMENT)
-    text = log.read_text(errors="replace")
-    trouble = [line.strip() for line in text.splitlines() if SPICE_TROUBLE.search(line)]
-    if done.returncode or trouble:
-        raise BenchFailure(f"{name}: ngspice {trouble[0] if trouble else f'exit code {done.returncode}'}; see {log}")
-    found = figures(text)
-    missing = [key for key in wanted if not math.isfinite(found.get(key, math.nan))]
-    if missing:
-        raise BenchFailure(f"{name}: no value for {', '.join(missing)}; see {log}")
-    return {key: found[key] for key in wanted}
-
-
-# The existing decks print an out-of-range value where their measure fails
-# (gain_db -1e9, flicker_v2 1e9, settle_pct 1e9, offset_mv 99), so every
-# figure taken from them is held to a range before it is used.
-def within(run, name, low, high):
-    value = run[name]
-    if not low < value < high:
-        raise BenchFailure(f"{name} = {value:g} is outside {low:g} to {high:g}, so its measure failed")
-    return value
-
-
-def include(bench, extra=""):
-    return f".include \"{ROOT / bench}\"\n{extra}"
 
 
 # -----------------------------------------------------------------------------
@@ -156,11 +83,7 @@ echo "slew_v_us = $&slew_v_us"
     report("tau1_ns", parameters["tau1"] * 1e9,
            f"the time constant that leaves that error after a {STEP1} V step in {TSET1 * 1e9:g} ns at slew1")
 
-    coefficients = ngspice("resonator", include("benches/resonator.sp"), ["g", "a1"])
-    parameters["a1"] = coefficients["a1"]
-    parameters["g"] = coefficients["g"]
-    report("a1", coefficients["a1"], "resonator")
-    report("g", coefficients["g"], "resonator, positive for Cg cross-coupled")
+    resonator_coefficients(parameters)
 
 
 def second_integrator(parameters):
@@ -188,11 +111,7 @@ echo "step_v = $&step_v"
     report("tau2_ns", parameters["tau2"] * 1e9,
            f"the time constant that leaves that error in {TSET2 * 1e9:g} ns at slew2")
 
-    coefficients = ngspice("int2_coeff", include("benches/model/int2_coeff.sp"), ["a2", "b2"])
-    parameters["a2"] = coefficients["a2"]
-    parameters["b2"] = coefficients["b2"]
-    report("a2", coefficients["a2"], "int2_coeff")
-    report("b2", coefficients["b2"], "int2_coeff, positive when v = +1 lowers y2")
+    int2_coefficients(parameters)
 
 
 def noise(parameters):
@@ -243,31 +162,6 @@ def comparator(parameters):
 # -----------------------------------------------------------------------------
 # Model runs
 # -----------------------------------------------------------------------------
-def build_model():
-    log = WORK / "model_build.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["make", "-s", "-C", str(ROOT / "model"), "icarus", f"BUILD={WORK / 'model'}"],
-                              stdout=out, stderr=subprocess.STDOUT)
-    if done.returncode:
-        raise BenchFailure(f"the model did not build; see {log}")
-    return WORK / "model" / "icarus" / "model_top.vvp"
-
-
-def run_model(program, name, settings):
-    bits = WORK / f"{name}.bits"
-    bits.unlink(missing_ok=True)
-    arguments = [f"+{key}={value:.9g}" if isinstance(value, float) else f"+{key}={value}"
-                 for key, value in settings.items()]
-    log = WORK / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["vvp", "-n", str(program), *arguments, f"+bits={bits}"],
-                              stdout=out, stderr=subprocess.STDOUT)
-    decisions = bits.read_text().split() if bits.exists() else []
-    if done.returncode or len(decisions) != settings["cycles"] or set(decisions) - {"0", "1"}:
-        raise BenchFailure(f"model run {name} gave {len(decisions)} decisions; see {log}")
-    return bits, decisions
-
-
 def sndr(bits):
     done = subprocess.run([sys.executable, str(ROOT / "tools" / "sndr.py"), str(bits)],
                           capture_output=True, text=True)
@@ -289,24 +183,10 @@ def model_runs(parameters):
     bits, _ = run_model(program, "model_noiseless", quiet)
     print(f"sndr_noiseless_db = {sndr(bits):.2f}  (model, same record with noise1 and noise2 at zero)", flush=True)
 
-    _, decisions = run_model(program, "model_dc", dict(settings, vin=VIN, cycles=CYCLES))
-    ones = decisions.count("1")
-    return (2 * ones - CYCLES) / CYCLES
-
-
-def transistor_mean():
-    run = ngspice("convert", include("benches/convert.sp"), ["mean"])
-    return run["mean"]
-
 
 # -----------------------------------------------------------------------------
 # Bench
 # -----------------------------------------------------------------------------
-def cpu_minutes():
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (used.ru_utime + used.ru_stime) / 60
-
-
 def main():
     parameters = {}
     try:
@@ -314,17 +194,12 @@ def main():
         second_integrator(parameters)
         noise(parameters)
         comparator(parameters)
-        mean_model = model_runs(parameters)
-        before = cpu_minutes()
-        mean_transistors = transistor_mean()
+        model_runs(parameters)
     except BenchFailure as failure:
         print(f"model bench: {failure}", file=sys.stderr)
         return 1
 
-    print(f"mean_model = {mean_model:.6f}  (model, {CYCLES} decisions at +{VIN} V)")
-    print(f"mean_transistors = {mean_transistors:.6f}  (convert deck, {CYCLES} cycles at +{VIN} V)")
-    print(f"agreement_pct = {50 * abs(mean_model - mean_transistors):.4f}")
-    print(f"cpu_minutes = {cpu_minutes():.2f}  (every simulation of this run, {before:.2f} before the convert deck)")
+    print(f"cpu_minutes = {cpu_minutes():.2f}  (every simulation of this run)")
     return 0
 
 
