@@ -1261,15 +1261,19 @@ period was set. The clock now starts in the same initial block, after
 
 The model bench (`model` in chord.toml, tools/model_bench.py) takes every
 parameter of the model of Section 6 from short transistor runs at its own
-corner, runs the model for the SNDR record and for 256 decisions at +0.4 V,
-and runs the transistor modulator for the same 256 cycles. Its decks
-include the sign-off header and netlist (extracted svma, the other leaf
-cells from their schematics) and then an existing bench deck or one of the
-two decks in benches/model. After svma_slew and ota2_loop the bench adds a
-few control lines of its own. Each run writes its deck and log into the bench's folder,
-and an ngspice error, a failed measure or a figure outside its range stops
-the bench with a non-zero exit. Every parameter is printed with the bench
-that gave it.
+corner and runs the model for the SNDR record, once with its noise and once
+without. The agreement bench (`agreement`, tools/agreement_bench.py) runs
+the transistor modulator for 256 cycles at +0.4 V and the model for the
+same 256 decisions (Section 7.7). Their decks include the sign-off header
+and netlist (extracted svma, the other leaf cells from their schematics)
+and then an existing bench deck or one of the two decks in benches/model.
+After svma_slew and ota2_loop the model bench adds a few control lines of
+its own. Each run writes its deck and log into the bench's folder, and an
+ngspice error, a failed measure or a figure outside its range stops the
+bench with a non-zero exit. Every parameter is printed with the bench that
+gave it. The ngspice and model runs that both benches use are in
+tools/bench_runs.py, which tests/test_bench_runs.py tests with known
+answers, failed and missing measures, and blank or garbled bitstreams.
 
 7.1 Parameters
 --------------
@@ -1367,7 +1371,9 @@ flicker and the 5 MHz density (thermal_nv) in noise1, and the last from the
 chopped integrator at tt. SNDR and
 the means are from the model with the parameters above them, and
 mean_transistors from the convert deck. sndr_noiseless_db is the same
-record with noise1 and noise2 at zero, which no row judges.
+record with noise1 and noise2 at zero, which no row judges. The last three
+rows come from the bench before the agreement run moved to a bench of its
+own (Section 7.7).
 
 =====================  ==========  ==========  ==========  ==========  ==========
 Figure                 tt          ss_hot      ss_cold     ff_cold     tt, chop
@@ -1410,28 +1416,39 @@ in every run within one count of 256.
 
 tests/faults/resonator_own_side.patch dumps each Cg into its own side's
 summing node, as a designer copying Cs1's switching would draw it (review
-finding R3). The bench was run on a copy of the project with the patch
-applied, at tt, with the header and netlist of the clean tt run. The figures
-are given in the next table.
+finding R3). The fault is aimed at the row model_resonator of chord.toml,
+which holds the g that the model bench takes (model.g) inside 4e-4 to
+8e-4, the window of the resonator rows. It is therefore caught by a figure
+of the model, and the faults check reruns only the short runs of the model
+bench at each corner.
 
-=====================  ==========  ==========  ==========  ==========
-Figure                 Clean       Patched     Clean,      Patched,
-                                               chopped     chopped
-=====================  ==========  ==========  ==========  ==========
-g                      6.196e-4    -6.196e-4   6.197e-4    -6.197e-4
-sndr_db                65.94       65.76       81.04       78.28
-sndr_noiseless_db      88.17       81.38       88.48       80.81
+The figures are given in the next table. The first four columns are from
+the bench before the split, run by hand at tt on a copy of the project with
+the patch applied, with the header and netlist of the clean tt run. The
+last two are from `signoff sim signoff/chord.toml model --corner tt` on the
+project after the split and on a copy with the patch applied (extracted
+svma, chopped integrator).
+
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+Figure                 Clean       Patched     Clean,      Patched,    Clean,      Patched,
+                                               chopped     chopped     split       split
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
+g                      6.196e-4    -6.196e-4   6.197e-4    -6.197e-4   6.1974e-4   -6.1974e-4
+sndr_db                65.94       65.76       81.04       78.28       81.04       78.28
+sndr_noiseless_db      88.17       81.38       88.48       80.81       88.48       80.81
 mean_model             0.5         0.5         0.5         0.5
 mean_transistors       0.5         0.5         0.5         0.5
-=====================  ==========  ==========  ==========  ==========
+model_resonator                                                        met         missed
+=====================  ==========  ==========  ==========  ==========  ==========  ==========
 
 g turns sign and keeps its size, and without noise the SNDR falls from
 88.5 to about 81 dB, near the 80.8 dB of the plan's behavioural run. The
 DC means do not move. Without the chopper the record is noise-bound in
 both cases. With the chopper the fault costs 2.8 dB (81.04 to 78.28 dB),
-but the clean bench is itself 3.0 dB under the 84 dB row, so the row fails
-with and without the fault and cannot yet tell them apart. The printed g
-shows the wiring slip in every run.
+but the clean bench is itself 3.0 dB under the 84 dB row, so the sndr row
+fails with and without the fault and cannot tell them apart. The
+model_resonator row can, and every other parameter of the model bench is
+the same in both runs.
 
 7.6 Runs and CPU time
 ---------------------
@@ -1441,7 +1458,7 @@ tools/model_bench.py with the header and netlist of a `signoff sim` at tt,
 on the svma before Sections 5.18 and 5.19, and its patched copy. The bench
 was then run on the present svma at each corner, again after the change of
 slew2, and at tt once more with the chopper, which gives the figures of
-Section 7.4.
+Section 7.4. The bench was then split in two (Section 7.7).
 
 =======================  =====================================  ======================================
 Run                      Figures at tt                          Why it was changed
@@ -1465,7 +1482,9 @@ ff_cold, first run       slew2 as above; stopped at the         the bench took n
                                                                 failure; it now stops on errors and
                                                                 failed measures only
 unchopped integrator     Section 7.4, first four columns        the chopper of Section 2.10 was merged
-chopped integrator       Section 7.4, last column               kept
+chopped integrator       Section 7.4, last column               the faults check reran the 256-cycle
+                                                                run at every corner
+split                    Sections 7.5 and 7.7                   kept
 =======================  =====================================  ======================================
 
 With the chopped integrator one run at tt took 9.25 CPU-minutes (cpu_minutes
@@ -1474,9 +1493,46 @@ went to the parameter runs and the three model runs and the rest to the
 256-cycle convert deck. Before the chopper, tt took 7.26 (2.38 before the
 convert deck), ss_hot 7.15, ss_cold 7.25 and ff_cold 9.57 CPU-minutes.
 int1_settle and resonator are the longest parameter runs, and the eight
-comparator samples take about 4 s each. The four corners add about 35 to 40
-CPU-minutes to CI, and the resonator fault reruns the bench at every
-corner, which adds as much again.
+comparator samples take about 4 s each. The four corners added about 35 to
+40 CPU-minutes to CI, and the resonator fault, then aimed at the sndr row,
+reran the whole bench at every corner, which added as much again.
+
+After the split the model bench took 3.47 CPU-minutes at tt (user and
+system time of `signoff sim`, 3.39 of them in its simulations), with
+resonator (about 60 s), int1_settle (45 s) and the eight comparator samples
+(41 s) the longest parts, and 2.83 CPU-minutes on the patched copy. The
+agreement bench took 8.08 CPU-minutes at tt, of which 1.07 went to its
+resonator and int2_coeff runs and the model and the rest to the convert
+deck.
+
+7.7 Agreement bench
+-------------------
+
+The agreement bench runs resonator and int2_coeff for a1, g, a2 and b2,
+builds the model in Icarus and runs it for 256 decisions at +0.4 V with
+those coefficients, and then runs the convert deck (benches/convert.sp,
+256 cycles at +0.4 V) on the transistors. It prints both means and
+agreement_pct, 50 times their difference, which the model_agreement row
+holds to 1 % FS. Gain, slew, settling, noise and offset stay at the
+model's ideal values, so the bench needs no other parameter run. The
+model was run by hand in Icarus at +0.4 V with each column of Section 7.4,
+once with every parameter and once with the four coefficients alone. The
+256-cycle means were the same in four columns and one count apart at ss_hot
+(0.4922 with every parameter, 0.5 with the coefficients), and one count is
+the resolution of a 256-cycle mean. The first run is given in the next table (`signoff sim
+signoff/chord.toml agreement --corner tt`, extracted svma).
+
+=====================  ==========
+Figure                 tt
+=====================  ==========
+a1                     0.33291
+g                      6.1974e-4
+a2                     0.29979
+b2                     0.10008
+mean_model             0.5
+mean_transistors       0.5
+agreement_pct          0
+=====================  ==========
 
 8. Decimator
 ============
