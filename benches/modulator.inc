@@ -53,14 +53,14 @@ vpvin pvin 0 {vin}
 set num_threads=1
 
 * KLU and device bypass cut the CPU time of a 256-cycle run by about 43 %.
-* The 0.5 ns step limit must stay, because a 2 ns limit moved the mean by two
-* counts.
+* A 1 ns step limit moved int2_headroom by up to 0.1 V from the 0.5 ns run,
+* and 0.75 ns kept every figure within its solver spread.
 option klu bypass=1
 
 let tclk = 156.25e-9
 let ncyc = 256
 let tstop = (ncyc + 3)*tclk
-tran 0.2n $&tstop 0 0.5n
+tran 0.2n $&tstop 0 0.75n
 let vin = v(pvin)[0]
 let vsup = v(vdd)[0]
 let t0 = 2*tclk
