@@ -790,6 +790,166 @@ int2_headroom spread over 0.418 to 0.462 V. The loop takes a different but
 equally valid path with any change of solver or tolerance, so a difference
 of one count and a few tens of millivolts is the resolution of these figures.
 
+Those runs were made on the schematic svma, before the chopper of Section
+2.10. The present modulator holds 538 transistors (96 in the extracted
+svma, 198 in the phase generator) and 2,897 circuit equations, and a
+256-cycle run takes 6 to 9 CPU-minutes at a 0.5 ns step limit.
+
+4.1 Step limit
+--------------
+
+The step limit was tried at 0.75 and 1 ns on convert at tt and on the
+transfer point of each corner that set a headroom row in the last sign-off
+run (doc/results.rst). A point was taken as that point where its 0.5 ns run
+gave the sign-off figure again to four digits: +0.6 V at ss_hot for both
+rows, -0.6 V at ss_cold and at ff_cold for both rows, and +0.6 V at tt for
+int2_headroom (0.5189 V). +0.6 V at ss_cold, the point of the solver trials
+above, was run as well. The 0.06 V of int1_headroom at tt comes from a
+point that was not searched for. The trials are given in the next table
+(`signoff sim signoff/chord.toml transfer --corner C --at vin=V` or
+`convert --corner tt` on copies of the project that differ only in the
+step limit, extracted svma; CPU is user plus system time of the command).
+
+=====  ========================  ========  =============  =============  ========
+Step   Run                       Mean      int1_headroom  int2_headroom  CPU
+=====  ========================  ========  =============  =============  ========
+0.5    convert, tt, +0.4 V       0.5       0.0656 V       0.6176 V       9.00 min
+0.75   convert, tt, +0.4 V       0.5       0.0667 V       0.6188 V       7.15 min
+1      convert, tt, +0.4 V       0.5       0.0673 V       0.6233 V       5.39 min
+0.5    transfer, tt, +0.6 V      0.75      0.0626 V       0.5189 V       7.67 min
+0.75   transfer, tt, +0.6 V      0.75      0.0628 V       0.5369 V       8.05 min
+1      transfer, tt, +0.6 V      0.75      0.0624 V       0.5828 V       7.35 min
+0.5    transfer, ss_hot, +0.6 V  0.75      0.0813 V       0.1889 V       6.36 min
+0.75   transfer, ss_hot, +0.6 V  0.75      0.0840 V       0.2192 V       5.70 min
+1      transfer, ss_hot, +0.6 V  0.7422    0.0877 V       0.2862 V       5.05 min
+0.5    transfer, ss_cold, +0.6   0.75      0.1052 V       0.4374 V       7.11 min
+0.75   transfer, ss_cold, +0.6   0.75      0.1064 V       0.4313 V       6.15 min
+1      transfer, ss_cold, +0.6   0.7422    0.0944 V       0.3730 V       5.39 min
+0.5    transfer, ss_cold, -0.6   -0.7422   0.1015 V       0.4319 V       8.99 min
+0.75   transfer, ss_cold, -0.6   -0.75     0.1021 V       0.4343 V       7.84 min
+1      transfer, ss_cold, -0.6   -0.75     0.0993 V       0.4097 V       6.71 min
+0.5    transfer, ff_cold, -0.6   -0.7422   0.0352 V       0.6387 V       9.22 min
+0.75   transfer, ff_cold, -0.6   -0.75     0.0346 V       0.6377 V       8.13 min
+1      transfer, ff_cold, -0.6   -0.75     0.0325 V       0.6314 V       7.45 min
+=====  ========================  ========  =============  =============  ========
+
+A longer limit is kept only where every mean stays within one count (0.39 %
+FS) of the 0.5 ns run and each headroom figure within the spread of a change
+of solver above (0.044 V for int2_headroom, 3.7 mV for int1_headroom). At
+0.75 ns every mean is the same or one count away, int1_headroom moves by 2.7
+mV at most and int2_headroom by 30 mV at most (ss_hot), so 0.75 ns is kept
+in modulator.inc. At 1 ns int2_headroom moves by +64 mV at tt, +97 mV at
+ss_hot and -65 mV at ss_cold (+0.6 V), and int1_headroom by +6.4 mV at
+ss_hot and -10.8 mV at ss_cold, so 1 ns fails. At tt, +0.6 V, int1_headroom
+is set in the first integration after reset (0.41 us) and hardly moves.
+
+The CPU times move by up to 30 % with the load of the machine, which other
+simulations shared. The convert deck took 9.00 CPU-minutes in the trial at
+0.5 ns and 6.87 inside the agreement bench, and two 24-cycle runs that did
+exactly the same work took 35.6 and 51.3 s. The solver's own counts do not
+move with the load. They are given in the next table for 24-cycle copies
+of the transfer deck with ngspice's `rusage all` (26 clock periods with the
+reset, mean and headroom over the 24 cycles, other options as in
+modulator.inc).
+
+=========================  =======  ========  ========  ==========  ======  ===========  ===========
+Options                    Corner   Accepted  Rejected  Iterations  Mean    int1         int2
+                                                                            headroom     headroom
+=========================  =======  ========  ========  ==========  ======  ===========  ===========
+0.5 ns                     tt       10,287    960       43,507      0.75    0.0626 V     0.624 V
+0.75 ns                    tt       7,804     1,056     37,141      0.75    0.0635 V     0.624 V
+1 ns                       tt       6,623     1,119     34,102      0.75    0.0647 V     0.617 V
+0.75 ns, gear              tt       10,935    2,543     54,955      0.75    0.0616 V     0.662 V
+0.75 ns, reltol = 2e-3     tt       6,711     353       29,679      0.667   0.0529 V     0.223 V
+0.5 ns                     ss_hot   9,857     837       41,030      0.75    0.1113 V     0.483 V
+0.75 ns                    ss_hot   7,340     922       35,114      0.667   0.0840 V     0.377 V
+1 ns                       ss_hot   6,157     976       31,896      0.667   0.0877 V     0.370 V
+0.75 ns, gear              ss_hot   10,419    2,548     53,897      0.667   0.1063 V     0.475 V
+0.75 ns, reltol = 2e-3     ss_hot   6,366     228       26,587      0.75    0.1155 V     0.497 V
+=========================  =======  ========  ========  ==========  ======  ===========  ===========
+
+0.75 ns takes 15 % fewer Newton iterations than 0.5 ns at both corners, and
+1 ns 22 %. The limit alone would set 5,417 points at 0.75 ns, and each
+point takes 4.2 to 4.8 iterations. Gear integration takes 48 % more
+iterations than the trapezoidal rule. reltol = 2e-3 saves 20 % but moves
+int2_headroom at tt from 0.624 to 0.223 V, so it was not run further.
+newtrunc and itl4 = 20 gave exactly the counts and figures of 0.75 ns alone.
+The 24-cycle figures include the start after reset and move between any two
+options about as much as a change of solver moves the 256-cycle ones
+(int2_headroom 0.37 to 0.50 V at ss_hot), so the table is read for its
+counts, and the step limit was judged on the 256-cycle runs.
+
+4.2 CI budget
+-------------
+
+`.ci/run` runs `make test`, which runs `make check` and `make layout`,
+rebuilds the netlists and runs `signoff run` on chord.toml, svma.toml and
+integrator1.toml. The budget is built in the next table from the CPU time
+(user plus system, /usr/bin/time) of each part, run one at a time with
+`signoff sim CONFIG BENCH --corner C`, `signoff run CONFIG --only ...` or
+make, with the model split and the 0.75 ns step limit. A figure is measured
+where the table says so and is otherwise scaled from the measured runs as
+stated. A bench that runs at four corners was measured at tt unless the
+table gives its corners.
+
+=================================  =====  ==========  ==========  ===========================================
+Part                               Runs   CPU-min     CPU-min     Source
+                                          a run       in all
+=================================  =====  ==========  ==========  ===========================================
+transfer                           20     5.7 to 8.1  144.4       estimated, five times the 0.75 ns run of
+                                                                  each corner in Section 4.1 (mean of two at
+                                                                  ss_cold)
+convert                            1      7.15        7.2         measured, Section 4.1
+agreement                          4      6.9 to 11   34.2        measured at each corner
+model                              4      3.0 to 3.8  13.5        measured at each corner
+int1_settle, resonator             8      0.72, 0.85  6.3         measured
+nine short chord benches           36     0.02 to     2.6         measured (tgate, ota2_loop, comparator,
+                                          0.21                    phase_gen, bias_start, svma_gain,
+                                                                  svma_loop, svma_slew, svma_noise)
+int1_noise                         4      0.12        0.5         measured on a copy of the branch that adds it
+svma_offset, comparator_offset     60     0.01, 0.08  2.8         measured, 30 samples each at tt
+decimator, flow                    2      0.26, 3.09  3.4         measured
+svma.toml                          5                  0.5         measured (svma_gain, DRC, LVS, extraction)
+integrator1.toml                   10                 9.5         measured (int1_settle 0.96, resonator 1.16,
+                                                                  DRC, LVS, extraction, its fault 0.37)
+chord.toml faults                  9                  12          estimated, the patched model bench (2.83 at
+                                                                  tt) at four corners, scaled as the clean
+                                                                  runs, svma_loop four times and a decimator
+                                                                  run
+make check, make layout, netlists  3                  1.0         measured
+Total                                                 238
+=================================  =====  ==========  ==========  ===========================================
+
+The total is 238 CPU-minutes against the 150 of the CI budget, so
+`.ci/run` stays over it after the split and the step limit. The 25
+modulator runs (transfer, convert and agreement) take 186 of it, so every
+other part together could not bring `.ci/run` under 150, and a modulator
+run would have to average about 3.9 CPU-minutes, about half of its present
+7.4. Neither the step limit nor a solver option of Section 4.1 gives that.
+About 70 % of a run goes to device evaluation (transient load time in the
+profiles of Section 4.1) of 538 transistors at 4.2 to 4.8 Newton
+iterations a point, so the next saving is in the size of the simulated
+circuit and not in the benches. The phase
+generator holds 198 of those transistors, and the 88 unit switches of the
+two integrators (Section 2.1) hold 176 more. Two smaller savings that keep
+every row, corner and bench of the specification were also found, and
+neither has been made. The resonator project row of chord.toml reads the
+same deck at every corner as model_resonator, so dropping it and its bench
+from chord.toml saves about 3.4 CPU-minutes. The resonator fault aimed at
+the resonator row instead of model_resonator would rerun the resonator
+deck (0.85 CPU-minutes) in place of the model bench (2.8 to 3.8) at each
+corner, about 9 CPU-minutes less, but the caught figure would then not be
+the model's.
+
+`signoff run signoff/chord.toml --only faults` was run once. Each of the
+three faults failed its row: model_resonator read -5.71e-4 to -6.82e-4
+at the four corners, svma_cm_stability -180 deg and decimator_icarus 14
+failures. Without the spec check in the same run the faults check then
+starts the whole spec check again on a clean copy (`--only =spec -j 2`),
+transfer included. That part was stopped after 50.7 CPU-minutes, so the
+run gave no verdict, and it does not enter the table, which assumes that a
+whole `signoff run` takes the clean figures from its own spec check.
+
 5. Layout
 =========
 
@@ -1264,7 +1424,7 @@ parameter of the model of Section 6 from short transistor runs at its own
 corner and runs the model for the SNDR record, once with its noise and once
 without. The agreement bench (`agreement`, tools/agreement_bench.py) runs
 the transistor modulator for 256 cycles at +0.4 V and the model for the
-same 256 decisions (Section 7.7). Their decks include the sign-off header
+same 256 decisions (Section 7.4). Their decks include the sign-off header
 and netlist (extracted svma, the other leaf cells from their schematics)
 and then an existing bench deck or one of the two decks in benches/model.
 After svma_slew and ota2_loop the model bench adds a few control lines of
@@ -1373,7 +1533,7 @@ the means are from the model with the parameters above them, and
 mean_transistors from the convert deck. sndr_noiseless_db is the same
 record with noise1 and noise2 at zero, which no row judges. The last three
 rows come from the bench before the agreement run moved to a bench of its
-own (Section 7.7).
+own, whose figures follow.
 
 =====================  ==========  ==========  ==========  ==========  ==========
 Figure                 tt          ss_hot      ss_cold     ff_cold     tt, chop
@@ -1410,6 +1570,40 @@ the noise terms at zero the parameters give 87.5 to 88.9 dB, within a dB of
 the ideal model (88.43 dB, Section 6.3), so gain, settling, the measured
 coefficients and the comparator offset cost little. model_agreement holds
 in every run within one count of 256.
+
+The agreement bench runs resonator and int2_coeff for a1, g, a2 and b2,
+builds the model in Icarus and runs it for 256 decisions at +0.4 V with
+those coefficients, and then runs the convert deck (benches/convert.sp,
+256 cycles at +0.4 V) on the transistors. It prints both means and
+agreement_pct, 50 times their difference, which the model_agreement row
+holds to 1 % FS. Gain, slew, settling, noise and offset stay at the
+model's ideal values, so the bench needs no other parameter run. The
+model was run by hand in Icarus at +0.4 V with each column of the table
+above, once with every parameter and once with the four coefficients alone.
+The 256-cycle means were the same in four columns and one count apart at
+ss_hot (0.4922 with every parameter, 0.5 with the coefficients), and one
+count is the resolution of a 256-cycle mean. The bench's figures are given
+in the next table (`signoff sim signoff/chord.toml agreement --corner C`,
+extracted svma, 0.75 ns step limit).
+
+=====================  ==========  ==========  ==========  ==========
+Figure                 tt          ss_hot      ss_cold     ff_cold
+=====================  ==========  ==========  ==========  ==========
+a1                     0.33291     0.33254     0.3328      0.3328
+g                      6.1974e-4   6.7307e-4   6.8242e-4   5.7149e-4
+a2                     0.29979     0.29964     0.29978     0.2998
+b2                     0.10008     0.099977    0.099942    0.10023
+mean_model             0.5         0.5         0.4922      0.5
+mean_transistors       0.5         0.5         0.5         0.5
+agreement_pct          0           0           0.39        0
+CPU-minutes            8.54        6.87        7.46        11.35
+=====================  ==========  ==========  ==========  ==========
+
+The model_agreement row holds at every corner. At tt the same bench at the
+0.5 ns step limit gave the same figures in 8.08 CPU-minutes. The model
+bench's own figures at the four corners after the split are those of the
+sign-off run in the datasheet (sndr 81.04, 80.51, 83.39 and 82.88 dB, g as
+above), in 3.47, 3.81, 3.20 and 3.01 CPU-minutes.
 
 7.5 Resonator fault
 -------------------
@@ -1448,7 +1642,10 @@ both cases. With the chopper the fault costs 2.8 dB (81.04 to 78.28 dB),
 but the clean bench is itself 3.0 dB under the 84 dB row, so the sndr row
 fails with and without the fault and cannot tell them apart. The
 model_resonator row can, and every other parameter of the model bench is
-the same in both runs.
+the same in both runs. The split columns were run with the three-term
+noise1 of the bench at that time (249 uV at tt, Section 7.3), which g does
+not depend on. `signoff run signoff/chord.toml --only faults` read g from
+-5.71e-4 to -6.82e-4 under the patch at the four corners (Section 4.2).
 
 7.6 Runs and CPU time
 ---------------------
@@ -1458,7 +1655,7 @@ tools/model_bench.py with the header and netlist of a `signoff sim` at tt,
 on the svma before Sections 5.18 and 5.19, and its patched copy. The bench
 was then run on the present svma at each corner, again after the change of
 slew2, and at tt once more with the chopper, which gives the figures of
-Section 7.4. The bench was then split in two (Section 7.7).
+Section 7.4. The bench was then split in two (Section 7.4).
 
 =======================  =====================================  ======================================
 Run                      Figures at tt                          Why it was changed
@@ -1484,7 +1681,7 @@ ff_cold, first run       slew2 as above; stopped at the         the bench took n
 unchopped integrator     Section 7.4, first four columns        the chopper of Section 2.10 was merged
 chopped integrator       Section 7.4, last column               the faults check reran the 256-cycle
                                                                 run at every corner
-split                    Sections 7.5 and 7.7                   kept
+split                    Sections 7.4 and 7.5                   kept
 =======================  =====================================  ======================================
 
 With the chopped integrator one run at tt took 9.25 CPU-minutes (cpu_minutes
@@ -1504,35 +1701,6 @@ resonator (about 60 s), int1_settle (45 s) and the eight comparator samples
 agreement bench took 8.08 CPU-minutes at tt, of which 1.07 went to its
 resonator and int2_coeff runs and the model and the rest to the convert
 deck.
-
-7.7 Agreement bench
--------------------
-
-The agreement bench runs resonator and int2_coeff for a1, g, a2 and b2,
-builds the model in Icarus and runs it for 256 decisions at +0.4 V with
-those coefficients, and then runs the convert deck (benches/convert.sp,
-256 cycles at +0.4 V) on the transistors. It prints both means and
-agreement_pct, 50 times their difference, which the model_agreement row
-holds to 1 % FS. Gain, slew, settling, noise and offset stay at the
-model's ideal values, so the bench needs no other parameter run. The
-model was run by hand in Icarus at +0.4 V with each column of Section 7.4,
-once with every parameter and once with the four coefficients alone. The
-256-cycle means were the same in four columns and one count apart at ss_hot
-(0.4922 with every parameter, 0.5 with the coefficients), and one count is
-the resolution of a 256-cycle mean. The first run is given in the next table (`signoff sim
-signoff/chord.toml agreement --corner tt`, extracted svma).
-
-=====================  ==========
-Figure                 tt
-=====================  ==========
-a1                     0.33291
-g                      6.1974e-4
-a2                     0.29979
-b2                     0.10008
-mean_model             0.5
-mean_transistors       0.5
-agreement_pct          0
-=====================  ==========
 
 8. Decimator
 ============
