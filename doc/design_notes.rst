@@ -808,7 +808,8 @@ above, was run as well. The 0.06 V of int1_headroom at tt comes from a
 point that was not searched for. The trials are given in the next table
 (`signoff sim signoff/chord.toml transfer --corner C --at vin=V` or
 `convert --corner tt` on copies of the project that differ only in the
-step limit, extracted svma; CPU is user plus system time of the command).
+step limit, extracted svma). CPU is the user plus system time of the
+command.
 
 =====  ========================  ========  =============  =============  ========
 Step   Run                       Mean      int1_headroom  int2_headroom  CPU
@@ -839,7 +840,7 @@ of solver above (0.044 V for int2_headroom, 3.7 mV for int1_headroom). At
 0.75 ns every mean is the same or one count away, int1_headroom moves by 2.7
 mV at most and int2_headroom by 30 mV at most (ss_hot), so 0.75 ns is kept
 in modulator.inc. At 1 ns int2_headroom moves by +64 mV at tt, +97 mV at
-ss_hot and -65 mV at ss_cold (+0.6 V), and int1_headroom by +6.4 mV at
+ss_hot and -64 mV at ss_cold (+0.6 V), and int1_headroom by +6.4 mV at
 ss_hot and -10.8 mV at ss_cold, so 1 ns fails. At tt, +0.6 V, int1_headroom
 is set in the first integration after reset (0.41 us) and hardly moves.
 
@@ -870,8 +871,8 @@ Options                    Corner   Accepted  Rejected  Iterations  Mean    int1
 
 0.75 ns takes 15 % fewer Newton iterations than 0.5 ns at both corners, and
 1 ns 22 %. The limit alone would set 5,417 points at 0.75 ns, and each
-point takes 4.2 to 4.8 iterations. Gear integration takes 48 % more
-iterations than the trapezoidal rule. reltol = 2e-3 saves 20 % but moves
+point takes 4.2 to 4.8 iterations. Gear integration takes 48 to 53 % more
+iterations than the trapezoidal rule. reltol = 2e-3 saves 20 to 24 % but moves
 int2_headroom at tt from 0.624 to 0.223 V, so it was not run further.
 newtrunc and itl4 = 20 gave exactly the counts and figures of 0.75 ns alone.
 The 24-cycle figures include the start after reset and move between any two
@@ -1565,7 +1566,8 @@ agreement_pct          0           0.39        0.39        0.39        0
 Without the chopper the sndr row (84 dB) is missed at every corner by 16.6
 to 18.7 dB, and the shortfall is the SVMA's flicker. With the chopper it is
 missed at tt by 3.0 dB, and the shortfall is the SVMA's white floor
-(Section 7.3). The other corners have not been run with the chopper. With
+(Section 7.3). The other corners with the chopper follow the agreement
+table below. With
 the noise terms at zero the parameters give 87.5 to 88.9 dB, within a dB of
 the ideal model (88.43 dB, Section 6.3), so gain, settling, the measured
 coefficients and the comparator offset cost little. model_agreement holds
@@ -1602,8 +1604,9 @@ CPU-minutes            8.54        6.87        7.46        11.35
 The model_agreement row holds at every corner. At tt the same bench at the
 0.5 ns step limit gave the same figures in 8.08 CPU-minutes. The model
 bench's own figures at the four corners after the split are those of the
-sign-off run in the datasheet (sndr 81.04, 80.51, 83.39 and 82.88 dB, g as
-above), in 3.47, 3.81, 3.20 and 3.01 CPU-minutes.
+sign-off run in the datasheet (sndr 81.04, 80.51, 83.39 and 82.88 dB,
+sndr_noiseless 88.48, 88.02, 87.73 and 88.41 dB, g as above), in 3.47,
+3.81, 3.20 and 3.01 CPU-minutes.
 
 7.5 Resonator fault
 -------------------
