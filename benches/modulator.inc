@@ -53,8 +53,9 @@ vpvin pvin 0 {vin}
 set num_threads=1
 
 * KLU and device bypass cut the CPU time of a 256-cycle run by about 43 %.
-* A 1 ns step limit moved int2_headroom by up to 0.1 V from the 0.5 ns run,
-* and 0.75 ns kept every figure within its solver spread.
+* A 1 ns step limit moved int2_headroom by up to 0.1 V from the 0.5 ns run.
+* 0.75 ns kept the means within a count and the headroom within the spread
+* of a change of solver at the worst point of each corner.
 option klu bypass=1
 
 let tclk = 156.25e-9
