@@ -43,7 +43,7 @@ cdout dout 0 50f
 * parameter readout for the control block
 vpvin pvin 0 {vin}
 
-.save v(dout) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
+.save v(dout) v(xdut.ckc) v(xdut.y1p) v(xdut.y1n) v(xdut.y2p) v(xdut.y2n)
 .save v(pvin) v(vdd) v(iref) i(vdd) i(vrp) i(vrn) i(vcm) i(vcmi)
 
 * -----------------------------------------------------------------------------
@@ -53,28 +53,53 @@ vpvin pvin 0 {vin}
 set num_threads=1
 
 * KLU and device bypass cut the CPU time of a 256-cycle run by about 43 %.
-* A 1 ns step limit moved int2_headroom by up to 0.1 V from the 0.5 ns run.
-* 0.75 ns kept the means within a count and the headroom within the spread
-* of a change of solver at the worst point of each corner.
-option klu bypass=1
+* At the default trtol of 7 the solver crossed the comparator's regeneration
+* in a few long steps and settled up to 19 decisions a run against the sign
+* of y2, some 75 mV off, at any step limit. trtol = 4 resolved every one in
+* the trials, 5 left one of 5 mV and 6 one of 45 mV, and with the decisions
+* resolved the step limit can be 2 ns.
+option klu bypass=1 trtol=4
 
 let tclk = 156.25e-9
 let ncyc = 256
 let tstop = (ncyc + 3)*tclk
-tran 0.2n $&tstop 0 0.75n
+tran 0.2n $&tstop 0 2n
 let vin = v(pvin)[0]
 let vsup = v(vdd)[0]
 let t0 = 2*tclk
 let t1 = (ncyc + 2)*tclk
 
-* bitstream, sampled in the middle of each phase 2
+* bitstream, sampled in the middle of each phase 2, and each decision
+* against y2 0.5 ns before the comparator clock rises
+* Inputs under 2 mV, about twice reltol of the common mode, are left out of
+* the count, because the run's tolerances do not resolve them.
 let k = 0
 let ones = 0
+let wrong = 0
+let half = vsup/2
 while k < ncyc
   let tk = (k + 2)*tclk + 120e-9
   meas tran dk find v(dout) at=$&tk
+  let ta = (k + 2)*tclk
+  meas tran tck when v(xdut.ckc)=$&half rise=1 from=$&ta
+  let tb = tck - 0.5e-9
+  meas tran ypk find v(xdut.y2p) at=$&tb
+  meas tran ynk find v(xdut.y2n) at=$&tb
+  let yk = ypk - ynk
+  let against = 0
   if dk > vsup/2
     let ones = ones + 1
+    if yk < -2e-3
+      let against = 1
+    end
+  else
+    if yk > 2e-3
+      let against = 1
+    end
+  end
+  if against > 0
+    let wrong = wrong + 1
+    echo "decision $&k against y2 of $&yk V"
   end
   let k = k + 1
 end
@@ -128,6 +153,7 @@ let power = pavg*1e6
 echo "mean = $&mean"
 echo "error_pct = $&err"
 echo "ordered = $&ordered"
+echo "wrong_decisions = $&wrong"
 echo "int1_headroom_v = $&head1"
 echo "int2_headroom_v = $&head2"
 echo "power_uw = $&power"

@@ -1093,6 +1093,95 @@ transfer included. That part was stopped after 50.7 CPU-minutes, so the
 run gave no verdict, and it does not enter the table, which assumes that a
 whole `signoff run` takes the clean figures from its own spec check.
 
+4.3 Comparator decisions and the truncation tolerance
+-----------------------------------------------------
+
+The modulator runs of Section 4.1 did not resolve every decision. A
+256-cycle run of the transfer deck at ss_hot and -0.6 V (the limited reset
+of Section 2.9, extracted svma, written by `signoff sim` and run again by
+ngspice with the comparator clock saved) gave 17 decisions of 2 mV or more
+against the sign of y2, read 0.5 ns before the comparator clock rose, the
+largest at 74 mV. The comparator bench resolves 1 mV at every corner with
+tight tolerances, so these were the solver's. At the default trtol of 7 the
+truncation-error control let the step run to 0.3 ns across the latch's
+regeneration, and each wrong decision kicked y2 towards a rail, which set the
+int2_headroom figure (0.236 to 0.333 V at this point, depending on the
+settings). The 0.5 ns limit did not prevent it, because the steps that
+crossed the regeneration were already shorter than the limit.
+
+The next table gives the trials on that deck and on the worst point of the
+other corners (256 cycles each, ngspice run directly on the deck that
+signoff wrote, four to six runs side by side). Wrong decisions are counted
+from 2 mV, because inputs under about twice reltol of the 0.9 V common mode
+are not resolved by any of these settings. CPU is user time.
+
+=========  ======  =====  ===================  ======  =========  ======  ======  ==========  ========
+Corner     vin     trtol  Step limit, other    Wrong   Largest    Mean    int1    int2        CPU
+=========  ======  =====  ===================  ======  =========  ======  ======  ==========  ========
+ss_hot     -0.6    7      0.5 ns               17      69.7 mV    -0.75   0.085   0.319 V     5.16 min
+ss_hot     -0.6    7      0.75 ns              17      74.0 mV    -0.742  0.085   0.266 V     4.44 min
+ss_hot     -0.6    7      0.75 ns, no bypass   8       75.1 mV    -0.75   0.086   0.333 V     5.49 min
+ss_hot     -0.6    7      0.75 ns, xmu = 0.3   8       23.8 mV    -0.75   0.105   0.466 V     4.48 min
+ss_hot     -0.6    7      0.75 ns, Gear        0                  -0.742  0.102   0.472 V     6.59 min
+ss_hot     -0.6    7      1.5 ns, Gear         0                  -0.75   0.101   0.469 V     6.15 min
+ss_hot     -0.6    1      0.75 ns              0                  -0.75   0.101   0.472 V     8.73 min
+ss_hot     -0.6    1      1 ns                 0                  -0.75   0.111   0.538 V     9.20 min
+ss_hot     -0.6    1      2 ns                 0                  -0.75   0.110   0.494 V     8.76 min
+ss_hot     -0.6    2      0.75 ns              0                  -0.75   0.101   0.474 V     7.86 min
+ss_hot     -0.6    2      1.5 ns               0                  -0.742  0.102   0.471 V     7.59 min
+ss_hot     -0.6    3      0.75 ns              0                  -0.75   0.102   0.472 V     6.98 min
+ss_hot     -0.6    3      1.5 ns               0                  -0.742  0.103   0.467 V     6.28 min
+ss_hot     -0.6    4      1.5 ns               0                  -0.75   0.105   0.467 V     5.05 min
+ss_hot     -0.6    4      2 ns                 0                  -0.742  0.114   0.527 V     4.51 min
+ss_hot     -0.6    5      1 ns                 0                  -0.75   0.110   0.514 V     4.78 min
+ss_hot     -0.6    5      1.5 ns               0                  -0.75   0.111   0.514 V     4.15 min
+ss_hot     -0.6    5      2 ns                 0                  -0.75   0.110   0.498 V     3.93 min
+ss_hot     -0.6    6      1 ns                 0                  -0.75   0.104   0.489 V     3.99 min
+ss_hot     +0.6    4      2 ns                 0                  0.75    0.110   0.482 V     4.66 min
+ss_hot     +0.6    5      2 ns                 0                  0.75    0.109   0.515 V     4.06 min
+ss_hot     +0.6    6      2 ns                 1       45.3 mV    0.75    0.106   0.470 V     3.47 min
+ss_cold    +0.6    5      1 ns                 0                  0.75    0.105   0.556 V     4.82 min
+ss_cold    +0.6    5      2 ns                 0                  0.75    0.107   0.567 V     4.33 min
+ff_cold    -0.6    4      2 ns                 0                  -0.75   0.039   0.671 V     5.83 min
+ff_cold    -0.6    5      1 ns                 0                  -0.75   0.035   0.616 V     5.96 min
+ff_cold    -0.6    5      2 ns                 0                  -0.75   0.039   0.667 V     5.41 min
+ff_cold    -0.6    6      2 ns                 0                  -0.75   0.039   0.676 V     5.35 min
+ff_cold    +0.3    5      2 ns                 0                  0.367   0.040   0.694 V     5.73 min
+tt         +0.4    5      1 ns                 0                  0.5     0.067   0.695 V     4.96 min
+tt         +0.4    5      2 ns                 0                  0.5     0.068   0.693 V     4.32 min
+tt         +0.4    6      2 ns                 0                  0.5     0.069   0.690 V     3.89 min
+tt         +0.6    5      2 ns                 0                  0.75    0.062   0.666 V     4.46 min
+=========  ======  =====  ===================  ======  =========  ======  ======  ==========  ========
+
+Device bypass and damping of the trapezoidal rule (xmu) left wrong
+decisions. Gear integration and every trtol of 5 or less resolved them all
+in these runs, and those runs agree with each other within one count and
+within 0.07 V of int2_headroom (0.467 to 0.538 V at ss_hot, -0.6 V), the
+spread of a resolved run. trtol = 6 left one decision of 45 mV at ss_hot,
++0.6 V. With the decisions resolved the step limit no longer moves the
+figures beyond that spread. Below 2 mV four decisions of the ff_cold,
++0.3 V run (at most 1.2 mV) went the other way, the resolution of these
+tolerances.
+
+The same ss_hot, +0.6 V point was then run through `signoff sim` with the
+count in the deck. At trtol = 5 and 2 ns it gave one decision against a y2
+of -5.3 mV (cycle 38) and failed its row, in 4.42 CPU-minutes. At
+trtol = 4 and 2 ns it gave none, int2_headroom 0.476 V and int1_headroom
+0.103 V, in 5.07 CPU-minutes, two runs side by side. modulator.inc takes
+trtol = 4 with a 2 ns limit, one step of trtol inside the last setting
+that left a decision, which costs about as much as the 0.75 ns limit at
+the default trtol.
+
+The decks now measure each decision against y2 and print wrong_decisions,
+and the rows transfer_decisions and convert_decisions hold it at zero, so
+a run that the solver does not resolve fails instead of moving a headroom
+figure. The agreement bench stops on a wrong decision in its transistor
+run. On a 40-cycle copy of the transfer deck at ss_hot, -0.6 V with
+trtol = 7 and the 0.5 ns limit the count read 4, and the 256-cycle run of
+the same settings shows four such decisions in its first 40 cycles. The
+figures of Section 4.1 and the 256-cycle runs of Section 2.9 were made at
+trtol = 7 and carry these wrong decisions.
+
 5. Layout
 =========
 

@@ -45,11 +45,12 @@ check.
      - Cg is cross-coupled: CgP samples Y2P and is dumped into SN.
      - The resonator bench measures g and a1 with their signs (row
        resonator, every corner, schematic and extracted integrator1). The
-       model bench takes g with its sign into the sndr row, and the planted
-       fault resonator_own_side dumps Cg into its own side: g reads -6.2e-4
-       and the model's SNDR falls by 2.8 dB at tt. The clean sndr row is
-       itself below 84 dB, so the fault check stays on the pending list
-       until the noise is closed.
+       model bench takes g with its sign into the sndr row and prints it
+       (row model_resonator, 4e-4 to 8e-4), and the planted fault
+       resonator_own_side dumps Cg into its own side, which turns g to
+       -5.7e-4 to -6.8e-4 and fails model_resonator at every corner. With
+       noise at zero the model's SNDR falls from 88.5 to 80.8 dB at tt
+       (design notes 7.5).
    * - R4
      - A PMOS input pair at a 0.9 V summing node needs 0.87 V at ss_cold and
        1.62 V, and half the amplifier is off.
@@ -231,5 +232,143 @@ the loop equations. Five findings held.
      - risks landing
      - 256-cycle run budgeted at 4 CPU-minutes and the whole test at about
        200 CPU-minutes.
-     - CPU times of each bench recorded from the sign-off run in the
-       README.
+     - CPU of each bench in design notes 4.2; the 256-cycle runs take
+       trtol = 5 and a 2 ns step limit (design notes 4.3).
+
+5. Review of the drawn design
+=============================
+
+With the first integrator drawn and the model and decimator built, the
+whole design was read again. The noise, the int1_settle waveform at ss_hot
+and the CI time were measured afresh.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R20
+     - The model took the SVMA's open-loop white floor over 1/(4 tau1),
+       with tau1 from the large-signal tail, and left out the flicker
+       shoulder above the band. A .noise run of the closed phase-2
+       integrator reads 2.7 times that power, so the SNDR is several dB
+       below the model's figure.
+     - blocks sndr, silent
+     - Noise budgeted, measured and modelled as the charge that the first
+       integrator keeps at the end of phase 2, with a line of 1.1e-10 V^2
+       in band.
+     - int1_noise at every corner (rows int1_noise and
+       int1_flicker_share, pending at 13 to 21 times the line); the model
+       bench takes noise1 from it (design notes 7.3 and 7.7), and the sndr
+       row is pending at 75.5 dB at tt.
+   * - R21
+     - The NMOS half of the SVMA holds nearly all the noise (mirror inputs
+       about half, much of it flicker; PMOS flip a fifth), and the flicker
+       corner lies above fs/2.
+     - blocks sndr
+     - Small K, input pairs in moderate inversion, core and flip at lower
+       gm/Id, CL larger where power allows.
+     - The breakdown by device at tt, integrated and at 3.2 MHz (design
+       notes 7.7); int1_noise at every corner. The quieter SVMA is not yet
+       built (pending).
+   * - R22
+     - The hold does not hold: at ss_hot the outputs move 0.45 to 0.68 V a
+       side within 2 ns of the DAC edge with the SVMA off, so the SVMA
+       wakes at its class-AB peak.
+     - blocks int1_settling, int1_headroom
+     - The hold keeps each output inside the swing budget; see R26.
+     - int1_settle prints the summing-node excursion (excursion_v) and the
+       overshoot at every corner. The output excursion from the DAC edge
+       to the SVMA's wake is not printed yet (pending, with the rows
+       int1_settling and int1_headroom).
+   * - R23
+     - The mirror node stays boosted 6 to 8 ns after the error reverses, so
+       the output overshoots by 80 to 180 % and its common mode ends 80 to
+       90 mV under VCM.
+     - blocks int1_settling, int1_headroom
+     - Mirror nodes at rest within about 2 ns of the error reversing;
+       output common mode within 30 mV of VCM at the end of phase 2.
+     - int1_settle prints overshoot_pct at every corner; the final common
+       mode is not printed yet (pending, with int1_settling and
+       int1_headroom).
+   * - R24
+     - CI took 245 to 281 CPU-minutes, at least 123 minutes on a 2-core
+       machine against CI's 120, and the resonator fault reran the model
+       bench with its 256-cycle run at every corner.
+     - blocks landing
+     - .ci/run budgeted at 150 CPU-minutes; each fault aimed at the
+       shortest bench that catches it.
+     - The CI budget of design notes 4.2, built from the measured CPU of
+       each bench, and the CPU total and two-core wall time of the
+       clean-clone run.
+   * - R25
+     - At K = 2 and B/C = 15 the peak-current bound of Equation (3) is 3.2,
+       under the row before any loss.
+     - blocks svma_peak_current
+     - K and B/C chosen together for a bound near 7.
+     - svma_slew at every corner (row svma_peak_current). K is still 5 in
+       the drawn SVMA, so the case arises with the quieter SVMA.
+
+6. Review of the plan after the drawn design
+============================================
+
+The rewritten plan was read by hand once more. Five findings held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 10 25 25
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R26
+     - A hold that keeps the outputs within 50 mV through the DAC edge
+       needs switches of 5 to 19 Ohm and 6 to 14 pF of switched gate, and
+       even a perfect hold leaves the islands displaced by the state.
+     - blocks power or int1_settling
+     - The hold keeps the outputs inside the swing budget, the DAC edge
+       settles to three time constants before the release, and the
+       overshoot is left to the mirror recovery.
+     - The output excursion from the DAC edge to the SVMA's wake is to be
+       printed by int1_settle (pending).
+   * - R27
+     - A small K is undone by the mirror's boost, and a strong-inversion
+       core at K = 2 cannot reach a peak ratio of 4 at 1.62 V.
+     - blocks svma_peak_current or sndr
+     - Noise budgeted on the measured gain from the input pairs to the
+       outputs; mirror and output devices where their peak fits.
+     - svma_loop prints gm_ratio, Gm over one input device's gm (7.0 to
+       7.1 at the four corners); int1_noise and svma_slew at every corner.
+   * - R28
+     - Besides the resonator fault the plan named no CPU saving, and a
+       fault aimed at the model's sndr reruns the 256-cycle transistor run
+       at every corner.
+     - blocks landing on 2 cores
+     - The model bench is split into a short model bench and an agreement
+       bench, and the resonator fault aims at the g that the model takes.
+     - model and agreement benches (design notes 7); fault
+       resonator_own_side on row model_resonator; CPU of each bench in
+       design notes 4.2.
+   * - R29
+     - The chopper carries the SVMA's gate charge from one island to the
+       other every cycle, so referring the stored charge by (Cs1 + Cp)/Cs1
+       reads the noise about 1.4 times low.
+     - loses margin, silent
+     - int1_noise refers the density of x by (Cs1 + 2 Cgate)/Cs1 with
+       Cgate from the operating point.
+     - int1_noise prints its referral at every corner (1.20 to 1.26, the
+       carried capacitance of the chopper switches included); two
+       confirming transients in design notes 7.7.
+   * - R30
+     - A 300 kHz flicker corner asks five times more than the fs/2 chop
+       needs, and done by area it breaks the 2 ns recovery rule.
+     - loses margin
+     - int1_noise prints the chopped flicker share of its figure, held
+       under 10 %.
+     - Row int1_flicker_share at every corner (pending at 0.29 to 0.38).

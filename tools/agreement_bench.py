@@ -24,7 +24,9 @@ def model_mean():
 
 
 def transistor_mean():
-    run = ngspice("convert", include("benches/convert.sp"), ["mean"])
+    run = ngspice("convert", include("benches/convert.sp"), ["mean", "wrong_decisions"])
+    if run["wrong_decisions"] != 0:
+        raise BenchFailure(f"convert: {run['wrong_decisions']:g} decisions against the sign of y2")
     return within(run, "mean", -1.001, 1.001)
 
 
