@@ -11,6 +11,10 @@ CELLS    := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
+# Runs side by side in a sign-off run: eight ngspice runs on eight cores took
+# about 22 % more CPU each than four (design notes, CI budget), so at most
+# four, and no more than the machine's cores.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
 
 .PHONY: all netlist layout pictures plots tools sim check test clean crossings
 
@@ -86,7 +90,7 @@ test: check layout
 	@passed=0; failed=0; \
 	for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  if signoff run $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
+	  if signoff run -j $(SIGNOFF_JOBS) $$config; then passed=$$((passed+1)); else failed=$$((failed+1)); fi; \
 	done; \
 	echo "== pending (signoff/pending)"; cat signoff/pending || failed=$$((failed+1)); \
 	echo "signoff: $$passed passed, $$failed failed"; \

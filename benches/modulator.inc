@@ -53,12 +53,19 @@ vpvin pvin 0 {vin}
 set num_threads=1
 
 * KLU and device bypass cut the CPU time of a 256-cycle run by about 43 %.
-* At the default trtol of 7 the solver crossed the comparator's regeneration
-* in a few long steps and settled up to 19 decisions a run against the sign
-* of y2, some 75 mV off, at any step limit. trtol = 4 resolved every one in
-* the trials, 5 left one of 5 mV and 6 one of 45 mV, and with the decisions
-* resolved the step limit can be 2 ns.
-option klu bypass=1 trtol=4
+* The solver leaves two kinds of decision against the sign of y2 (design
+* notes, Section 4.3). At the default charge tolerance the step control
+* does not see the comparator's small latch nodes and crosses the
+* regeneration in a few long steps, so inputs of a few mV go either way;
+* a tighter chgtol resolves most of them. Rarely, mostly at ss_cold, the
+* solver settles the regenerated latch in its other state within one long
+* step while the phase generator switches; no setting tried removed that,
+* and xmu = 0.4, which damps the trapezoidal ringing on those nodes, made
+* it rarer in the trials. chgtol = 3e-15 with xmu = 0.4 at the default
+* trtol and a 2 ns step limit is the cheapest setting of the trials that
+* keeps both rare; the decks count every wrong decision so that none
+* passes unseen.
+option klu bypass=1 chgtol=3e-15 xmu=0.4
 
 let tclk = 156.25e-9
 let ncyc = 256

@@ -1167,20 +1167,97 @@ The same ss_hot, +0.6 V point was then run through `signoff sim` with the
 count in the deck. At trtol = 5 and 2 ns it gave one decision against a y2
 of -5.3 mV (cycle 38) and failed its row, in 4.42 CPU-minutes. At
 trtol = 4 and 2 ns it gave none, int2_headroom 0.476 V and int1_headroom
-0.103 V, in 5.07 CPU-minutes, two runs side by side. modulator.inc takes
-trtol = 4 with a 2 ns limit, one step of trtol inside the last setting
-that left a decision, which costs about as much as the 0.75 ns limit at
-the default trtol.
+0.103 V, in 5.07 CPU-minutes, two runs side by side. modulator.inc then
+took trtol = 4 with a 2 ns limit, one step of trtol inside the last
+setting that left a decision, which costs about as much as the 0.75 ns
+limit at the default trtol; the search below replaced it.
 
 The decks now measure each decision against y2 and print wrong_decisions,
 and the rows transfer_decisions and convert_decisions hold it at zero, so
 a run that the solver does not resolve fails instead of moving a headroom
-figure. The agreement bench stops on a wrong decision in its transistor
-run. On a 40-cycle copy of the transfer deck at ss_hot, -0.6 V with
+figure. The agreement bench prints the count of its transistor run for
+the row agreement_decisions beside its mean. On a 40-cycle copy of the transfer deck at ss_hot, -0.6 V with
 trtol = 7 and the 0.5 ns limit the count read 4, and the 256-cycle run of
 the same settings shows four such decisions in its first 40 cycles. The
 figures of Section 4.1 and the 256-cycle runs of Section 2.9 were made at
 trtol = 7 and carry these wrong decisions.
+
+With the count in the decks, the sign-off run of the clean clone at
+trtol = 4 and 2 ns failed transfer_decisions at ss_cold (two decisions at
+0.0 V, one at +0.3 V and two at +0.6 V, the largest against 180 mV of y2),
+and the agreement bench stopped at ss_cold on one decision of its convert
+run (35 mV). These are not the small inputs of the table above. In an
+8-cycle copy of the ss_cold, +0.6 V deck that repeats one of them (every
+node of the comparator saved), the StrongARM resolves the right way in
+0.5 ns, and about 5 ns later, with the comparator clock steady at the rail,
+the tail and both drains at 0 V and the phase generator's P1D-to-P2 chain
+switching, the solver takes one step of 0.8 ns in which XP, XN, both
+inverters and the SR latch all settle in their other state. No path of the
+circuit can do that: every device of the held latch carries no current and
+its nodes are driven to the rails. Before the step XP, XN, SP and SB ring
+from point to point by 2 to 3 mV, the trapezoidal rule's ringing on nodes
+whose time constant is far under the step. Any change of the settings
+(trtol 1, reltol 1e-4, tighter abstol, no bypass, step limits of 0.2 to
+1 ns, xmu 0.4) removed that one flip from the short copy, so the short copy
+cannot rank the settings, and itl4 of 5 or 6 did not, so the flipped step
+converges in a few iterations. xmu = 0.4 cut the ringing before the step
+from 3.3 mV to 0.6 mV.
+
+The next table gives the 256-cycle trials of this search, on the decks of
+that sign-off run with only the option line changed, ngspice run directly,
+eight to ten runs side by side (so CPU, user time, reads about 20 % above
+a run with four beside it). Wrong counts decisions from 2 mV.
+
+=================================  =======  ===============  =======  =======  ======  =====  ====
+Setting (2 ns limit unless named)  Corner   vin              Wrong    Largest  Mean    int2   CPU
+=================================  =======  ===============  =======  =======  ======  =====  ====
+trtol 4, chgtol 1e-15              ss_cold  -0.3, 0.0        0, 0              ok      0.575  8.8
+trtol 4, chgtol 1e-15              ss_cold  +0.3             0                 0.375   0.572  9.5
+trtol 4, chgtol 1e-15              ss_cold  +0.6             2        221 mV   0.75    0.133  9.3
+trtol 4, chgtol 1e-15, 1 ns        ss_cold  -0.3, 0.0        0, 0              ok      0.573  9.2
+trtol 5, chgtol 1e-15              ss_cold  +0.3             2        169 mV   0.375   0.502  8.2
+trtol 5, chgtol 1e-15              ss_cold  +0.6             0                 0.75    0.559  7.8
+chgtol 1e-15, Gear                 ss_cold  +0.3             2        112 mV   0.375   0.546  11.5
+chgtol 1e-15, Gear                 ss_cold  +0.6             0                 0.75    0.554  10.9
+chgtol 1e-16                       ss_cold  -0.3             1        41 mV    -0.375  0.552  9.1
+chgtol 1e-16                       ss_cold  0.0              0                 0       0.607  8.8
+chgtol 1e-15                       ss_cold  -0.6, -0.3, 0.0  0, 0, 0           ok      0.509  6.1
+chgtol 1e-15                       ss_cold  +0.3             1        102 mV   0.375   0.490  6.2
+chgtol 1e-15                       ss_cold  +0.6             1        138 mV   0.75    0.203  5.9
+chgtol 1e-15                       ss_hot   -0.6, +0.6       0, 0              ok      0.488  5.6
+chgtol 1e-15                       ff_cold  -0.6             0                 -0.75   0.675  6.6
+chgtol 1e-15, xmu 0.4              ss_cold  -0.6, -0.3       0, 0              ok      0.524  6.2
+chgtol 1e-15, xmu 0.4              ss_cold  0.0              2        137 mV   0       0.505  6.1
+chgtol 1e-15, xmu 0.4              ss_cold  +0.3, +0.6       0, 0              ok      0.524  6.3
+chgtol 1e-15, xmu 0.4              ss_hot   -0.6, +0.6       0, 0              ok      0.493  5.5
+chgtol 1e-15, xmu 0.4              ff_cold  -0.6             0                 -0.75   0.644  6.9
+xmu 0.4                            ss_cold  0.0              8        11 mV    0       0.597  3.9
+xmu 0.4                            ss_cold  +0.3, +0.6       5, 1     17 mV    ok      0.543  4.0
+xmu 0.4                            ss_hot   -0.6             16       40 mV    -0.75   0.312  3.4
+chgtol 3e-15, xmu 0.4              ss_cold  0.0              1        81 mV    0       0.546  5.5
+chgtol 3e-15, xmu 0.4              ss_hot   -0.6             3        3.5 mV   -0.75   0.517  4.6
+chgtol 3e-15, xmu 0.3              ss_cold  0.0              7        134 mV   0       0.494  5.7
+chgtol 3e-15, xmu 0.3              ss_hot   -0.6             0                 -0.742  0.475  4.9
+=================================  =======  ===============  =======  =======  ======  =====  ====
+
+Where a row gives several inputs, int2 is the lowest of them and ok means
+every mean within one count of its ideal. Two mechanisms show. At the
+default chgtol (1e-14 C, against about 1.6e-14 C on a latch node at the
+rail) the step control leaves decisions of a few mV to 40 mV unresolved,
+as at trtol 7 in the table above; a tighter chgtol removes them, at a cost
+in CPU. The settled-in-the-other-state flip of 40 to 221 mV stays at some
+ss_cold point under every setting tried, Gear and trtol 4 included, and
+one such flip can take int2_headroom to 0.13 V. The tightest settings
+cost 9 to 11.5 CPU-minutes a run, about 230 CPU-minutes for the 25 runs
+alone, so none of them fits the CI budget of Section 4.2 either.
+
+modulator.inc takes chgtol = 3e-15 with xmu = 0.4 at the default trtol and
+the 2 ns limit, the cheapest setting that kept both kinds rare in the
+trials. The rows transfer_decisions, convert_decisions and
+agreement_decisions count what is left, and each point where the solver
+still settles a decision against y2 stays on the pending list with its
+count, since its headroom figures carry that decision.
+
 
 5. Layout
 =========
@@ -1463,7 +1540,7 @@ change, because the SVMA overshoots by 230 to 280 % and the error at the end
 of the window is what is left of that ringing.
 
 5.19 Tails at 45 uA
-------------------
+-------------------
 
 The whole extracted integrator1 read 0.667, 3.43, 0.667 and 0.067 % at tt,
 ss_hot, ss_cold and ff_cold on the drawing of Section 5.18 (`signoff sim

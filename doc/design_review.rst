@@ -233,7 +233,8 @@ the loop equations. Five findings held.
      - 256-cycle run budgeted at 4 CPU-minutes and the whole test at about
        200 CPU-minutes.
      - CPU of each bench in design notes 4.2; the 256-cycle runs take
-       trtol = 5 and a 2 ns step limit (design notes 4.3).
+       chgtol = 3e-15 and xmu = 0.4 at a 2 ns step limit (design notes
+       4.3).
 
 5. Review of the drawn design
 =============================
