@@ -1253,7 +1253,12 @@ alone, so none of them fits the CI budget of Section 4.2 either.
 
 modulator.inc takes chgtol = 3e-15 with xmu = 0.4 at the default trtol and
 the 2 ns limit, the cheapest setting that kept both kinds rare in the
-trials. The rows transfer_decisions, convert_decisions and
+trials. The same setting with an 8 ns limit cut the CPU of a run by 22 to
+25 % (4.30 against 5.65 CPU-minutes at ss_cold, 0.0 V, and 5.75 against
+7.41 at ff_cold, -0.6 V), but left more decisions against y2 (4 at ss_cold,
+0.0 V, 3 at ss_cold, +0.6 V, 2 and 1 at ss_hot, -0.6 and +0.6 V, none at
+tt, +0.6 V, ff_cold, +/-0.6 V and in convert), and one of them took
+int2_headroom at ss_cold, +0.6 V to 0.068 V, so the 2 ns limit stays. The rows transfer_decisions, convert_decisions and
 agreement_decisions count what is left, and each point where the solver
 still settles a decision against y2 stays on the pending list with its
 count, since its headroom figures carry that decision.
