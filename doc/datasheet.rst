@@ -125,47 +125,53 @@ Model rows come from the model with parameters measured on those netlists.
 ========================
 
 The model bench measures each parameter of the loop model at its corner
-from short transistor runs, runs the model for 2^17 decisions with a
--6 dBFS tone in bin 101 (4.93 kHz), and compares the model with the
-transistor modulator over 256 cycles at +0.4 V. Its figures in the sign-off
-run are given below. Noise terms are estimates from .noise, because
-ngspice's devices are silent in transient, and each is the input-referred
-variance per sample.
+from short transistor runs and runs the model for 2^17 decisions with a
+-6 dBFS tone in bin 101 (4.93 kHz). The agreement bench compares the model
+with the transistor modulator over 256 cycles at +0.4 V, with a1, g, a2 and
+b2 from its own short runs. Their figures in the sign-off run (commit
+becb450, extracted svma) are given below. Noise terms are estimates from
+.noise, because ngspice's devices are silent in transient, and each is the
+input-referred variance per sample. The first integrator's term is the
+in-band noise of the closed phase-2 integrator after the fs/2 chop
+(int1_noise), spread as white noise with the same in-band power, plus the
+phase-1 kT/C of Cs1.
 
-=========================  ==========  ==========  ==========  ==========  ==============================================
-Parameter                  tt          ss_hot      ss_cold     ff_cold     Source
-=========================  ==========  ==========  ==========  ==========  ==============================================
-SVMA gain (dB)             58.4        56.3        60.5        59.8        svma_gain
-First slew (V/us)          580         535         731         577         svma_slew, steepest output slope
-First settling error (%)   0.057       0.350       0.380       0.017       int1_settle, in 68 ns
-First time constant (ns)   9.11        12.03       12.20       7.84        from that error at that slew
-a1                         0.3329      0.3325      0.3328      0.3328      resonator
-g                          6.20e-4     6.73e-4     6.82e-4     5.71e-4     resonator, positive when cross-coupled
-OTA gain (dB)              69.3        67.3        69.4        69.6        ota2_loop
-Second slew (V/us)         42.7        37.7        37.8        48.2        ota2_loop
-Second time constant (ns)  4.07        4.14        4.02        4.11        ota2_loop, error in 60 ns
-a2                         0.2998      0.2996      0.2998      0.2998      int2_coeff
-b2                         0.1001      0.1000      0.0999      0.1002      int2_coeff
-kT/C of Cs1 (V^2)          2.71e-9     2.83e-9     1.72e-9     2.44e-9     ktc_noise, estimate from .noise
-SVMA white (V^2)           3.89e-8     4.70e-8     1.56e-8     2.39e-8     svma_noise white floor over 1/(4 tau)
-SVMA chopped flicker (V^2) 2.02e-8     2.35e-8     1.43e-8     1.53e-8     svma_noise, folded from fs/2, times OSR
-First noise (uV rms)       249         271         178         204         sum of the three
-Second noise (uV rms)      214         213         162         199         ktc_noise, Cs2 referred to y1
-Comparator offset (mV)     8.30        8.71        7.67        7.13        comparator_offset, 8 samples
-SNDR, noise off (dB)       88.48       88.02       87.73       88.41       model
-SNDR (dB)                  81.04       80.51       83.39       82.88       model, limit 84
-Mean, model                0.5000      0.5000      0.5000      0.4922      model, 256 cycles at +0.4 V
-Mean, transistors          0.5000      0.5000      0.5000      0.5000      convert deck, 256 cycles
-Agreement (% FS)           0.00        0.00        0.00        0.39        limit 1.0
-=========================  ==========  ==========  ==========  ==========  ==============================================
+==========================  ==========  ==========  ==========  ==========  ==============================================
+Parameter                   tt          ss_hot      ss_cold     ff_cold     Source
+==========================  ==========  ==========  ==========  ==========  ==============================================
+SVMA gain (dB)              58.4        56.3        60.5        59.8        svma_gain
+First slew (V/us)           580         535         731         577         svma_slew, steepest output slope
+First settling error (%)    0.057       0.350       0.380       0.017       int1_settle, in 68 ns
+First time constant (ns)    9.11        12.03       12.20       7.84        from that error at that slew
+a1                          0.3329      0.3325      0.3328      0.3328      resonator
+g                           6.20e-4     6.73e-4     6.82e-4     5.71e-4     resonator, positive when cross-coupled
+OTA gain (dB)               69.3        67.3        69.4        69.6        ota2_loop
+Second slew (V/us)          42.7        37.7        37.8        48.2        ota2_loop
+Second time constant (ns)   4.07        4.14        4.02        4.11        ota2_loop, error in 60 ns
+a2                          0.2998      0.2996      0.2998      0.2998      int2_coeff
+b2                          0.1001      0.1000      0.0999      0.1002      int2_coeff
+Phase-2 noise, band (V^2)   2.01e-9     2.27e-9     1.46e-9     1.61e-9     int1_noise, chopped band at the input
+Referral factor             1.230       1.204       1.205       1.260       int1_noise, (Cs1 + 2 Cgate)/Cs1
+kT/C of Cs1 (V^2)           1.67e-9     1.76e-9     1.15e-9     1.47e-9     int1_noise, phase 1, per sample
+First noise (uV rms)        509         541         434         456         band figure times OSR, plus kT/C
+Second noise (uV rms)       214         213         162         199         ktc_noise, Cs2 referred to y1
+Comparator offset (mV)      8.06        8.77        7.80        7.67        comparator_offset, 8 samples
+SNDR, noise off (dB)        88.96       88.10       87.93       89.36       model
+SNDR (dB)                   75.49       74.78       76.77       76.50       model, limit 84
+Mean, model                 0.5000      0.5000      0.4922      0.5000      agreement, 256 cycles at +0.4 V
+Mean, transistors           0.5000      0.5000      0.4922      0.5000      agreement, convert deck, 256 cycles
+Agreement (% FS)            0.00        0.00        0.00        0.00        limit 1.0
+==========================  ==========  ==========  ==========  ==========  ==============================================
 
-The model agrees with the transistors within one count of 256 at every
-corner, inside the 1 % FS row. The SNDR misses its 84 dB row at every
-corner. With the noise terms at zero the same records give 87.7 to 88.5 dB,
-so the loop itself has margin, and the noise of the first integrator sets
-the shortfall: the SVMA's white floor (about 38 nV/rtHz at tt over a noise
-bandwidth of 1/(4 tau)) leads, and its flicker folded in from fs/2 by the
-chopper follows. The plan's noise line assumed about a third of that total.
+The model agrees with the transistors at every corner. The SNDR misses its
+84 dB row at every corner by 7 to 9 dB. With the noise terms at zero the
+same records give 87.9 to 89.4 dB, so the loop itself has margin, and the
+first integrator's phase-2 noise sets the shortfall: 1.5e-9 to 2.3e-9 V^2
+in band against the 1.1e-10 V^2 of its budget line. About 30 % of it is
+flicker of the NMOS mirror devices that the chop does not move out of the
+band, and the rest is white noise of the class-AB core, whose small-signal
+gain from the input pairs to the outputs is about 7 (svma_loop). The
+design notes give the breakdown by device.
 
 6. Power
 ========
@@ -182,8 +188,8 @@ SVMA                   293 uW      svma_slew, over its on and off phases
 Second-integrator OTA  104 uW      ota2_loop, 57.6 uA at 1.8 V
 Phase generator        107 uW      phase_gen
 Bias                   64 uW       bias_start, 35.4 uA at 1.8 V
-Comparator             2.3 uW      comparator
-Whole modulator        521 uW      convert, supply and references, limit 900 uW
+Comparator             2.5 uW      comparator
+Whole modulator        518 uW      convert, supply and references, limit 900 uW
 =====================  ==========  ===============================================
 
 7. Decimator
@@ -263,20 +269,22 @@ The rows below are not met in the sign-off run. Each is listed in the
 project's pending list with its cause and the attempts made, which the
 design notes record.
 
-==========================  ======================  =========  ==================================================
+==========================  ======================  =========  =============================================================
 Row                         Worst                   Limit      Cause
-==========================  ======================  =========  ==================================================
-sndr                        80.51 dB, ss_hot        84 dB      first-integrator noise, white floor and chopped flicker
+==========================  ======================  =========  =============================================================
+sndr                        74.78 dB, ss_hot        84 dB      first-integrator noise (int1_noise)
+int1_noise                  2.27e-9 V^2, ss_hot     1.1e-10    class-AB core gain over the input pairs, NMOS mirror flicker
+int1_flicker_share          0.378, ff_cold          0.1        flicker of the NMOS mirror inputs and outputs
 int1_settling               0.380 %, ss_cold        0.05 %     residue of a 230 to 280 % overshoot at the class-AB peak
 int1_settling_extracted     3.08 %, ss_hot          0.05 %     the same, slow at ss_hot with the whole cell's wiring
-int1_headroom               0.035 V, ff_cold        0.3 V      the same overshoot after the hold release
-int2_headroom               0.189 V, ss_hot         0.3 V      comparator kickback on the second-integrator outputs
-svma_flicker                2.2e-8 V^2, ss_hot      4e-11 V^2  short class-AB core; chopped, 2.4 to 4.1 times the line remain
-==========================  ======================  =========  ==================================================
+int1_headroom               0.041 V, ff_cold        0.3 V      the same overshoot after the hold release
+svma_flicker                1.84e-10 V^2, ss_hot    4e-11      short class-AB core; chopped, 2.8 to 4.6 times the line remain
+transfer_decisions          1 decision, ss_cold     0          solver settles the held comparator latch in its other state
+==========================  ======================  =========  =============================================================
 
-The stretch rows are also missed: sndr_stretch reads 81.0 dB at tt against
+The stretch rows are also missed: sndr_stretch reads 75.5 dB at tt against
 90 dB, which no second-order single-bit loop at OSR 128 reaches, and
 svma_offset reads 35.9 mV at three sigma against 5 mV. The planted
-resonator fault cannot be judged while the clean sndr row fails, although g
-reverses and the model's SNDR falls by 2.8 dB under it. Outside CI, the
+resonator fault is caught by the model's g (model_resonator), which it
+turns negative at every corner. Outside CI, the
 svma_gain row reads 54.4 dB at ff, 85 C and 1.62 V (doc/crossings.rst).

@@ -1026,72 +1026,66 @@ counts, and the step limit was judged on the 256-cycle runs.
 -------------
 
 `.ci/run` runs `make test`, which runs `make check` and `make layout`,
-rebuilds the netlists and runs `signoff run` on chord.toml, svma.toml and
-integrator1.toml. The budget is built in the next table from the CPU time
-(user plus system, /usr/bin/time) of each part, run one at a time with
-`signoff sim CONFIG BENCH --corner C`, `signoff run CONFIG --only ...` or
-make, with the model split and the 0.75 ns step limit. A figure is measured
-where the table says so and is otherwise scaled from the measured runs as
-stated. A bench that runs at four corners was measured at tt unless the
-table gives its corners.
+rebuilds the netlists and runs `signoff run` on chord.toml, integrator1.toml
+and svma.toml, with at most four runs side by side (SIGNOFF_JOBS, no more
+than the machine's cores). The next table gives the CPU time (user plus
+system) of each part in the clean-clone run of commit becb450 on two cores
+(`taskset -c 0,1 bash .ci/run`, empty HOME, two runs side by side), read
+from /proc for every process of the run as it ended. The parts that no
+process of that reading names (make check, the layout, extraction, LVS, the
+flow and signoff itself) are the remainder.
 
-=================================  =====  ==========  ==========  ===========================================
-Part                               Runs   CPU-min     CPU-min     Source
-                                          a run       in all
-=================================  =====  ==========  ==========  ===========================================
-transfer                           20     5.7 to 8.1  144.4       estimated, five times the 0.75 ns run of
-                                                                  each corner in Section 4.1 (mean of two at
-                                                                  ss_cold)
-convert                            1      7.15        7.2         measured, Section 4.1
-agreement                          4      6.9 to 11   34.2        measured at each corner
-model                              4      3.0 to 3.8  13.5        measured at each corner
-int1_settle, resonator             8      0.72, 0.85  6.3         measured
-nine short chord benches           36     0.02 to     2.6         measured (tgate, ota2_loop, comparator,
-                                          0.21                    phase_gen, bias_start, svma_gain,
-                                                                  svma_loop, svma_slew, svma_noise)
-int1_noise                         4      0.12        0.5         measured on a copy of the branch that adds it
-svma_offset, comparator_offset     60     0.01, 0.08  2.8         measured, 30 samples each at tt
-decimator, flow                    2      0.26, 3.09  3.4         measured
-svma.toml                          5                  0.5         measured (svma_gain, DRC, LVS, extraction)
-integrator1.toml                   10                 9.5         measured (int1_settle 0.96, resonator 1.16,
-                                                                  DRC, LVS, extraction, its fault 0.37)
-chord.toml faults                  9                  12          estimated, the patched model bench (2.83 at
-                                                                  tt) at four corners, scaled as the clean
-                                                                  runs, svma_loop four times and a decimator
-                                                                  run
-make check, make layout, netlists  3                  1.0         measured
-Total                                                 238
-=================================  =====  ==========  ==========  ===========================================
+=====================================  =====  ==============  ==========
+Part                                   Runs   CPU-min a run   CPU-min
+=====================================  =====  ==============  ==========
+transfer, 256 cycles                   20     4.8 to 9.0      131.0
+agreement, convert deck                4      4.7 to 7.6      22.6
+agreement, resonator and int2_coeff    8      0.3, 0.8        4.3
+convert, 256 cycles                    1      5.6             5.6
+model, short runs and model            4      2.5             10.0
+faults, the model bench again          4      3.1             12.4
+resonator (chord, integrator1)         8      0.9, 1.3        9.2
+int1_settle (chord, integrator1)       8      0.6, 0.9        6.2
+comparator_offset, svma_offset         60     0.07, 0.005     2.3
+other benches and faults, vvp, Python                         3.9
+remainder                                                     6.8
+Total                                                         214.3
+=====================================  =====  ==============  ==========
 
-The total is 238 CPU-minutes against the 150 of the CI budget, so
-`.ci/run` stays over it after the split and the step limit. The 25
-modulator runs (transfer, convert and agreement) take 186 of it, so every
-other part together could not bring `.ci/run` under 150, and a modulator
-run would have to average about 3.9 CPU-minutes, about half of its present
-7.4. Neither the step limit nor a solver option of Section 4.1 gives that.
-About 70 % of a run goes to device evaluation (transient load time in the
-profiles of Section 4.1) of 538 transistors at 4.2 to 4.8 Newton
-iterations a point, so the next saving is in the size of the simulated
-circuit and not in the benches. The phase
-generator holds 198 of those transistors, and the 88 unit switches of the
-two integrators (Section 2.1) hold 176 more. Two smaller savings that keep
-every row, corner and bench of the specification were also found, and
-neither has been made. The resonator project row of chord.toml reads the
-same deck at every corner as model_resonator, so dropping it and its bench
-from chord.toml saves about 3.4 CPU-minutes. The resonator fault aimed at
-the resonator row instead of model_resonator would rerun the resonator
-deck (0.85 CPU-minutes) in place of the model bench (2.8 to 3.8) at each
-corner, about 9 CPU-minutes less, but the caught figure would then not be
-the model's.
+The run took 114.4 minutes of wall time on the two cores, inside CI's 120
+minutes but without margin, and the same commit took 201.9 CPU-minutes and
+63.3 minutes on 8 cores with four runs side by side. Both are over the 150
+CPU-minutes of the budget (CHORD architecture, Section 4, "CPU time"), so
+the budget stays on the pending list. The 25 modulator runs hold 159
+CPU-minutes, three quarters of the total, and every other part together
+could not bring the run under 150. Eight runs side by side on eight cores
+had taken 196 CPU-minutes at trtol = 4 (the clean-clone run of 9d853e9,
+31 minutes). Four side by side take about 22 % less CPU for each run
+(24-cycle copies of a transfer deck, 29.1 against 35.4 s), and the
+settings of Section 4.3 took that back.
 
-`signoff run signoff/chord.toml --only faults` was run once. Each of the
-three faults failed its row: model_resonator read -5.71e-4 to -6.82e-4
-at the four corners, svma_cm_stability -180 deg and decimator_icarus 14
-failures. Without the spec check in the same run the faults check then
-starts the whole spec check again on a clean copy (`--only =spec -j 2`),
-transfer included. That part was stopped after 50.7 CPU-minutes, so the
-run gave no verdict, and it does not enter the table, which assumes that a
-whole `signoff run` takes the clean figures from its own spec check.
+Three attempts are recorded. The model bench was split so that the
+resonator fault reruns only short runs (Section 4.1, 2.8 to 3.1 CPU-minutes
+a corner in place of 9 to 12). The step limit and the solver tolerances
+were tried on the 256-cycle runs (Sections 4.1 and 4.3); the settings that
+cost less left decisions against y2 that moved the headroom figures, and
+an 8 ns limit cut a run by 22 to 25 % but took int2_headroom to 0.068 V at
+one point. The runs side by side were held to four. About 70 % of a
+modulator run is device evaluation (Section 4.1) of 542 transistors, at
+about 250 time points a period (an 8-cycle copy at ss_cold) and 4.2 to 4.8
+Newton iterations each. The
+unit switches of the two integrators hold 176 of them and the phase
+generator 198, and the extracted svma 96 against the 41 of its schematic.
+The next saving is therefore in the number of device instances that the
+redrawn first integrator puts into the modulator runs, which needs its
+layout and LVS again.
+
+`signoff run signoff/chord.toml --only faults` was run once before the
+split. Each of the three faults failed its row: model_resonator read
+-5.71e-4 to -6.82e-4 at the four corners, svma_cm_stability -180 deg and
+decimator_icarus 14 failures. In the whole run the faults check takes the
+clean figures from its own spec check and reruns only the faulted rows
+(819 s on two cores, 798 s on eight).
 
 4.3 Comparator decisions and the truncation tolerance
 -----------------------------------------------------
@@ -1930,8 +1924,9 @@ CPU-minutes            8.54        6.87        7.46        11.35
 
 The model_agreement row holds at every corner. At tt the same bench at the
 0.5 ns step limit gave the same figures in 8.08 CPU-minutes. The model
-bench's own figures at the four corners after the split are those of the
-sign-off run in the datasheet (sndr 81.04, 80.51, 83.39 and 82.88 dB,
+bench's own figures at the four corners after the split, with the noise1
+of Section 7.3 before int1_noise, were those of the sign-off run of that
+time (sndr 81.04, 80.51, 83.39 and 82.88 dB,
 sndr_noiseless 88.48, 88.02, 87.73 and 88.41 dB, g as above), in 3.47,
 3.81, 3.20 and 3.01 CPU-minutes.
 
@@ -2227,6 +2222,12 @@ against the bench's 75.59 dB. The sndr row (84 dB) is missed by 7 to 9 dB,
 and the first integrator's noise sets it. The same bench run gave
 agreement_pct = 0.39 % (the model's DC mean one count of 256 from the
 transistors'), where it read 0 % with the earlier noise1.
+
+The sign-off run of the clean clone of commit becb450 (model bench,
+extracted svma) gave sndr 75.49, 74.78, 76.77 and 76.50 dB at tt, ss_hot,
+ss_cold and ff_cold, 88.96, 88.10, 87.93 and 89.36 dB with the noise at
+zero, and agreement_pct 0 at every corner (the agreement bench, with its
+convert run at chgtol = 3e-15, Section 4.3).
 
 One int1_noise run takes 3.4 CPU-seconds of ngspice and 0.7 of
 tools/flicker_share.py at tt (extracted svma), so the four corners add

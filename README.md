@@ -42,31 +42,32 @@ scale:
 ## 2. Results
 
 The figures below come from one sign-off run of every configuration
-(`.ci/run` on a clean clone of commit fd6905c, 2026-12-23, empty HOME),
+(`.ci/run` on a clean clone of commit becb450, 2026-12-23, empty HOME),
 printed by `python3 tools/results.py`. In the chord configuration svma is
 the extracted layout and every other block is its schematic (signoff labels
 the whole configuration "schematic"); svma and integrator1 are extracted
 whole. The sndr and model_agreement rows come from the model, with
-parameters measured on those netlists at each corner. Rows at several
+parameters measured on those netlists at each corner, and the noise of
+the first integrator comes from the closed-loop int1_noise bench. Rows at several
 inputs give the worst input at each corner, and mismatch rows give three
 sigma of 30 samples at tt. The rows not met are on the pending list with
 their causes, and doc/datasheet.rst gives every row with its margin.
 
 | Row | Configuration | Netlist | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| sndr | chord | schematic | 81.04 | 80.51 | 83.39 | 82.88 | >= 84 dB |
-| sndr_stretch | chord | schematic | 81.04 |  |  |  | >= 90 stretch dB |
-| model_agreement | chord | schematic | 0 | 0 | 0 | 0.3906 | <= 1 % FS |
+| sndr | chord | schematic | 75.49 | 74.78 | 76.77 | 76.5 | >= 84 dB |
+| sndr_stretch | chord | schematic | 75.49 |  |  |  | >= 90 stretch dB |
+| model_agreement | chord | schematic | 0 | 0 | 0 | 0 | <= 1 % FS |
 | int1_settling | chord | schematic | 0.05716 | 0.3501 | 0.38 | 0.01704 | <= 0.05 % |
 | svma_gain | chord | schematic | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
 | svma_peak_current | chord | schematic | 4.847 | 4.619 | 5.729 | 5.265 | >= 4 x |
 | svma_offset | chord | schematic | 35.94 |  |  |  | <= 5 stretch mV |
 | convert_typical | chord | schematic | 2.776e-15 |  |  |  | <= 1 % FS |
-| transfer_error | chord | schematic | 5.551e-15 | 5.551e-15 | 0.3906 | 0.3906 | <= 2 % FS |
+| transfer_error | chord | schematic | 5.551e-15 | 0.3906 | 0.3906 | 0.3906 | <= 2 % FS |
 | transfer_order | chord | schematic | 1 | 1 | 1 | 1 | >= 1 1 = true |
-| int1_headroom | chord | schematic | 0.06 | 0.08126 | 0.1015 | 0.03524 | >= 0.3 V |
-| int2_headroom | chord | schematic | 0.5189 | 0.1889 | 0.4319 | 0.6387 | >= 0.3 V |
-| power | chord | schematic | 521.2 |  |  |  | <= 900 uW |
+| int1_headroom | chord | schematic | 0.06822 | 0.1133 | 0.1069 | 0.04097 | >= 0.3 V |
+| int2_headroom | chord | schematic | 0.6707 | 0.4838 | 0.5299 | 0.6274 | >= 0.3 V |
+| power | chord | schematic | 518.4 |  |  |  | <= 900 uW |
 | svma_diff_stability | chord | schematic | 70.24 | 76.52 | 76.19 | 59.9 | >= 45 deg |
 | svma_cm_stability | chord | schematic | 62.64 | 78.94 | 70.76 | 53.23 | >= 45 deg |
 | ota2_diff_stability | chord | schematic | 79.75 | 81.07 | 80.59 | 78.38 | >= 45 deg |
@@ -78,7 +79,7 @@ their causes, and doc/datasheet.rst gives every row with its margin.
 | decimator_setup | chord | configured | 2.99 |  |  |  | >= 0 ns |
 | decimator_hold | chord | configured | 0.2091 |  |  |  | >= 0 ns |
 | decimator_routed | chord | configured | 0 |  |  |  | <= 0 violations |
-| comparator_delay | chord | schematic | 0.9907 | 1.369 | 1.564 | 0.76 | <= 1.8 ns |
+| comparator_delay | chord | schematic | 0.987 | 1.363 | 1.557 | 0.759 | <= 1.8 ns |
 | comparator_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 errors |
 | phase_gap | chord | schematic | 3.305 | 5.5 | 5.127 | 1.948 | >= 1.5 ns |
 | precharge_gap | chord | schematic | 3.93 | 6.834 | 5.963 | 2.269 | >= 1.5 ns |
@@ -86,22 +87,29 @@ their causes, and doc/datasheet.rst gives every row with its margin.
 | hold_window | chord | schematic | 69.82 | 64.27 | 63.31 | 73.08 | >= 63 ns |
 | hold_release | chord | schematic | 1.272 | 2.018 | 2.123 | 0.8197 | >= 0.5 ns |
 | decision_window | chord | schematic | 4.726 | 7.871 | 9.269 | 2.813 | >= 2.6 ns |
-| svma_flicker | chord | schematic | 1.893e-08 | 2.212e-08 | 1.348e-08 | 1.431e-08 | <= 4e-11 V^2 |
+| svma_flicker | chord | schematic | 1.576e-10 | 1.837e-10 | 1.118e-10 | 1.194e-10 | <= 4e-11 V^2 |
+| int1_noise | chord | schematic | 2.014e-09 | 2.269e-09 | 1.462e-09 | 1.614e-09 | <= 1.1e-10 V^2 |
+| int1_flicker_share | chord | schematic | 0.3239 | 0.2852 | 0.3467 | 0.3776 | <= 0.1 1 |
 | input_switch | chord | schematic | 456.7 | 1312 | 2400 | 206.1 | <= 4500 Ohm |
 | summing_switch | chord | schematic | 794.4 | 1076 | 1044 | 301.1 | <= 1250 Ohm |
 | resonator | chord | schematic | 0.0006197 | 0.0006731 | 0.0006824 | 0.0005715 | >= 0.0004 <= 0.0008 1 |
-| comparator_offset | chord | schematic | 6.477 |  |  |  | <= 10 mV |
+| model_resonator | chord | schematic | 0.0006197 | 0.0006731 | 0.0006824 | 0.0005715 | >= 0.0004 <= 0.0008 1 |
+| transfer_decisions | chord | schematic | 0 | 0 | 1 | 0 | <= 0 decisions |
+| convert_decisions | chord | schematic | 0 |  |  |  | <= 0 decisions |
+| agreement_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 decisions |
+| comparator_offset | chord | schematic | 6.566 |  |  |  | <= 10 mV |
 | svma_gain_extracted | svma | layout | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
 | int1_settling_extracted | integrator1 | layout | 0.4037 | 3.081 | 0.4258 | 0.01795 | <= 0.05 % |
 | resonator_extracted | integrator1 | layout | 0.0006827 | 0.0007261 | 0.0007433 | 0.0006459 | >= 0.0004 <= 0.0008 1 |
 
-The run took 51 minutes of wall time on 8 cores and 245 CPU-minutes of user
-time. The 20 transfer points, convert and the four model benches (each with
-its own 256-cycle transistor run) are 25 modulator runs of 5 to 12
-CPU-minutes with the extracted svma, and the faults check reruns the model
-bench at every corner for the resonator fault. That is over the 200
-CPU-minute aim; design notes Section 5.18 halved the extracted device count
-of the svma to bring each run down.
+The run took 63 minutes of wall time on 8 cores, with at most four runs
+side by side, and 202 CPU-minutes (user plus system), against the 150 of
+the CI budget. The same commit took 114 minutes and 214 CPU-minutes on two
+cores (`taskset -c 0,1`), inside CI's 120 minutes but without margin. The
+25 modulator runs (20 transfer points, convert and the agreement bench's
+transistor run at each corner) take 4.7 to 9.0 CPU-minutes each and three
+quarters of the total. The budget is on the pending list, and design notes
+Section 4.2 gives the CPU of each part.
 
 ## 3. Using it
 
