@@ -101,7 +101,8 @@ check.
        corner.
      - misses CI aim
      - The five points are points of one bench, run side by side.
-     - The README records each bench's CPU time from the sign-off run.
+     - Design notes 4.2 records the CPU time of each part from the
+       sign-off run.
    * - R11
      - Bookkeeping errors in the power, swing and Cg figures of the plan.
      - cosmetic
@@ -305,7 +306,8 @@ and the CI time were measured afresh.
        shortest bench that catches it.
      - The CI budget of design notes 4.2, built from the measured CPU of
        each bench, and the CPU total and two-core wall time of the
-       clean-clone run.
+       clean-clone run (202 CPU-minutes on 8 cores, 114 minutes on 2);
+       still over 150, so the budget is on the pending list.
    * - R25
      - At K = 2 and B/C = 15 the peak-current bound of Equation (3) is 3.2,
        under the row before any loss.
