@@ -2234,6 +2234,75 @@ tools/flicker_share.py at tt (extracted svma), so the four corners add
 about 16 CPU-seconds to CI. The model bench also runs int1_noise, in place
 of svma_noise.
 
+7.8 Probes for a quieter SVMA
+-----------------------------
+
+The probes below reran int1_noise, svma_loop and svma_slew on copies of
+the decks and cells that `signoff sim signoff/chord.toml BENCH --corner C
+--schematic` writes, with sizes changed in the svma subcircuit of the copy
+only (input pairs MI1 to MI4, tails MT1 and MT2, NMOS mirror MNA, MNB, MNC
+and MNO, output devices MPO, flip MF1 to MF4). xschem/svma.sch is
+unchanged. svma_loop sizes its gm reference device in the deck, so the
+copies resize it with the pairs, or gm_ratio is wrong. The unchanged copies
+reproduce the signoff figures to within 0.2 %. Tail currents are set by the
+width of MT1 and MT2 against the bias mirror (6/1 gives 15 uA).
+
+The sizings are given in the next table. Each probe keeps the changes of the
+probe it starts from, and P0 is the drawn schematic.
+
+=====  =========  =============================================================
+Probe  From       Changed sizes (W/L in um)
+=====  =========  =============================================================
+P0                pairs 6/6, tails 18/1 (45 uA), MNA 4/0.25, MNB 15.75/0.25,
+                  MNC 0.5/0.5, MNO 16/0.25, MPO 53.76/0.35, flip 30/1
+P1     P0         pairs 48/1, tails 6/1 (15 uA)
+P2     P1         MNO 8.48/0.25, MPO 28.49/0.35
+P3     P2         MNA 4/0.5, MNB 15.75/0.5, MNC 0.5/1, MNO 8.48/0.5
+P4     P2         MNA 8/0.5, MNB 31.5/0.5, MNC 1/1, MNO 16.96/0.5
+P5     P4         pairs 48/0.5
+P6     P5         flip 15/2
+P7     P6         MNO 12/0.5, MPO 20.16/0.35
+P8     P6         MNO 8.64/0.5, MPO 14.52/0.35
+=====  =========  =============================================================
+
+The figures are given in the next table (schematic netlist copies, tt
+unless marked). The P0 figures at ss_hot are from `signoff sim` on the
+schematic itself. Quiescent is the SVMA supply current that svma_slew
+prints.
+
+=====  =========  =======  ========  =====  =======  ======  ======  =========  =========
+Probe  inband_v2  flicker  diff_pm   gm     decay    peak    peak    inband_v2  quiescent
+       (V^2)      share    (deg)     ratio  (ns)     ratio   ratio   ss_hot     (uA)
+                                                             ss_hot  (V^2)
+=====  =========  =======  ========  =====  =======  ======  ======  =========  =========
+P0     1.84e-9    0.294    75.8      7.08   2.28     5.20    4.95    2.10e-9    306
+P1     7.39e-10   0.091    44.7      8.59   6.20     5.64                       104
+P2     3.31e-10   0.124    59.5      4.60   5.90     4.64                       75.0
+P3     2.84e-10   0.070    56.9      4.46   6.78     3.99                       75.3
+P4     2.72e-10   0.048    53.4      4.43   7.95     4.19                       77.2
+P5     2.23e-10   0.048    54.9      4.40   7.18     4.29                       77.2
+P6     2.26e-10   0.048    49.6      4.27   9.52     5.44                       78.6
+P7     1.63e-10   0.056    57.4      3.04   9.29     4.63    4.98    1.87e-10   69.3
+P8     1.25e-10   0.066    64.0      2.19   9.35     3.84    3.83    1.46e-10   62.9
+=====  =========  =======  ========  =====  =======  ======  ======  =========  =========
+
+At ss_hot the flicker share reads 0.047 (P7) and 0.054 (P8), and svma_loop
+on the P7 copy reads 64.8 deg and a decay of 8.60 ns. P1 and P2 repeat the
+probes of CHORD architecture, Section 4, and read 7.4e-10 and 3.3e-10
+against 4.7e-10 and 2.05e-10 there.
+
+No row is met by these probes. Wide lvt pairs at 15 uA, smaller outputs and
+four times the NMOS mirror area take the figure down by eight times and the
+flicker share under 0.1, and the flip at 15/2 raises the peak ratio enough
+to pay for a lower K. The redesign should start from P7, which keeps 57 deg
+and a peak ratio of 4.6 (5.0 at ss_hot) at 1.6e-10 V^2, still 1.5 times the
+specification's 1.1e-10 V^2. There the input pairs hold about a third of the
+figure (device sums of the P7 sweep), and P8 shows that K alone cannot close
+the rest without losing the peak ratio. The decay of about 9 ns against 2.3
+ns today puts 7.6 decay times near the 70 ns of phase 2 (CHORD architecture,
+Section 4). int1_settle, svma_loop at the other corners and every run at
+ss_cold and ff_cold were not run on any copy.
+
 8. Decimator
 ============
 
