@@ -107,8 +107,8 @@ side by side, and 202 CPU-minutes (user plus system), against the 150 of
 the CI budget. The same commit took 114 minutes and 214 CPU-minutes on two
 cores (`taskset -c 0,1`), inside CI's 120 minutes but without margin. The
 25 modulator runs (20 transfer points, convert and the agreement bench's
-transistor run at each corner) take 4.7 to 9.0 CPU-minutes each and three
-quarters of the total. The budget is on the pending list, and design notes
+transistor run at each corner) took 4.7 to 9.0 CPU-minutes each in the
+two-core run, three quarters of its total. The budget is on the pending list, and design notes
 Section 4.2 gives the CPU of each part.
 
 ## 3. Using it
