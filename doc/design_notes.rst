@@ -380,9 +380,20 @@ run.
 
 xschem 3.4.7 in batch mode writes no subcircuit parameters for a top-level
 schematic, so the tgate cannot take its width as a parameter. It is drawn as
-one unit (nfet_01v8_lvt 5/0.15, pfet_01v8_lvt 10/0.35), and the SPICE levels
-place wider switches as rows of units. The unit measures 2.40 kOhm at 0.9 V
-and 1.04 kOhm at 1.1 V at ss_cold (tgate).
+one unit (nfet_01v8_lvt 5/0.15, pfet_01v8_lvt 10/0.35). The unit measures
+2.40 kOhm at 0.9 V and 1.04 kOhm at 1.1 V at ss_cold (tgate).
+
+The first integrator's SPICE level first placed its wider switches as rows
+of tgate instances, 70 of them and 140 transistors, which ngspice evaluated
+one by one in every modulator run. It now writes a switch of n units as the
+unit's two kit devices with m = n, which ngspice evaluates once. The kit
+devices take m as a plain multiplier, so the two forms give the same
+currents and charges (a three-unit switch in DC and in a 1 pF step at tt
+read the same to all printed digits), and int1_settle at ss_hot read
+0.34998 % against the 0.350 % of the last sign-off run. The layout still
+draws the units, and LVS merges them (integrator1 LVS and DRC passed). A
+24-cycle copy of the transfer deck at tt, three copies side by side, spent
+26.5 s in its transient against 32.1 s with the tgate rows (17 % less).
 
 2.2 Bias reference
 ------------------

@@ -545,6 +545,7 @@ set svma_box [lmap value [box values] {expr {$value / 200.0}}]
 # Switch and capacitor units come from the SPICE level.
 set spice [open spice/integrator1.spice]
 set tgates [dict create]
+set wide [dict create]
 set caps [dict create]
 while {[gets $spice line] >= 0} {
     set fields [regexp -all -inline {\S+} [string tolower $line]]
@@ -552,6 +553,11 @@ while {[gets $spice line] >= 0} {
         set amplifier_nets [string toupper [lrange $fields 1 end-1]]
     } elseif {[lindex $fields end] eq "tgate"} {
         dict set tgates [lindex $fields 0] [string toupper [lrange $fields 1 4]]
+    } elseif {[regexp {^(x\w+)([np])$} [lindex $fields 0] -> switch side]
+              && [string match *fet_01v8_lvt [lindex $fields 5]]} {
+        regexp {\sm=([0-9]+)} $line -> units
+        dict set wide $switch $side [string toupper [lrange $fields 1 3]]
+        dict set wide $switch units $units
     } elseif {[string match *cap_mim_m3_1 [lindex $fields 3]]} {
         regexp {w=([0-9.]+)} [string tolower $line] -> w
         regexp {l=([0-9.]+)} [string tolower $line] -> l
@@ -559,6 +565,15 @@ while {[gets $spice line] >= 0} {
     }
 }
 close $spice
+
+# A wide switch is drawn as its units, named as the rows list them.
+dict for {switch parts} $wide {
+    lassign [dict get $parts n] a clock b
+    set clockb [lindex [dict get $parts p] 1]
+    for {set k 1} {$k <= [dict get $parts units]} {incr k} {
+        dict set tgates $switch$k [list $clock $clockb $a $b]
+    }
+}
 
 set unit [dict create]
 foreach {name model w l fingers drain gate source bulk} $tgate_devices {

@@ -4,8 +4,10 @@
 * Side P: sampling capacitor Cs1P (10 units), integration capacitor Ci1P
 * (30 units) from the summing node SP to OUTP, resonator capacitor CgP that
 * samples Y2P and is dumped into the opposite summing node SN. Side N mirrors
-* it. Each capacitor unit is a separate cap_mim_m3_1 instance; each wide switch
-* is a row of unit tgates.
+* it. Each capacitor unit is a separate cap_mim_m3_1 instance. A switch of
+* one unit is a tgate; a wider switch is the unit's two devices with m set to
+* its number of units, so that ngspice evaluates each device once. The layout
+* draws the units, which LVS merges.
 
 .subckt integrator1 INP INN OUTP OUTN Y2P Y2N VREFP VREFN VCM VCMI
 + VBN VCASN VCASP P1 P1B P1D P1DB P2 P2B P2D P2DB EN ENB
@@ -25,18 +27,14 @@ xamp AMPINP AMPINN AMPOUTP AMPOUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS
 * falls and before the hold, while SP and SN still sit together at VCMI,
 * because the input gates carry their charge from one summing node to the
 * other.
-xcisn1 CHB CH SN AMPINP VDD VSS tgate
-xcisn2 CHB CH SN AMPINP VDD VSS tgate
-xcisn3 CHB CH SN AMPINP VDD VSS tgate
-xcisp1 CHB CH SP AMPINN VDD VSS tgate
-xcisp2 CHB CH SP AMPINN VDD VSS tgate
-xcisp3 CHB CH SP AMPINN VDD VSS tgate
-xcicp1 CH CHB SP AMPINP VDD VSS tgate
-xcicp2 CH CHB SP AMPINP VDD VSS tgate
-xcicp3 CH CHB SP AMPINP VDD VSS tgate
-xcicn1 CH CHB SN AMPINN VDD VSS tgate
-xcicn2 CH CHB SN AMPINN VDD VSS tgate
-xcicn3 CH CHB SN AMPINN VDD VSS tgate
+xcisnn SN CHB AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xcisnp AMPINP CH SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xcispn SP CHB AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xcispp AMPINN CH SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xcicpn SP CH AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xcicpp AMPINP CHB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xcicnn SN CH AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xcicnp AMPINN CHB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
 
 * -----------------------------------------------------------------------------
 * Output chopper, two units a switch (1.2 kOhm at 0.9 V, ss_cold)
@@ -44,61 +42,47 @@ xcicn3 CH CHB SN AMPINN VDD VSS tgate
 * CHO follows CH, so the output swap never overlaps the input swap. Wider
 * switches settled worse, because their diffusion loads the amplifier
 * outputs more than their resistance costs.
-xcosp1 CHOB CHO AMPOUTP OUTP VDD VSS tgate
-xcosp2 CHOB CHO AMPOUTP OUTP VDD VSS tgate
-xcosn1 CHOB CHO AMPOUTN OUTN VDD VSS tgate
-xcosn2 CHOB CHO AMPOUTN OUTN VDD VSS tgate
-xcocp1 CHO CHOB AMPOUTP OUTN VDD VSS tgate
-xcocp2 CHO CHOB AMPOUTP OUTN VDD VSS tgate
-xcocn1 CHO CHOB AMPOUTN OUTP VDD VSS tgate
-xcocn2 CHO CHOB AMPOUTN OUTP VDD VSS tgate
+xcospn AMPOUTP CHOB OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xcospp OUTP CHO AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xcosnn AMPOUTN CHOB OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xcosnp OUTN CHO AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xcocpn AMPOUTP CHO OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xcocpp OUTN CHOB AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xcocnn AMPOUTN CHO OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xcocnp OUTP CHOB AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
 
 * -----------------------------------------------------------------------------
 * Input sampling, Cs1 bottom plates (three units, 0.8 kOhm at 0.9 V, ss_cold)
 * -----------------------------------------------------------------------------
-xsip1 P1D P1DB INP BP VDD VSS tgate
-xsip2 P1D P1DB INP BP VDD VSS tgate
-xsip3 P1D P1DB INP BP VDD VSS tgate
-xsin1 P1D P1DB INN BN VDD VSS tgate
-xsin2 P1D P1DB INN BN VDD VSS tgate
-xsin3 P1D P1DB INN BN VDD VSS tgate
+xsipn INP P1D BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xsipp BP P1DB INP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xsinn INN P1D BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xsinp BN P1DB INN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
 
 * -----------------------------------------------------------------------------
 * Feedback DAC, Cs1 bottom plates in phase 2
 * -----------------------------------------------------------------------------
-xdpp1 D1P D1PB VREFP BP VDD VSS tgate
-xdpp2 D1P D1PB VREFP BP VDD VSS tgate
-xdpp3 D1P D1PB VREFP BP VDD VSS tgate
-xdpn1 D1N D1NB VREFN BP VDD VSS tgate
-xdpn2 D1N D1NB VREFN BP VDD VSS tgate
-xdpn3 D1N D1NB VREFN BP VDD VSS tgate
-xdnp1 D1P D1PB VREFN BN VDD VSS tgate
-xdnp2 D1P D1PB VREFN BN VDD VSS tgate
-xdnp3 D1P D1PB VREFN BN VDD VSS tgate
-xdnn1 D1N D1NB VREFP BN VDD VSS tgate
-xdnn2 D1N D1NB VREFP BN VDD VSS tgate
-xdnn3 D1N D1NB VREFP BN VDD VSS tgate
+xdppn VREFP D1P BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xdppp BP D1PB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xdpnn VREFN D1N BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xdpnp BP D1NB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xdnpn VREFN D1P BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xdnpp BN D1PB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xdnnn VREFP D1N BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xdnnp BN D1NB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
 
 * -----------------------------------------------------------------------------
 * Cs1 top plates: VCMI in phase 1, summing node in phase 2
 * -----------------------------------------------------------------------------
-xtcp1 P1 P1B VCMI TP VDD VSS tgate
-xtcp2 P1 P1B VCMI TP VDD VSS tgate
-xtcp3 P1 P1B VCMI TP VDD VSS tgate
-xtcn1 P1 P1B VCMI TN VDD VSS tgate
-xtcn2 P1 P1B VCMI TN VDD VSS tgate
-xtcn3 P1 P1B VCMI TN VDD VSS tgate
+xtcpn VCMI P1 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xtcpp TP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xtcnn VCMI P1 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
+xtcnp TN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
 * five units keep the summing-node switch below 250 Ohm at 1.1 V
-xtsp1 P2 P2B TP SP VDD VSS tgate
-xtsp2 P2 P2B TP SP VDD VSS tgate
-xtsp3 P2 P2B TP SP VDD VSS tgate
-xtsp4 P2 P2B TP SP VDD VSS tgate
-xtsp5 P2 P2B TP SP VDD VSS tgate
-xtsn1 P2 P2B TN SN VDD VSS tgate
-xtsn2 P2 P2B TN SN VDD VSS tgate
-xtsn3 P2 P2B TN SN VDD VSS tgate
-xtsn4 P2 P2B TN SN VDD VSS tgate
-xtsn5 P2 P2B TN SN VDD VSS tgate
+xtspn TP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=5 m=5
+xtspp SP P2B TP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=5 m=5
+xtsnn TN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=5 m=5
+xtsnp SN P2B TN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=5 m=5
 
 * -----------------------------------------------------------------------------
 * Cs1, 10 x 0.5 pF a side
@@ -209,14 +193,14 @@ xgbn2 P2 P2B GBN SP VDD VSS tgate
 * -----------------------------------------------------------------------------
 * Each plate goes to its own common mode, so Ci1 leaves reset holding
 * VCMI - VCM and the summing nodes start at VCMI.
-xrsp1 RSTI RSTB SP VCMI VDD VSS tgate
-xrsp2 RSTI RSTB SP VCMI VDD VSS tgate
-xrsn1 RSTI RSTB SN VCMI VDD VSS tgate
-xrsn2 RSTI RSTB SN VCMI VDD VSS tgate
-xrop1 RSTI RSTB OUTP VCM VDD VSS tgate
-xrop2 RSTI RSTB OUTP VCM VDD VSS tgate
-xron1 RSTI RSTB OUTN VCM VDD VSS tgate
-xron2 RSTI RSTB OUTN VCM VDD VSS tgate
+xrspn SP RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xrspp VCMI RSTB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xrsnn SN RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xrsnp VCMI RSTB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xropn OUTP RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xropp VCM RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xronn OUTN RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
+xronp VCM RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
