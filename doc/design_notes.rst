@@ -388,8 +388,9 @@ of tgate instances, 70 of them and 140 transistors, which ngspice evaluated
 one by one in every modulator run. It now writes a switch of n units as the
 unit's two kit devices with m = n, which ngspice evaluates once. The kit
 devices take m as a plain multiplier, so the two forms give the same
-currents and charges (a three-unit switch in DC and in a 1 pF step at tt
-read the same to all printed digits), and int1_settle at ss_hot read
+currents and charges (at tt, three units and one device with m = 3 gave
+the same DC current to all printed digits for either device, and the same
+1 pF step for the nfet), and int1_settle at ss_hot read
 0.34998 % against the 0.350 % of the last sign-off run. The layout still
 draws the units, and LVS merges them (integrator1 LVS and DRC passed). A
 24-cycle copy of the transfer deck at tt, three copies side by side, spent
