@@ -204,7 +204,7 @@ izc    0         xdut.cmc  dc 0 ac 0
 * A second svma at the same operating point drives its outputs into VCM
 * through sense sources. Its bias comes through buffers, so that it does not
 * load the loop under test. A lone MI1 device takes MI1's bias from the
-* run's operating point.
+* run's operating point. Its size must follow MI1 in xschem/svma.sch.
 ebvbn  bufvbn   0       vbn   0  1
 ebcasn bufcasn  0       vcasn 0  1
 ebcasp bufcasp  0       vcasp 0  1
@@ -218,7 +218,7 @@ lgmcm  xgm.cmc  bufvbn  1e12
 vrefd  refd     0       dc 1.1
 vrefg  refg     0       dc 1.1 ac 0
 vrefs  refs     0       dc 0.3
-xmi    refd refg refs 0 sky130_fd_pr__nfet_01v8_lvt L=6 W=6 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmi    refd refg refs 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
 
 .save v(inp) v(inn) v(sp) v(sn) v(xdut.cmc) v(xdut.cmg) i(vzp) i(vzn) i(vzc)
 .save i(vgop) i(vgon) i(vrefd) v(xdut.xpp) v(xdut.ts1)

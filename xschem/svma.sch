@@ -21,13 +21,13 @@ C {ipin.sym} -300 210 0 0 {name=p12 lab=HOLDB}
 C {iopin.sym} -300 240 0 0 {name=p13 lab=VDD}
 C {iopin.sym} -300 270 0 0 {name=p14 lab=VSS}
 T {Input pair 1 (source side) and its tail} 0 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MI1 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MI1 L=0.5 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 110 0 1 {name=l1 lab=XPP}
 C {lab_pin.sym} -20 140 0 0 {name=l2 lab=INP}
 C {lab_pin.sym} 20 170 0 1 {name=l3 lab=TS1}
 C {lab_pin.sym} 20 140 0 1 {name=l4 lab=VSS}
-T {6/6 lvt: half the gm of 12/6, so the crossover stays below the X-node poles of the drawn cell} 80 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 140 0 0 {name=MI2 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+T {48/0.5 lvt near weak inversion: a high gm against the core's keeps the core's noise small at the input} 80 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 560 140 0 0 {name=MI2 L=0.5 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 110 0 1 {name=l5 lab=XPN}
 C {lab_pin.sym} 540 140 0 0 {name=l6 lab=INN}
 C {lab_pin.sym} 580 170 0 1 {name=l7 lab=TS1}
@@ -39,20 +39,20 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=TT1}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
 T {tail switch: on from the hold release to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
-T {It = 45 uA: 4.5 bias units, for the slow tail of the settling at ss_hot} 80 490 0 0 0.2 0.2 {}
+T {It = 15 uA: 1.5 bias units, the least current that keeps the wide pair near weak inversion} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=0.5 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
 C {lab_pin.sym} 1100 140 0 0 {name=l18 lab=INP}
 C {lab_pin.sym} 1140 170 0 1 {name=l19 lab=TS2}
 C {lab_pin.sym} 1140 140 0 1 {name=l20 lab=VSS}
 T {matched to MI1} 1200 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 140 0 0 {name=MI4 L=6 W=6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1680 140 0 0 {name=MI4 L=0.5 W=48 nf=4 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 110 0 1 {name=l21 lab=FP}
 C {lab_pin.sym} 1660 140 0 0 {name=l22 lab=INN}
 C {lab_pin.sym} 1700 170 0 1 {name=l23 lab=TS2}
@@ -64,85 +64,85 @@ C {lab_pin.sym} 1100 320 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1140 350 0 1 {name=l27 lab=TT2}
 C {lab_pin.sym} 1140 320 0 1 {name=l28 lab=VSS}
 T {as MS1} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=18 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=6 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 470 0 1 {name=l29 lab=TT2}
 C {lab_pin.sym} 1100 500 0 0 {name=l30 lab=CMG}
 C {lab_pin.sym} 1140 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1140 500 0 1 {name=l32 lab=VSS}
-T {Icmfb = 45 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
+T {Icmfb = 15 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1680 500 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
 T {metal tie: the CM loop bench breaks the loop here} 1760 490 0 0 0.2 0.2 {}
 T {Current flip} 2240 40 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 140 0 0 {name=MF1 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 140 0 0 {name=MF1 L=2 W=15 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 110 0 1 {name=l35 lab=VDD}
 C {lab_pin.sym} 2220 140 0 0 {name=l36 lab=FP}
 C {lab_pin.sym} 2260 170 0 1 {name=l37 lab=FP}
 C {lab_pin.sym} 2260 140 0 1 {name=l38 lab=VDD}
-T {L = 1 keeps the flip ratio within 2 % over the X swing} 2320 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 140 0 0 {name=MF2 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {15/2: low gm/Id for noise, and L = 2 holds the flip ratio over the X swing, which raises the peak} 2320 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 140 0 0 {name=MF2 L=2 W=15 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 110 0 1 {name=l39 lab=VDD}
 C {lab_pin.sym} 2780 140 0 0 {name=l40 lab=FP}
 C {lab_pin.sym} 2820 170 0 1 {name=l41 lab=XNP}
 C {lab_pin.sym} 2820 140 0 1 {name=l42 lab=VDD}
 T {matched to MF1} 2880 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 320 0 0 {name=MF3 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2240 320 0 0 {name=MF3 L=2 W=15 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2260 290 0 1 {name=l43 lab=VDD}
 C {lab_pin.sym} 2220 320 0 0 {name=l44 lab=FN}
 C {lab_pin.sym} 2260 350 0 1 {name=l45 lab=FN}
 C {lab_pin.sym} 2260 320 0 1 {name=l46 lab=VDD}
 T {matched to MF1} 2320 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 320 0 0 {name=MF4 L=1 W=30 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2800 320 0 0 {name=MF4 L=2 W=15 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2820 290 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2780 320 0 0 {name=l48 lab=FN}
 C {lab_pin.sym} 2820 350 0 1 {name=l49 lab=XNN}
 C {lab_pin.sym} 2820 320 0 1 {name=l50 lab=VDD}
 T {matched to MF1} 2880 310 0 0 0.2 0.2 {}
 T {NMOS variable mirror (sink side)} 0 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=MNAP L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 860 0 0 {name=MNAP L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=XNP}
 C {lab_pin.sym} -20 860 0 0 {name=l52 lab=XNP}
 C {lab_pin.sym} 20 890 0 1 {name=l53 lab=SNP}
 C {lab_pin.sym} 20 860 0 1 {name=l54 lab=VSS}
-T {A = 4/0.25: mirror input, L = 0.25 keeps XN light so the mirror wakes and turns round in a few ns} 80 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNBP L=0.25 W=15.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {A = 8/0.5: mirror input at W/L 16, four times the area of 4/0.25 for its flicker, the largest share of the noise} 80 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=MNBP L=0.5 W=31.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 1 {name=l55 lab=SNP}
 C {lab_pin.sym} -20 1040 0 0 {name=l56 lab=XNN}
 C {lab_pin.sym} 20 1070 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l58 lab=VSS}
-T {B = 15.75/0.25: cross-coupled; A well below B + C keeps the small-signal boost near 1.3} 80 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {B = 31.5/0.5: cross-coupled, W/L 63 at the length of A; A well below B + C keeps the boost near 1.3} 80 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1010 0 1 {name=l59 lab=SNP}
 C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
 C {lab_pin.sym} 580 1070 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 580 1040 0 1 {name=l62 lab=VSS}
-T {C = 0.5/0.5: the narrowest C, A/C = 8 sets the peak} 640 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.25 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+T {C = 1/1: W/L 1, twice the length of A and B, so B/C = 63 still sets the peak} 640 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
 C {lab_pin.sym} 580 890 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 580 860 0 1 {name=l66 lab=VSS}
-T {output, 5 x the balanced stack: the CMFB then lowers Icmfb, which raises the peak ratio} 640 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.25 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {output, K = 1.5 against A: a small K carries less core noise to the output, and the CMFB lowers Icmfb to match the PMOS half} 640 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.5 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 830 0 1 {name=l67 lab=XNN}
 C {lab_pin.sym} 1100 860 0 0 {name=l68 lab=XNN}
 C {lab_pin.sym} 1140 890 0 1 {name=l69 lab=SNN}
 C {lab_pin.sym} 1140 860 0 1 {name=l70 lab=VSS}
 T {matched to MNAP} 1200 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MNBN L=0.25 W=15.75 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 1040 0 0 {name=MNBN L=0.5 W=31.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 1010 0 1 {name=l71 lab=SNN}
 C {lab_pin.sym} 1100 1040 0 0 {name=l72 lab=XNP}
 C {lab_pin.sym} 1140 1070 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1140 1040 0 1 {name=l74 lab=VSS}
 T {matched to MNBP} 1200 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MNCN L=0.5 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MNCN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 1 {name=l75 lab=SNN}
 C {lab_pin.sym} 1660 1040 0 0 {name=l76 lab=XNN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l78 lab=VSS}
 T {matched to MNCP} 1760 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.25 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.5 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 1 {name=l79 lab=DNN}
 C {lab_pin.sym} 1660 860 0 0 {name=l80 lab=XNN}
 C {lab_pin.sym} 1700 890 0 1 {name=l81 lab=VSS}
@@ -167,12 +167,12 @@ C {lab_pin.sym} 540 1580 0 0 {name=l92 lab=XPP}
 C {lab_pin.sym} 580 1610 0 1 {name=l93 lab=SPP}
 C {lab_pin.sym} 580 1580 0 1 {name=l94 lab=VDD}
 T {C} 640 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=53.76 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=20.16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l96 lab=XPP}
 C {lab_pin.sym} 580 1430 0 1 {name=l97 lab=DPP}
 C {lab_pin.sym} 580 1400 0 1 {name=l98 lab=VDD}
-T {output} 640 1390 0 0 0.2 0.2 {}
+T {output, K = 1.2 against A: sets the rest current of both outputs} 640 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1400 0 0 {name=MPAN L=0.35 W=16.8 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 1370 0 1 {name=l99 lab=SPN}
 C {lab_pin.sym} 1100 1400 0 0 {name=l100 lab=XPN}
@@ -191,7 +191,7 @@ C {lab_pin.sym} 1660 1580 0 0 {name=l108 lab=XPN}
 C {lab_pin.sym} 1700 1610 0 1 {name=l109 lab=SPN}
 C {lab_pin.sym} 1700 1580 0 1 {name=l110 lab=VDD}
 T {matched to MPCP} 1760 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=53.76 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=20.16 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1370 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1660 1400 0 0 {name=l112 lab=XPN}
 C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
