@@ -69,17 +69,29 @@ lgcm   xgate.cmc  vbn  1e12
 xgsn1  vdd 0 snm ampp vdd 0 tgate
 xgsn2  vdd 0 snm ampp vdd 0 tgate
 xgsn3  vdd 0 snm ampp vdd 0 tgate
+xgsn4  vdd 0 snm ampp vdd 0 tgate
+xgsn5  vdd 0 snm ampp vdd 0 tgate
+xgsn6  vdd 0 snm ampp vdd 0 tgate
 xgsp1  vdd 0 spm ampn vdd 0 tgate
 xgsp2  vdd 0 spm ampn vdd 0 tgate
 xgsp3  vdd 0 spm ampn vdd 0 tgate
+xgsp4  vdd 0 spm ampn vdd 0 tgate
+xgsp5  vdd 0 spm ampn vdd 0 tgate
+xgsp6  vdd 0 spm ampn vdd 0 tgate
 xgcp1  0 vdd spm ampp vdd 0 tgate
 xgcp2  0 vdd spm ampp vdd 0 tgate
 xgcp3  0 vdd spm ampp vdd 0 tgate
+xgcp4  0 vdd spm ampp vdd 0 tgate
+xgcp5  0 vdd spm ampp vdd 0 tgate
+xgcp6  0 vdd spm ampp vdd 0 tgate
 xgcn1  0 vdd snm ampn vdd 0 tgate
 xgcn2  0 vdd snm ampn vdd 0 tgate
 xgcn3  0 vdd snm ampn vdd 0 tgate
+xgcn4  0 vdd snm ampn vdd 0 tgate
+xgcn5  0 vdd snm ampn vdd 0 tgate
+xgcn6  0 vdd snm ampn vdd 0 tgate
 
-* ten Cs1 units, as in integrator1
+* twenty Cs1 units, as in integrator1
 vcs    cstop  0  dc 0 ac 0
 xcs0   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcs1   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -91,6 +103,16 @@ xcs6   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcs7   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcs8   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcs9   cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs10  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs11  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs12  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs13  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs14  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs15  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs16  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs17  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs18  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcs19  cstop 0 sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 
 * circuit temperature for kT
 btemp  celsius 0  v=temper
@@ -132,7 +154,7 @@ end
 if (carried < cgate) or (abs(carried_p - carried_n) > 0.1 * carried)
   echo "Error: int1_noise: carried capacitance $&carried_p F and $&carried_n F"
 end
-if (cs1 < 3p) or (cs1 > 7p)
+if (cs1 < 6p) or (cs1 > 14p)
   echo "Error: int1_noise: Cs1 $&cs1 F"
 end
 set cgate = $&cgate

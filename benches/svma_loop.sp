@@ -38,7 +38,7 @@ xdut   inp inn outp outn vcm vbn vcasn vcasp en enb hold holdb vdda 0 svma
 * -----------------------------------------------------------------------------
 * Integration-phase load, side P
 * -----------------------------------------------------------------------------
-* Ci1, 30 units from the summing node to the output
+* Ci1, 60 units from the summing node to the output
 xcip00 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip01 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip02 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -69,8 +69,38 @@ xcip26 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip27 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip28 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip29 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip30 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip31 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip32 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip33 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip34 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip35 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip36 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip37 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip38 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip39 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip40 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip41 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip42 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip43 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip44 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip45 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip46 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip47 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip48 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip49 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip50 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip51 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip52 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip53 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip54 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip55 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip56 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip57 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip58 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip59 sp outp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 
-* Cs1, 10 units, top plate through the summing-node switch, bottom plate on
+* Cs1, 20 units, top plate through the summing-node switch, bottom plate on
 * VREFP through the DAC switch
 xcsp0  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsp1  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -82,17 +112,36 @@ xcsp6  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsp7  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsp8  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsp9  tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp10 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp11 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp12 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp13 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp14 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp15 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp16 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp17 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp18 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp19 tp bp sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xtsp1  p2 p2b tp sp vdd 0 tgate
 xtsp2  p2 p2b tp sp vdd 0 tgate
 xtsp3  p2 p2b tp sp vdd 0 tgate
 xtsp4  p2 p2b tp sp vdd 0 tgate
 xtsp5  p2 p2b tp sp vdd 0 tgate
+xtsp6  p2 p2b tp sp vdd 0 tgate
+xtsp7  p2 p2b tp sp vdd 0 tgate
+xtsp8  p2 p2b tp sp vdd 0 tgate
+xtsp9  p2 p2b tp sp vdd 0 tgate
+xtsp10 p2 p2b tp sp vdd 0 tgate
 xdpp1  d1p d1pb vrefp bp vdd 0 tgate
 xdpp2  d1p d1pb vrefp bp vdd 0 tgate
 xdpp3  d1p d1pb vrefp bp vdd 0 tgate
+xdpp4  d1p d1pb vrefp bp vdd 0 tgate
+xdpp5  d1p d1pb vrefp bp vdd 0 tgate
+xdpp6  d1p d1pb vrefp bp vdd 0 tgate
 
 * Cg, dumped from VCM into the opposite summing node
-xcgn   gan gbn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgn0  gan gbn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgn1  gan gbn sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xgan2  p2 p2b vcm gan vdd 0 tgate
 xgbn2  p2 p2b gbn sp vdd 0 tgate
 
@@ -135,6 +184,36 @@ xcin26 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin27 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin28 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin29 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin30 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin31 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin32 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin33 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin34 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin35 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin36 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin37 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin38 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin39 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin40 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin41 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin42 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin43 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin44 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin45 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin46 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin47 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin48 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin49 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin50 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin51 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin52 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin53 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin54 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin55 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin56 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin57 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin58 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin59 sn outn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 
 xcsn0  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsn1  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -146,16 +225,35 @@ xcsn6  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsn7  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsn8  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcsn9  tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn10 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn11 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn12 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn13 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn14 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn15 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn16 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn17 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn18 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn19 tn bn sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xtsn1  p2 p2b tn sn vdd 0 tgate
 xtsn2  p2 p2b tn sn vdd 0 tgate
 xtsn3  p2 p2b tn sn vdd 0 tgate
 xtsn4  p2 p2b tn sn vdd 0 tgate
 xtsn5  p2 p2b tn sn vdd 0 tgate
+xtsn6  p2 p2b tn sn vdd 0 tgate
+xtsn7  p2 p2b tn sn vdd 0 tgate
+xtsn8  p2 p2b tn sn vdd 0 tgate
+xtsn9  p2 p2b tn sn vdd 0 tgate
+xtsn10 p2 p2b tn sn vdd 0 tgate
 xdnp1  d1p d1pb vrefn bn vdd 0 tgate
 xdnp2  d1p d1pb vrefn bn vdd 0 tgate
 xdnp3  d1p d1pb vrefn bn vdd 0 tgate
+xdnp4  d1p d1pb vrefn bn vdd 0 tgate
+xdnp5  d1p d1pb vrefn bn vdd 0 tgate
+xdnp6  d1p d1pb vrefn bn vdd 0 tgate
 
-xcgp   gap gbp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgp0  gap gbp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgp1  gap gbp sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xgap2  p2 p2b vcm gap vdd 0 tgate
 xgbp2  p2 p2b gbp sn vdd 0 tgate
 
@@ -165,14 +263,14 @@ xc2n2  outn c2n sky130_fd_pr__cap_mim_m3_1 W=6.88 L=6.88 MF=1
 xl2n   p2 p2b c2n vcm vdd 0 tgate
 
 * estimated wire loads, plain C
-cwsp   sp   0  60f
-cwsn   sn   0  60f
-cwtp   tp   0  40f
-cwtn   tn   0  40f
-cwbp   bp   0  40f
-cwbn   bn   0  40f
-cwop   outp 0  50f
-cwon   outn 0  50f
+cwsp   sp   0  120f
+cwsn   sn   0  120f
+cwtp   tp   0  80f
+cwtn   tn   0  80f
+cwbp   bp   0  80f
+cwbn   bn   0  80f
+cwop   outp 0  100f
+cwon   outn 0  100f
 
 * -----------------------------------------------------------------------------
 * Operating-point holds
@@ -218,7 +316,7 @@ lgmcm  xgm.cmc  bufvbn  1e12
 vrefd  refd     0       dc 1.1
 vrefg  refg     0       dc 1.1 ac 0
 vrefs  refs     0       dc 0.3
-xmi    refd refg refs 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=48 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74
+xmi    refd refg refs 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=96 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
 
 .save v(inp) v(inn) v(sp) v(sn) v(xdut.cmc) v(xdut.cmg) i(vzp) i(vzn) i(vzc)
 .save i(vgop) i(vgon) i(vrefd) v(xdut.xpp) v(xdut.ts1)

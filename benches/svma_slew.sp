@@ -68,14 +68,20 @@ vap    oap   outp  0
 van    oan   outn  0
 
 * -----------------------------------------------------------------------------
-* Input sampling, Cs1 bottom plates (three units, 0.8 kOhm at 0.9 V, ss_cold)
+* Input sampling, Cs1 bottom plates (six units, 0.4 kOhm at 0.9 V, ss_cold)
 * -----------------------------------------------------------------------------
 xsip1 p1d p1db inp bp vdd 0 tgate
 xsip2 p1d p1db inp bp vdd 0 tgate
 xsip3 p1d p1db inp bp vdd 0 tgate
+xsip4 p1d p1db inp bp vdd 0 tgate
+xsip5 p1d p1db inp bp vdd 0 tgate
+xsip6 p1d p1db inp bp vdd 0 tgate
 xsin1 p1d p1db inn bn vdd 0 tgate
 xsin2 p1d p1db inn bn vdd 0 tgate
 xsin3 p1d p1db inn bn vdd 0 tgate
+xsin4 p1d p1db inn bn vdd 0 tgate
+xsin5 p1d p1db inn bn vdd 0 tgate
+xsin6 p1d p1db inn bn vdd 0 tgate
 
 * -----------------------------------------------------------------------------
 * Feedback DAC, Cs1 bottom plates in phase 2
@@ -83,15 +89,27 @@ xsin3 p1d p1db inn bn vdd 0 tgate
 xdpp1 d1p d1pb vrefp bp vdd 0 tgate
 xdpp2 d1p d1pb vrefp bp vdd 0 tgate
 xdpp3 d1p d1pb vrefp bp vdd 0 tgate
+xdpp4 d1p d1pb vrefp bp vdd 0 tgate
+xdpp5 d1p d1pb vrefp bp vdd 0 tgate
+xdpp6 d1p d1pb vrefp bp vdd 0 tgate
 xdpn1 d1n d1nb vrefn bp vdd 0 tgate
 xdpn2 d1n d1nb vrefn bp vdd 0 tgate
 xdpn3 d1n d1nb vrefn bp vdd 0 tgate
+xdpn4 d1n d1nb vrefn bp vdd 0 tgate
+xdpn5 d1n d1nb vrefn bp vdd 0 tgate
+xdpn6 d1n d1nb vrefn bp vdd 0 tgate
 xdnp1 d1p d1pb vrefn bn vdd 0 tgate
 xdnp2 d1p d1pb vrefn bn vdd 0 tgate
 xdnp3 d1p d1pb vrefn bn vdd 0 tgate
+xdnp4 d1p d1pb vrefn bn vdd 0 tgate
+xdnp5 d1p d1pb vrefn bn vdd 0 tgate
+xdnp6 d1p d1pb vrefn bn vdd 0 tgate
 xdnn1 d1n d1nb vrefp bn vdd 0 tgate
 xdnn2 d1n d1nb vrefp bn vdd 0 tgate
 xdnn3 d1n d1nb vrefp bn vdd 0 tgate
+xdnn4 d1n d1nb vrefp bn vdd 0 tgate
+xdnn5 d1n d1nb vrefp bn vdd 0 tgate
+xdnn6 d1n d1nb vrefp bn vdd 0 tgate
 
 * -----------------------------------------------------------------------------
 * Cs1 top plates: VCMI in phase 1, summing node in phase 2
@@ -99,23 +117,40 @@ xdnn3 d1n d1nb vrefp bn vdd 0 tgate
 xtcp1 p1 p1b vcmi tp vdd 0 tgate
 xtcp2 p1 p1b vcmi tp vdd 0 tgate
 xtcp3 p1 p1b vcmi tp vdd 0 tgate
+xtcp4 p1 p1b vcmi tp vdd 0 tgate
+xtcp5 p1 p1b vcmi tp vdd 0 tgate
+xtcp6 p1 p1b vcmi tp vdd 0 tgate
 xtcn1 p1 p1b vcmi tn vdd 0 tgate
 xtcn2 p1 p1b vcmi tn vdd 0 tgate
 xtcn3 p1 p1b vcmi tn vdd 0 tgate
-* five units keep the summing-node switch below 250 Ohm at 1.1 V
+xtcn4 p1 p1b vcmi tn vdd 0 tgate
+xtcn5 p1 p1b vcmi tn vdd 0 tgate
+xtcn6 p1 p1b vcmi tn vdd 0 tgate
+* ten units keep the summing-node switch below 125 Ohm at 1.1 V, because Cs1
+* is twice the size that the 250 Ohm rule was set for
 xtsp1 p2 p2b tp sp vdd 0 tgate
 xtsp2 p2 p2b tp sp vdd 0 tgate
 xtsp3 p2 p2b tp sp vdd 0 tgate
 xtsp4 p2 p2b tp sp vdd 0 tgate
 xtsp5 p2 p2b tp sp vdd 0 tgate
+xtsp6 p2 p2b tp sp vdd 0 tgate
+xtsp7 p2 p2b tp sp vdd 0 tgate
+xtsp8 p2 p2b tp sp vdd 0 tgate
+xtsp9 p2 p2b tp sp vdd 0 tgate
+xtsp10 p2 p2b tp sp vdd 0 tgate
 xtsn1 p2 p2b tn sn vdd 0 tgate
 xtsn2 p2 p2b tn sn vdd 0 tgate
 xtsn3 p2 p2b tn sn vdd 0 tgate
 xtsn4 p2 p2b tn sn vdd 0 tgate
 xtsn5 p2 p2b tn sn vdd 0 tgate
+xtsn6 p2 p2b tn sn vdd 0 tgate
+xtsn7 p2 p2b tn sn vdd 0 tgate
+xtsn8 p2 p2b tn sn vdd 0 tgate
+xtsn9 p2 p2b tn sn vdd 0 tgate
+xtsn10 p2 p2b tn sn vdd 0 tgate
 
 * -----------------------------------------------------------------------------
-* Cs1, 10 x 0.5 pF a side
+* Cs1, 20 x 0.5 pF a side
 * -----------------------------------------------------------------------------
 xcsp0 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsp1 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
@@ -127,6 +162,16 @@ xcsp6 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsp7 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsp8 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsp9 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp10 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp11 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp12 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp13 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp14 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp15 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp16 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp17 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp18 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsp19 tp bp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn0 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn1 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn2 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
@@ -137,9 +182,19 @@ xcsn6 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn7 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn8 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcsn9 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn10 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn11 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn12 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn13 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn14 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn15 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn16 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn17 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn18 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcsn19 tn bn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 
 * -----------------------------------------------------------------------------
-* Ci1, 30 x 0.5 pF a side, top plate on the summing node
+* Ci1, 60 x 0.5 pF a side, top plate on the summing node
 * -----------------------------------------------------------------------------
 xcip00 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcip01 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
@@ -171,6 +226,36 @@ xcip26 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcip27 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcip28 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcip29 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip30 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip31 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip32 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip33 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip34 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip35 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip36 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip37 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip38 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip39 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip40 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip41 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip42 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip43 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip44 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip45 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip46 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip47 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip48 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip49 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip50 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip51 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip52 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip53 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip54 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip55 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip56 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip57 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip58 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcip59 sp outp sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin00 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin01 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin02 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
@@ -201,14 +286,46 @@ xcin26 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin27 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin28 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 xcin29 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin30 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin31 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin32 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin33 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin34 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin35 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin36 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin37 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin38 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin39 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin40 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin41 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin42 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin43 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin44 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin45 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin46 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin47 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin48 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin49 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin50 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin51 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin52 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin53 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin54 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin55 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin56 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin57 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin58 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
+xcin59 sn outn sky130_fd_pr__cap_mim_m3_1 w=15.62 l=15.62 mf=1
 
 * -----------------------------------------------------------------------------
-* Resonator Cg, the smallest unit, cross-coupled into the summing nodes
+* Resonator Cg, two of the smallest unit, cross-coupled into the summing nodes
 * -----------------------------------------------------------------------------
 * CgP samples Y2P against VCMI in phase 1 and is dumped into SN in phase 2;
 * this gives -g*y2 in the first state, the sign that raises SQNR.
-xcgp  gbp gap sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
-xcgn  gbn gan sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xcgp0 gbp gap sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xcgp1 gbp gap sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xcgn0 gbn gan sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
+xcgn1 gbn gan sky130_fd_pr__cap_mim_m3_1 w=2 l=2 mf=1
 xgap1 p1 p1b y2p gap vdd 0 tgate
 xgbp1 p1 p1b vcmi gbp vdd 0 tgate
 xgap2 p2 p2b vcm gap vdd 0 tgate
@@ -225,25 +342,33 @@ xgbn2 p2 p2b gbn sp vdd 0 tgate
 * VCMI - VCM and the summing nodes start at VCMI.
 xrsp1 rsti rstb sp vcmi vdd 0 tgate
 xrsp2 rsti rstb sp vcmi vdd 0 tgate
+xrsp3 rsti rstb sp vcmi vdd 0 tgate
+xrsp4 rsti rstb sp vcmi vdd 0 tgate
 xrsn1 rsti rstb sn vcmi vdd 0 tgate
 xrsn2 rsti rstb sn vcmi vdd 0 tgate
+xrsn3 rsti rstb sn vcmi vdd 0 tgate
+xrsn4 rsti rstb sn vcmi vdd 0 tgate
 xrop1 rsti rstb outp vcm vdd 0 tgate
 xrop2 rsti rstb outp vcm vdd 0 tgate
+xrop3 rsti rstb outp vcm vdd 0 tgate
+xrop4 rsti rstb outp vcm vdd 0 tgate
 xron1 rsti rstb outn vcm vdd 0 tgate
 xron2 rsti rstb outn vcm vdd 0 tgate
+xron3 rsti rstb outn vcm vdd 0 tgate
+xron4 rsti rstb outn vcm vdd 0 tgate
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
 * Summing nodes and top plates run across the capacitor array.
-cwsp sp  0 60f
-cwsn sn  0 60f
-cwtp tp  0 40f
-cwtn tn  0 40f
-cwbp bp  0 40f
-cwbn bn  0 40f
-cwop outp 0 50f
-cwon outn 0 50f
+cwsp sp  0 120f
+cwsn sn  0 120f
+cwtp tp  0 80f
+cwtn tn  0 80f
+cwbp bp  0 80f
+cwbn bn  0 80f
+cwop outp 0 100f
+cwon outn 0 100f
 
 * -----------------------------------------------------------------------------
 * Next-stage load
