@@ -30,33 +30,33 @@ xpg   clk rst v p1 p1b p1d p1db p2 p2b p2d p2db en enb hold holdb ckc
 .subckt cload a c=1f
 xc a 0 sky130_fd_pr__cap_mim_m3_1 W={sqrt(c/2f)-0.15} L={sqrt(c/2f)-0.15} MF=1 m=1
 .ends
-xl1   p1   cload c=330f
-xl1b  p1b  cload c=880f
-xl1d  p1d  cload c=90f
-xl1db p1db cload c=240f
-xl2   p2   cload c=330f
-xl2b  p2b  cload c=880f
+xl1   p1   cload c=420f
+xl1b  p1b  cload c=1120f
+xl1d  p1d  cload c=180f
+xl1db p1db cload c=480f
+xl2   p2   cload c=480f
+xl2b  p2b  cload c=1280f
 xl2d  p2d  cload c=60f
 xl2db p2db cload c=160f
-xlen  en   cload c=75f
+xlen  en   cload c=150f
 xlenb enb  cload c=200f
-xlh   hold  cload c=40f
-xlhb  holdb cload c=170f
+xlh   hold  cload c=80f
+xlhb  holdb cload c=340f
 xlck  ckc  cload c=30f
-xla   d1p  cload c=60f
-xlab  d1pb cload c=160f
-xlb   d1n  cload c=60f
-xlbb  d1nb cload c=160f
+xla   d1p  cload c=150f
+xlab  d1pb cload c=400f
+xlb   d1n  cload c=150f
+xlbb  d1nb cload c=400f
 xlc   d2p  cload c=30f
 xlcb  d2pb cload c=80f
 xld   d2n  cload c=30f
 xldb  d2nb cload c=80f
-xlr   rsti cload c=90f
-xlrb  rstb cload c=240f
-xlch  ch   cload c=300f
-xlchb chb  cload c=300f
-xlco  cho  cload c=200f
-xlcob chob cload c=200f
+xlr   rsti cload c=210f
+xlrb  rstb cload c=560f
+xlch  ch   cload c=630f
+xlchb chb  cload c=630f
+xlco  cho  cload c=420f
+xlcob chob cload c=420f
 
 .save v(vdd) v(v) i(vprb) v(p1) v(p1b) v(p1d) v(p1db) v(p2) v(p2b) v(p2d) v(p2db)
 + v(en) v(enb) v(ckc) v(d1p) v(d1pb) v(d1n) v(d1nb) v(d2p) v(d2pb) v(d2n) v(d2nb)

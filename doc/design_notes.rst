@@ -20,6 +20,9 @@ svma or a trial netlist stood in for the schematic.
 1.1 Sizing
 ----------
 
+This section describes the drawn svma. The schematic now carries the
+quieter sizing of Section 7.9, which has not been drawn.
+
 The sizes and the hand numbers behind them are given in the next table. The
 NMOS core is sized in W/L units of 0.25 um devices, and the PMOS core has
 three times the NMOS W/L at 0.35 um, the shortest length with a
@@ -2302,6 +2305,258 @@ the rest without losing the peak ratio. The decay of about 9 ns against 2.3
 ns today puts 7.6 decay times near the 70 ns of phase 2 (CHORD architecture,
 Section 4). int1_settle, svma_loop at the other corners and every run at
 ss_cold and ff_cold were not run on any copy.
+
+7.9 Quieter SVMA, schematic
+---------------------------
+
+The schematic carries probe P7 of Section 7.8 at twice its widths, with K
+lowered a little, and the first integrator drives twice its load. Cs1, Ci1
+and Cg have twice their units (20, 60 and 2 a side), so a1 = Cs1/Ci1 and g
+are unchanged, and every switch row that charges them has twice its units.
+Every SVMA current doubles with its widths (tails of 30 uA), so the loop
+keeps the speed of P7 while the sampled noise, which follows K times the
+mirror boost over CL, halves. Figures are from the schematic (`signoff sim
+signoff/chord.toml BENCH --corner C --schematic`) unless a note names a
+trial netlist. The drawn svma and integrator1 still have the sizes of
+Section 1.1, and no extracted cell was run.
+
+7.9.1 Sizes
+~~~~~~~~~~~
+
+The SVMA devices are given in the next table. The NMOS core keeps the W/L
+ratios of Section 1.1 at twice the length, for the flicker of the mirror
+inputs, and the PMOS core keeps three times the NMOS W/L at L = 0.35. K is
+the output W/L over that of the mirror input. svma_loop sizes its gm
+reference device as MI1 (96/0.5, 8 fingers).
+
+=====================  ==============  ==========  ===  ================================================
+Device                 Model           W/L (um)    nf   Reason
+=====================  ==============  ==========  ===  ================================================
+MI1 to MI4             nfet_01v8_lvt   96/0.5      8    near weak inversion at 15 uA, gm well above the
+                                                        core's
+MS1, MS2               nfet_01v8_lvt   20/0.15     4    tail switches, twice the width for twice It
+MT1 (It), MT2 (Icmfb)  nfet_01v8       12/1        2    30 uA, three 10 uA bias units
+MF1 to MF4             pfet_01v8_lvt   30/2        2    low gm/Id for noise, flip ratio held over the X
+                                                        swing
+MNAP, MNAN (A)         nfet_01v8       16/0.5      2    gate area against the flicker of the mirror
+                                                        input
+MNBP, MNBN (B)         nfet_01v8       63/0.5      4    B/C = 63 in W/L, boost near 1.3
+MNCP, MNCN (C)         nfet_01v8       2/1         1    twice the length of A and B
+MNOP, MNON             nfet_01v8       22/0.5      2    K = 1.375
+MPAP, MPAN (A)         pfet_01v8_lvt   33.6/0.35   2    three times the NMOS W/L
+MPBP, MPBN (B)         pfet_01v8_lvt   132.3/0.35  8    three times the NMOS W/L
+MPCP, MPCN (C)         pfet_01v8_lvt   3/0.5       1    three times the NMOS W/L
+MPOP, MPON             pfet_01v8_lvt   37/0.35     2    K = 1.1, sets the rest current of both outputs
+MCPP, MCPN             pfet_01v8       288/0.5     16   source peak of the doubled core
+MCNP, MCNN             nfet_01v8_lvt   300/0.25    16   sink peak of the doubled core
+CCP, CCN               cap_mim_m3_1    15.5/15.5   1    0.5 pF, divider gain 0.75 onto MT2
+MQNP, MQNN             nfet_01v8_lvt   10/0.15     2    output hold, twice the DAC charge through Ci1
+MQPP, MQPN             pfet_01v8_lvt   40/0.35     2    output hold, 0.6 kOhm at 0.9 V, ss_cold
+MQN3                   nfet_01v8_lvt   4/0.15      1    divider node to VBN in the hold
+MQP3                   pfet_01v8_lvt   4/0.35      1    divider node to VBN in the hold
+RTIE                   res_generic_m1  1/1         1    metal tie, the CM loop bench breaks it
+=====================  ==============  ==========  ===  ================================================
+
+The first integrator (spice/integrator1.spice) changed as the next table
+shows. Each switch keeps its time constant against the capacitor it
+charges. The loads of svma_loop, svma_gain, svma_offset and svma_slew, the
+Cs1 reference and the chopper copy of int1_noise, and the clock loads of the
+phase_gen bench follow the same counts.
+
+=====================================  ================  ================
+Item                                   Before            Now
+=====================================  ================  ================
+Cs1 units a side (0.5 pF)              10                20
+Ci1 units a side (0.5 pF)              30                60
+Cg units a side (2 x 2 um)             1                 2
+sampling switch units                  3                 6
+DAC switch units, each of four         3                 6
+Cs1 top plate to VCMI, units           3                 6
+summing-node switch units              5                 10
+Ci1 reset units, each of four          2                 4
+input chopper units, each of four      3                 6
+output chopper units, each of four     2                 4
+wire estimates SP, TP, BP, OUT (fF)    60, 40, 40, 50    120, 80, 80, 100
+=====================================  ================  ================
+
+7.9.2 Attempts
+~~~~~~~~~~~~~~
+
+The attempts are listed in the next table. q0 and n1 are the schematic.
+The others are trial netlists, copies of the project in which a script
+doubled (q3 tripled) every svma width in the netlist that xschem wrote and
+every unit row of the integrator and of the bench loads, and then changed
+the sizes named. Figures are at tt and ss_hot, and the settling error is
+at ss_hot.
+
+=====  ==============================  ==================================================  ============================
+Trial  Change                          Figures (tt, ss_hot)                                Why it was changed or kept
+=====  ==============================  ==================================================  ============================
+q0     P7 of Section 7.8               int1_noise 1.63e-10, 1.88e-10; peak ratio 4.72,     noise 1.7 times the line
+                                       5.16; diff PM 58.6, 65.8 deg; decay 8.02, 7.62 ns;
+                                       settling 2.64 % (ss_hot)
+q1     q0 at twice the widths and the  8.76e-11, 1.01e-10; peak ratio 4.56, 4.87; diff PM  too little margin at ss_hot
+       load                            57.7, 65.2 deg; settling 1.52 %
+q2     q1, MNO 20/0.5, MPO 34/0.35     7.54e-11, 8.78e-11; peak ratio 4.11, 4.22           peak ratio too thin
+q3     q0 at three times the widths    5.98e-11, 6.92e-11; peak ratio 4.51, 4.70; diff PM  three times the array and
+       and the load                    57.5, 65.1 deg; settling 1.67 %; SVMA 292 uW        the clock loads
+q4     q1, NMOS core at twice the      8.26e-11, 9.60e-11; flicker share 0.027; diff PM    slower decay
+       length (A 16/1, B 63/1, C 2/2,  54.0, 60.7 deg; decay 9.62 ns (tt)
+       O 24/1)
+q5     q1, flip 30/3                   9.11e-11, 1.04e-10; peak ratio 5.87, 6.04; diff PM  no noise gained, slower
+                                       53.4, 59.9 deg; decay 10.2, 9.80 ns
+q6     q1, MNB 31.5/0.25               1.74e-10 (ss_hot); gm ratio 4.13; settling 11.5 %   B no longer tracks A, the
+                                                                                           boost rises
+q7     q1, NMOS core at L 0.25 (A      1.13e-10 (ss_hot); flicker share 0.114; peak ratio  misses noise, flicker and
+       8/0.25, B 31.5/0.25, C 1/0.5,   3.77; settling 0.95 %                               peak
+       O 12/0.25)
+q8     q1, NMOS core at L 0.35 (A      1.08e-10 (ss_hot); flicker share 0.077; peak ratio  noise at the line
+       11.2/0.35, B 44.1/0.35, C       4.28; settling 1.19 %
+       1.4/0.7, O 16.8/0.35)
+q9     q5, MNO 20/0.5, MPO 34/0.35     8.99e-11 (ss_hot); peak ratio 5.26; settling 6.74   overshoot
+                                       %, overshoot 188 %
+q10    q1, MNO 22/0.5, MPO 37/0.35     8.14e-11, 9.46e-11; peak ratio 4.35, 4.56; diff PM  built as n1
+                                       59.5, 66.7 deg; settling 2.28 %; gain 75.8, 72.4
+                                       dB; offset 3.97, 4.25 mV (3 sigma)
+n1     q10 with more fingers on the    Section 7.9.3                                       schematic
+       widest devices
+=====  ==============================  ==================================================  ============================
+
+The load works as planned. Doubling it with the currents takes q0 from
+1.63e-10 to 8.8e-11 V^2 at tt, and a lower K takes another 7 % off (q10)
+for 0.2 of peak ratio. The flip at L = 3 raises the peak ratio by 1.3 but
+slows the F nodes, and the overshoot that follows costs more than the lower
+K that it pays for (q9). Shorter NMOS cores settle a little better but miss
+the noise or flicker line (q7, q8), and a short B alone breaks the tracking
+of A and B (q6). Three times the load (q3) leaves the most margin but
+triples the array and the clock loads, which Section 7.9.6 shows to be
+tight already at twice.
+
+7.9.3 Figures
+~~~~~~~~~~~~~
+
+The figures of n1 are given in the next table (schematic, `signoff sim
+signoff/chord.toml BENCH --corner C --schematic`, svma_offset with its 30
+samples of the default seed). ss_cold and ff_cold were run once for
+information.
+
+===============================  =========  =========  =========  =========  ===========
+Figure                           tt         ss_hot     ss_cold    ff_cold    Limit
+===============================  =========  =========  =========  =========  ===========
+int1_noise inband_v2 (V^2)       8.20e-11   9.53e-11   6.73e-11   6.68e-11   1.1e-10
+int1_noise flicker_share         0.059      0.049      0.054      0.076      0.1
+int1_noise referral              1.1632     1.1412     1.1577     1.1943
+int1_noise cgate_pf              0.615      0.588      0.692      0.662
+int1_noise ktc1_v2 (V^2)         6.5e-12    6.9e-12    4.5e-12    5.8e-12
+svma_slew peak_ratio             4.38       4.58       6.36       4.77       4
+svma_slew quiescent_ua           155.4      158.7      133.1      150.2
+svma_slew power_uw               186.6      169.3      147.3      200.4
+svma_loop diff_pm_deg            59.4       66.6       58.5       48.3       45
+svma_loop diff_ugf_mhz           24.5       19.5       31.0       32.7
+svma_loop cm_pm_deg              80.1       81.8       83.0       77.8       45
+svma_loop decay_ns               7.67       7.04       6.29       8.68       7 at ss_hot
+svma_loop gm_ratio               2.75       2.67       3.27       2.97
+svma_gain gain_db                75.8       72.4       78.8       77.9       55
+svma_noise chopped_flicker_v2    1.31e-12   1.51e-12   8.0e-13    1.05e-12   4.0e-11
+svma_offset offset_mv, 3 sigma   3.96       4.25                             5, stretch
+int1_settle error_pct            1.33       2.24       2.09       0.92       0.05
+int1_settle overshoot_pct        132        118        72         129
+int1_settle excursion_v          0.517      0.534      0.548      0.460
+===============================  =========  =========  =========  =========  ===========
+
+The SVMA averages 187 uW at tt, against 287 uW for the sizes of Section 1.1
+on the schematic. `signoff sim signoff/chord.toml convert --corner tt
+--schematic` reads 451 uW for the whole modulator, with an error of
+0.00 % FS, no wrong decision and 0.470 V of first-integrator headroom.
+
+7.9.4 Noise by device
+~~~~~~~~~~~~~~~~~~~~~
+
+The share of inband_v2 at tt held by each group of devices is given in the
+next table. It is summed over the chopped windows from the per-device
+output that int1_noise writes (int1_noise_chopped.raw, from `noise
+v(xint1.sp, xint1.sn) vrp lin 157 3.2meg 1001.6meg 1`).
+
+=========================================  ========  ========
+Devices                                    Share     of which
+                                                     flicker
+=========================================  ========  ========
+input pair on MT1, MI1 and MI2             20.2 %    0.0 %
+summing-node and DAC switches              17.7 %    0.0 %
+NMOS mirror inputs MNAP, MNAN              15.5 %    3.7 %
+input pair on MT2, MI3 and MI4             12.1 %    0.0 %
+NMOS outputs MNOP, MNON                    9.1 %     1.9 %
+PMOS flip MF1 to MF4                       8.6 %     0.0 %
+PMOS mirror and outputs, MPAP to MPON      6.8 %     0.2 %
+cascodes, tails, output chopper, rest      4.6 %     0.0 %
+input chopper                              2.9 %     0.0 %
+NMOS mirror MNBP, MNBN, MNCP, MNCN         2.6 %     0.0 %
+=========================================  ========  ========
+
+The input pairs now hold a third of the figure and the mirror inputs 16 %,
+against 49 % for the mirror inputs of the sizes of Section 1.1 (Section
+7.7.2). The switches in series with Cs1 hold 18 %, and they scale with the
+load as the SVMA does.
+
+7.9.5 Settling at low current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+int1_settling is missed at every corner, by 18 to 45 times (2.24 % at
+ss_hot), where the sizes of Section 1.1 read 0.178 % at ss_hot on the
+schematic in the same bench. The cause is the large-signal recovery of the
+mirror nodes. A copy of the int1_settle deck at ss_hot (first step, with
+the nodes of xint1.xamp saved) shows the summing nodes 1.06 V apart when
+the hold releases at 81 ns, so the SVMA wakes fully switched. XNN then takes
+12 ns to rise from 0.46 V to 0.87 V and peaks at 1.0 V 19 ns after the
+release, because the tail current charges about 0.5 pF of gate on each
+mirror node at L = 0.5. The output overshoots to 0.675 V against a final
+0.466 V at 120 ns, and the mirror turns round only after the error has
+crossed zero, so the output rings with a period near 30 ns and is still
+2 % short at the end of the phase. The small-signal decay (7.04 ns at
+ss_hot) is near its budget of 7 ns and does not set the error. Shorter
+cores recover faster but give back the noise and the flicker (q7, q8), so
+the fix is a faster mirror recovery or a smaller starting error at the hold
+release (CHORD architecture, Section 4, "Large-signal settling"), and not
+sizing.
+
+7.9.6 Effects outside the SVMA
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The phase_gen bench, with its clock loads raised by the unit counts of
+Section 7.9.1, meets every row at tt, ss_hot and ff_cold, but hold_window
+reads 62.85 ns at ss_cold against 63 ns (63.31 ns with the old loads). The
+heavier P2 and P2B lines delay the rise of P2 by 0.68 ns and the hold
+release by 0.62 ns. The final P2 and P2B drivers of phase_gen (MNP2, MPP2,
+MNP2B and MPP2B, with their predrivers) are sized for 330 fF and 880 fF and
+now carry about 480 fF and 1280 fF, so they must grow by about 1.45 times.
+That change was not made. The resonator reads g = 6.21e-4 at tt and 6.74e-4
+at ss_hot, against 6.20e-4 and 6.73e-4 with the old integrator.
+
+The drawn svma and integrator1 were not redrawn. layout/integrator1.tcl must
+change as follows before `make layout` can draw them:
+
+- svma_devices takes the sizes of Section 7.9.1, with finger counts chosen
+  for its rows.
+- switch_rows take the doubled rows (xsip1 to xsip6, xdpp1 to xdpp6, xtcp1
+  to xtcp6, xtsp1 to xtsp10, xrsp1 to xrsp4, xcosp1 to xcosp4, xcisn1 to
+  xcisn6 and their partners), which may need two rows each.
+- resonator_row names the Cg units xcgp0, xcgp1, xcgn0 and xcgn1.
+- array_half holds 10 a, 10 b, 30 P and 30 N units (160 in the array against
+  80) with a common centroid, and the units are now named xcsp00 to xcsp19
+  and xcip00 to xcip59 (xcsn and xcin alike).
+
+The doubled wire estimates of spice/integrator1.spice must be replaced by
+the extracted values once the array is drawn.
+
+7.9.7 Runs
+~~~~~~~~~~
+
+On the schematic, int1_noise, svma_slew, svma_loop, svma_gain, svma_noise
+and int1_settle were run at every corner, svma_offset at tt and ss_hot,
+phase_gen at every corner, resonator at tt and ss_hot, and convert at tt.
+No bench was run on an extracted svma, and transfer, agreement, the model
+bench (sndr), bias_start, the comparator benches and ota2_loop were not
+run. The model's sndr was not read again.
 
 8. Decimator
 ============
