@@ -44,7 +44,7 @@ C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
-T {It = 30 uA: 3 bias units; every SVMA current scales with Cs1 and Ci1, so the loop keeps its speed at twice the load} 80 490 0 0 0.2 0.2 {}
+T {It = 30 uA, 3 bias units: the currents scale with Cs1 and Ci1, so the loop keeps its speed at twice the load} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=0.5 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 20 1010 0 1 {name=l55 lab=SNP}
 C {lab_pin.sym} -20 1040 0 0 {name=l56 lab=XNN}
 C {lab_pin.sym} 20 1070 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l58 lab=VSS}
-T {B = 63/0.5: cross-coupled, at the length of A; A well below B + C keeps the boost near 1.3} 80 1030 0 0 0.2 0.2 {}
+T {B = 63/0.5: cross-coupled at the length of A, with A well below B + C for a boost near 1.3} 80 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1010 0 1 {name=l59 lab=SNP}
 C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
 C {lab_pin.sym} 580 890 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 580 860 0 1 {name=l66 lab=VSS}
-T {output, K = 1.375 against A: a small K lowers the loop bandwidth and the noise it samples; the CMFB lowers Icmfb to match the PMOS half} 640 850 0 0 0.2 0.2 {}
+T {output, K = 1.375 against A: a small K lowers the bandwidth and the noise that the loop samples} 640 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 830 0 1 {name=l67 lab=XNN}
 C {lab_pin.sym} 1100 860 0 0 {name=l68 lab=XNN}
