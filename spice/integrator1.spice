@@ -1,8 +1,8 @@
 * =============================================================================
 * integrator1.spice                 first integrator, SVMA switched-opamp stage
 * =============================================================================
-* Side P: sampling capacitor Cs1P (10 units), integration capacitor Ci1P
-* (30 units) from the summing node SP to OUTP, resonator capacitor CgP that
+* Side P: sampling capacitor Cs1P (20 units), integration capacitor Ci1P
+* (60 units) from the summing node SP to OUTP, resonator capacitor CgP that
 * samples Y2P and is dumped into the opposite summing node SN. Side N mirrors
 * it. Each capacitor unit is a separate cap_mim_m3_1 instance. A switch of
 * one unit is a tgate; a wider switch is the unit's two devices with m set to
@@ -21,95 +21,116 @@
 xamp AMPINP AMPINN AMPOUTP AMPOUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS svma
 
 * -----------------------------------------------------------------------------
-* Input chopper, three units a switch
+* Input chopper, six units a switch
 * -----------------------------------------------------------------------------
 * CH low joins SN to AMPINP, CH high joins SP to it. CH must move after EN
 * falls and before the hold, while SP and SN still sit together at VCMI,
 * because the input gates carry their charge from one summing node to the
 * other.
-xcisnn SN CHB AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xcisnp AMPINP CH SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xcispn SP CHB AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xcispp AMPINN CH SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xcicpn SP CH AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xcicpp AMPINP CHB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xcicnn SN CH AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xcicnp AMPINN CHB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xcisnn SN CHB AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xcisnp AMPINP CH SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xcispn SP CHB AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xcispp AMPINN CH SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xcicpn SP CH AMPINP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xcicpp AMPINP CHB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xcicnn SN CH AMPINN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xcicnp AMPINN CHB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
 
 * -----------------------------------------------------------------------------
-* Output chopper, two units a switch (1.2 kOhm at 0.9 V, ss_cold)
+* Output chopper, four units a switch (0.6 kOhm at 0.9 V, ss_cold)
 * -----------------------------------------------------------------------------
 * CHO follows CH, so the output swap never overlaps the input swap. Wider
 * switches settled worse, because their diffusion loads the amplifier
 * outputs more than their resistance costs.
-xcospn AMPOUTP CHOB OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xcospp OUTP CHO AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xcosnn AMPOUTN CHOB OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xcosnp OUTN CHO AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xcocpn AMPOUTP CHO OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xcocpp OUTN CHOB AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xcocnn AMPOUTN CHO OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xcocnp OUTP CHOB AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xcospn AMPOUTP CHOB OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xcospp OUTP CHO AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xcosnn AMPOUTN CHOB OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xcosnp OUTN CHO AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xcocpn AMPOUTP CHO OUTN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xcocpp OUTN CHOB AMPOUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xcocnn AMPOUTN CHO OUTP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xcocnp OUTP CHOB AMPOUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
 
 * -----------------------------------------------------------------------------
-* Input sampling, Cs1 bottom plates (three units, 0.8 kOhm at 0.9 V, ss_cold)
+* Input sampling, Cs1 bottom plates (six units, 0.4 kOhm at 0.9 V, ss_cold)
 * -----------------------------------------------------------------------------
-xsipn INP P1D BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xsipp BP P1DB INP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xsinn INN P1D BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xsinp BN P1DB INN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xsipn INP P1D BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xsipp BP P1DB INP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xsinn INN P1D BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xsinp BN P1DB INN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
 
 * -----------------------------------------------------------------------------
 * Feedback DAC, Cs1 bottom plates in phase 2
 * -----------------------------------------------------------------------------
-xdppn VREFP D1P BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xdppp BP D1PB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xdpnn VREFN D1N BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xdpnp BP D1NB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xdnpn VREFN D1P BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xdnpp BN D1PB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xdnnn VREFP D1N BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xdnnp BN D1NB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
+xdppn VREFP D1P BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xdppp BP D1PB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xdpnn VREFN D1N BP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xdpnp BP D1NB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xdnpn VREFN D1P BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xdnpp BN D1PB VREFN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xdnnn VREFP D1N BN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xdnnp BN D1NB VREFP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
 
 * -----------------------------------------------------------------------------
 * Cs1 top plates: VCMI in phase 1, summing node in phase 2
 * -----------------------------------------------------------------------------
-xtcpn VCMI P1 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xtcpp TP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-xtcnn VCMI P1 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=3 m=3
-xtcnp TN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=3 m=3
-* five units keep the summing-node switch below 250 Ohm at 1.1 V
-xtspn TP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=5 m=5
-xtspp SP P2B TP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=5 m=5
-xtsnn TN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=5 m=5
-xtsnp SN P2B TN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=5 m=5
+xtcpn VCMI P1 TP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xtcpp TP P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+xtcnn VCMI P1 TN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=6 m=6
+xtcnp TN P1B VCMI VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=6 m=6
+* ten units keep the summing-node switch below 125 Ohm at 1.1 V, because Cs1
+* is twice the size that the 250 Ohm rule was set for
+xtspn TP P2 SP VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=10 m=10
+xtspp SP P2B TP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=10 m=10
+xtsnn TN P2 SN VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=10 m=10
+xtsnp SN P2B TN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=10 m=10
 
 * -----------------------------------------------------------------------------
-* Cs1, 10 x 0.5 pF a side
+* Cs1, 20 x 0.5 pF a side
 * -----------------------------------------------------------------------------
-xcsp0 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp1 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp2 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp3 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp4 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp5 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp6 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp7 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp8 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsp9 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn0 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn1 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn2 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn3 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn4 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn5 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn6 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn7 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn8 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
-xcsn9 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp00 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp01 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp02 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp03 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp04 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp05 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp06 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp07 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp08 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp09 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp10 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp11 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp12 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp13 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp14 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp15 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp16 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp17 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp18 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsp19 TP BP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn00 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn01 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn02 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn03 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn04 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn05 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn06 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn07 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn08 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn09 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn10 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn11 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn12 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn13 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn14 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn15 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn16 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn17 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn18 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcsn19 TN BN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 
 * -----------------------------------------------------------------------------
-* Ci1, 30 x 0.5 pF a side, top plate on the summing node
+* Ci1, 60 x 0.5 pF a side, top plate on the summing node
 * -----------------------------------------------------------------------------
 xcip00 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip01 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -141,6 +162,36 @@ xcip26 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip27 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip28 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcip29 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip30 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip31 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip32 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip33 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip34 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip35 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip36 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip37 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip38 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip39 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip40 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip41 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip42 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip43 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip44 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip45 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip46 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip47 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip48 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip49 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip50 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip51 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip52 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip53 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip54 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip55 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip56 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip57 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip58 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcip59 SP OUTP sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin00 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin01 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin02 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
@@ -171,14 +222,46 @@ xcin26 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin27 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin28 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xcin29 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin30 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin31 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin32 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin33 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin34 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin35 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin36 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin37 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin38 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin39 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin40 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin41 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin42 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin43 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin44 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin45 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin46 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin47 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin48 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin49 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin50 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin51 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin52 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin53 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin54 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin55 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin56 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin57 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin58 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
+xcin59 SN OUTN sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 
 * -----------------------------------------------------------------------------
-* Resonator Cg, the smallest unit, cross-coupled into the summing nodes
+* Resonator Cg, two of the smallest unit, cross-coupled into the summing nodes
 * -----------------------------------------------------------------------------
 * CgP samples Y2P against VCMI in phase 1 and is dumped into SN in phase 2;
 * this gives -g*y2 in the first state, the sign that raises SQNR.
-xcgp  GBP GAP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
-xcgn  GBN GAN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgp0 GBP GAP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgp1 GBP GAP sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgn0 GBN GAN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
+xcgn1 GBN GAN sky130_fd_pr__cap_mim_m3_1 W=2 L=2 MF=1
 xgap1 P1D P1DB Y2P GAP VDD VSS tgate
 xgbp1 P1 P1B VCMI GBP VDD VSS tgate
 xgap2 P2D P2DB VCM GAP VDD VSS tgate
@@ -193,25 +276,25 @@ xgbn2 P2 P2B GBN SP VDD VSS tgate
 * -----------------------------------------------------------------------------
 * Each plate goes to its own common mode, so Ci1 leaves reset holding
 * VCMI - VCM and the summing nodes start at VCMI.
-xrspn SP RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xrspp VCMI RSTB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xrsnn SN RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xrsnp VCMI RSTB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xropn OUTP RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xropp VCM RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
-xronn OUTN RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=2 m=2
-xronp VCM RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=2 m=2
+xrspn SP RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xrspp VCMI RSTB SP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xrsnn SN RSTI VCMI VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xrsnp VCMI RSTB SN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xropn OUTP RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xropp VCM RSTB OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
+xronn OUTN RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=4 m=4
+xronp VCM RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
 
 * -----------------------------------------------------------------------------
 * Estimated wire loads
 * -----------------------------------------------------------------------------
 * Summing nodes and top plates run across the capacitor array.
-cwsp SP  VSS 60f
-cwsn SN  VSS 60f
-cwtp TP  VSS 40f
-cwtn TN  VSS 40f
-cwbp BP  VSS 40f
-cwbn BN  VSS 40f
-cwop OUTP VSS 50f
-cwon OUTN VSS 50f
+cwsp SP  VSS 120f
+cwsn SN  VSS 120f
+cwtp TP  VSS 80f
+cwtn TN  VSS 80f
+cwbp BP  VSS 80f
+cwbn BN  VSS 80f
+cwop OUTP VSS 100f
+cwon OUTN VSS 100f
 .ends
