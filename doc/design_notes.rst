@@ -2420,6 +2420,8 @@ q10    q1, MNO 22/0.5, MPO 37/0.35     8.14e-11, 9.46e-11; peak ratio 4.35, 4.56
                                        dB; offset 3.97, 4.25 mV (3 sigma)
 n1     q10 with more fingers on the    Section 7.9.3                                       schematic
        widest devices
+q11    n1, flip 30/1.5                 diff PM 51.6 deg at ff_cold (48.3 for n1); peak     peak ratio lost
+                                       ratio 3.81 (ss_hot)
 =====  ==============================  ==================================================  ============================
 
 The load works as planned. Doubling it with the currents takes q0 from
@@ -2464,10 +2466,23 @@ int1_settle overshoot_pct        132        118        72         129
 int1_settle excursion_v          0.517      0.534      0.548      0.460
 ===============================  =========  =========  =========  =========  ===========
 
+At ff_cold the differential margin is 48.3 deg. The drawn svma of Section
+1.10 lost 7 deg there against its schematic, so the drawing must keep the X
+and F nodes light. A flip at 30/1.5 gives 51.6 deg but a peak ratio of 3.81
+at ss_hot (q11).
+
 The SVMA averages 187 uW at tt, against 287 uW for the sizes of Section 1.1
 on the schematic. `signoff sim signoff/chord.toml convert --corner tt
---schematic` reads 451 uW for the whole modulator, with an error of
-0.00 % FS, no wrong decision and 0.470 V of first-integrator headroom.
+--schematic` reads 451 uW for the whole modulator (515 uW for the sizes of
+Section 1.1 in the same bench), with an error of 0.00 % FS, no wrong
+decision and 0.470 V of first-integrator headroom (0.096 V before).
+
+`signoff sim signoff/chord.toml model --corner tt --schematic` reads
+sndr_db = 84.02 against the 84 dB row, with noise1 = 106 uV (509 uV in
+Section 7.7.3). With the noise at zero it reads 85.36 dB, against 88.9 dB
+before, because tau1 now comes from the 1.33 % settling error (15.75 ns).
+The margin of the sndr row is therefore held by the settling of Section
+7.9.5 and no longer by the noise.
 
 7.9.4 Noise by device
 ~~~~~~~~~~~~~~~~~~~~~
@@ -2553,10 +2568,10 @@ the extracted values once the array is drawn.
 
 On the schematic, int1_noise, svma_slew, svma_loop, svma_gain, svma_noise
 and int1_settle were run at every corner, svma_offset at tt and ss_hot,
-phase_gen at every corner, resonator at tt and ss_hot, and convert at tt.
-No bench was run on an extracted svma, and transfer, agreement, the model
-bench (sndr), bias_start, the comparator benches and ota2_loop were not
-run. The model's sndr was not read again.
+phase_gen at every corner, resonator at tt and ss_hot, and convert and
+the model bench at tt. No bench was run on an extracted svma, and transfer,
+agreement, bias_start, the comparator benches, ota2_loop and the model
+bench at the other corners were not run.
 
 8. Decimator
 ============
