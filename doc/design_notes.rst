@@ -2561,7 +2561,11 @@ change as follows before `make layout` can draw them:
   and xcip00 to xcip59 (xcsn and xcin alike).
 
 The doubled wire estimates of spice/integrator1.spice must be replaced by
-the extracted values once the array is drawn.
+the extracted values once the array is drawn. The planted CMFB fault
+(tests/faults/cmfb_source_tail.patch) now carries the new svma.sch lines,
+but its layout/integrator1.tcl hunk still holds the old MT1 and MT2 rows
+and must follow svma_devices. With the new context, the fault reads -180 deg
+of CM margin and the resonator fault g = -2.3e-4 at tt (schematic).
 
 7.9.7 Runs
 ~~~~~~~~~~
