@@ -2547,8 +2547,9 @@ now carry about 480 fF and 1280 fF, so they must grow by about 1.45 times.
 That change was not made. The resonator reads g = 6.21e-4 at tt and 6.74e-4
 at ss_hot, against 6.20e-4 and 6.73e-4 with the old integrator.
 
-The drawn svma and integrator1 were not redrawn. layout/integrator1.tcl must
-change as follows before `make layout` can draw them:
+The drawn svma and integrator1 were not redrawn, and `make layout` now
+stops with "array: 10 units of xcsp, 20 in the netlist", so `make test`
+cannot run on this sizing yet. layout/integrator1.tcl must change as follows:
 
 - svma_devices takes the sizes of Section 7.9.1, with finger counts chosen
   for its rows.
