@@ -418,6 +418,16 @@ capacitors are sized apart to hold both gaps near 2 ns at ff_cold
 (phase_gen). The generator draws 89.8 uW at tt against its 54 uW share,
 because charging the switch gates alone takes 74.8 uW at 6.4 MHz.
 
+The doubled first integrator of Section 7.9 raised the switch gate loads by
+1.3 to 2.5 times, and hold_window fell to 62.85 ns at ss_cold against its
+63 ns (phase_gen bench with the new loads, schematic). Every output driver
+whose load grew, with its predriver, was widened by the ratio of its loads
+(P1 and P2 1.27 and 1.45 times, P1D, EN, HOLD and the chop clocks about 2,
+D1 2.5 and the reset drivers 2.3). The slowest edge at ss_cold went from
+1.86 ns to 0.90 ns, hold_window reads 63.15 ns at ss_cold and every other
+row of the bench is met at the four corners. The bench's supply current at
+tt rose from 86.9 uA to 89.2 uA.
+
 2.4 Comparator
 --------------
 
