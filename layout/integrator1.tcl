@@ -8,63 +8,64 @@
 # W and L in um as in the schematic. fingers is the drawn finger count; the
 # fingers of a device are shared out evenly among its units in the rows below.
 set svma_devices {
-    MI1   nfet_01v8_lvt   6      6     2   XPP   INP    TS1   VSS
-    MI2   nfet_01v8_lvt   6      6     2   XPN   INN    TS1   VSS
-    MI3   nfet_01v8_lvt   6      6     2   FN    INP    TS2   VSS
-    MI4   nfet_01v8_lvt   6      6     2   FP    INN    TS2   VSS
-    MS1   nfet_01v8_lvt   10     0.15  2   TS1   EN     TT1   VSS
-    MS2   nfet_01v8_lvt   10     0.15  2   TS2   EN     TT2   VSS
-    MT1   nfet_01v8       18     1     2   TT1   VBN    VSS   VSS
-    MT2   nfet_01v8       18     1     2   TT2   CMG    VSS   VSS
-    MNAP  nfet_01v8       4      0.25  2   XNP   XNP    SNP   VSS
-    MNBP  nfet_01v8       15.75  0.25  2   SNP   XNN    VSS   VSS
-    MNCP  nfet_01v8       0.5    0.5   1   SNP   XNP    VSS   VSS
-    MNOP  nfet_01v8       16     0.25  2   DNP   XNP    VSS   VSS
-    MNAN  nfet_01v8       4      0.25  2   XNN   XNN    SNN   VSS
-    MNBN  nfet_01v8       15.75  0.25  2   SNN   XNP    VSS   VSS
-    MNCN  nfet_01v8       0.5    0.5   1   SNN   XNN    VSS   VSS
-    MNON  nfet_01v8       16     0.25  2   DNN   XNN    VSS   VSS
-    MCNP  nfet_01v8_lvt   150    0.25  8   OUTP  VCASN  DNP   VSS
-    MCNN  nfet_01v8_lvt   150    0.25  8   OUTN  VCASN  DNN   VSS
-    MQNP  nfet_01v8_lvt   5      0.15  1   OUTP  HOLD   VCM   VSS
-    MQNN  nfet_01v8_lvt   5      0.15  1   OUTN  HOLD   VCM   VSS
-    MQN3  nfet_01v8_lvt   2      0.15  1   CMC   HOLD   VBN   VSS
-    MF1   pfet_01v8_lvt   30     1     2   FP    FP     VDD   VDD
-    MF2   pfet_01v8_lvt   30     1     2   XNP   FP     VDD   VDD
-    MF3   pfet_01v8_lvt   30     1     2   FN    FN     VDD   VDD
-    MF4   pfet_01v8_lvt   30     1     2   XNN   FN     VDD   VDD
-    MPAP  pfet_01v8_lvt   16.8   0.35  2   XPP   XPP    SPP   VDD
-    MPBP  pfet_01v8_lvt   66.15  0.35  4   SPP   XPN    VDD   VDD
-    MPCP  pfet_01v8_lvt   1.5    0.5   1   SPP   XPP    VDD   VDD
-    MPOP  pfet_01v8_lvt   53.76  0.35  2   DPP   XPP    VDD   VDD
-    MPAN  pfet_01v8_lvt   16.8   0.35  2   XPN   XPN    SPN   VDD
-    MPBN  pfet_01v8_lvt   66.15  0.35  4   SPN   XPP    VDD   VDD
-    MPCN  pfet_01v8_lvt   1.5    0.5   1   SPN   XPN    VDD   VDD
-    MPON  pfet_01v8_lvt   53.76  0.35  2   DPN   XPN    VDD   VDD
-    MCPP  pfet_01v8       144    0.5   8   DPP   VCASP  OUTP  VDD
-    MCPN  pfet_01v8       144    0.5   8   DPN   VCASP  OUTN  VDD
-    MQPP  pfet_01v8_lvt   20     0.35  2   OUTP  HOLDB  VCM   VDD
-    MQPN  pfet_01v8_lvt   20     0.35  2   OUTN  HOLDB  VCM   VDD
-    MQP3  pfet_01v8_lvt   2      0.35  1   CMC   HOLDB  VBN   VDD
-    CCP   cap_mim_m3_1    11     11    1   OUTP  CMC    -     -
-    CCN   cap_mim_m3_1    11     11    1   OUTN  CMC    -     -
+    MI1   nfet_01v8_lvt   96     0.5   4   XPP   INP    TS1   VSS
+    MI2   nfet_01v8_lvt   96     0.5   4   XPN   INN    TS1   VSS
+    MI3   nfet_01v8_lvt   96     0.5   4   FN    INP    TS2   VSS
+    MI4   nfet_01v8_lvt   96     0.5   4   FP    INN    TS2   VSS
+    MS1   nfet_01v8_lvt   20     0.15  1   TS1   EN     TT1   VSS
+    MS2   nfet_01v8_lvt   20     0.15  1   TS2   EN     TT2   VSS
+    MT1   nfet_01v8       12     1     1   TT1   VBN    VSS   VSS
+    MT2   nfet_01v8       12     1     1   TT2   CMG    VSS   VSS
+    MNAP  nfet_01v8       16     0.5   2   XNP   XNP    SNP   VSS
+    MNBP  nfet_01v8       63     0.5   2   SNP   XNN    VSS   VSS
+    MNCP  nfet_01v8       2      1     1   SNP   XNP    VSS   VSS
+    MNOP  nfet_01v8       22     0.5   2   DNP   XNP    VSS   VSS
+    MNAN  nfet_01v8       16     0.5   2   XNN   XNN    SNN   VSS
+    MNBN  nfet_01v8       63     0.5   2   SNN   XNP    VSS   VSS
+    MNCN  nfet_01v8       2      1     1   SNN   XNN    VSS   VSS
+    MNON  nfet_01v8       22     0.5   2   DNN   XNN    VSS   VSS
+    MCNP  nfet_01v8_lvt   300    0.25  8   OUTP  VCASN  DNP   VSS
+    MCNN  nfet_01v8_lvt   300    0.25  8   OUTN  VCASN  DNN   VSS
+    MQNP  nfet_01v8_lvt   10     0.15  1   OUTP  HOLD   VCM   VSS
+    MQNN  nfet_01v8_lvt   10     0.15  1   OUTN  HOLD   VCM   VSS
+    MQN3  nfet_01v8_lvt   4      0.15  1   CMC   HOLD   VBN   VSS
+    MF1   pfet_01v8_lvt   30     2     2   FP    FP     VDD   VDD
+    MF2   pfet_01v8_lvt   30     2     2   XNP   FP     VDD   VDD
+    MF3   pfet_01v8_lvt   30     2     2   FN    FN     VDD   VDD
+    MF4   pfet_01v8_lvt   30     2     2   XNN   FN     VDD   VDD
+    MPAP  pfet_01v8_lvt   33.6   0.35  2   XPP   XPP    SPP   VDD
+    MPBP  pfet_01v8_lvt   132.3  0.35  4   SPP   XPN    VDD   VDD
+    MPCP  pfet_01v8_lvt   3      0.5   1   SPP   XPP    VDD   VDD
+    MPOP  pfet_01v8_lvt   37     0.35  2   DPP   XPP    VDD   VDD
+    MPAN  pfet_01v8_lvt   33.6   0.35  2   XPN   XPN    SPN   VDD
+    MPBN  pfet_01v8_lvt   132.3  0.35  4   SPN   XPP    VDD   VDD
+    MPCN  pfet_01v8_lvt   3      0.5   1   SPN   XPN    VDD   VDD
+    MPON  pfet_01v8_lvt   37     0.35  2   DPN   XPN    VDD   VDD
+    MCPP  pfet_01v8       288    0.5   8   DPP   VCASP  OUTP  VDD
+    MCPN  pfet_01v8       288    0.5   8   DPN   VCASP  OUTN  VDD
+    MQPP  pfet_01v8_lvt   40     0.35  2   OUTP  HOLDB  VCM   VDD
+    MQPN  pfet_01v8_lvt   40     0.35  2   OUTN  HOLDB  VCM   VDD
+    MQP3  pfet_01v8_lvt   4      0.35  1   CMC   HOLDB  VBN   VDD
+    CCP   cap_mim_m3_1    15.5   15.5  1   OUTP  CMC    -     -
+    CCN   cap_mim_m3_1    15.5   15.5  1   OUTN  CMC    -     -
     RTIE  res_generic_m1  1      1     1   CMC   CMG    -     -
 }
 
 # -----------------------------------------------------------------------------
 # SVMA rows, bottom first
 # -----------------------------------------------------------------------------
-# Each pair is split into units that sit mirrored about the centre of the row,
-# so both sides of a pair share one centroid. The rows follow the signal, so a
-# net between two stages crosses one channel.
+# Each pair is split into units that sit mirrored about the centre of its
+# group, so both sides of a pair share one centroid. The rows follow the
+# signal, so a net between two stages crosses one channel. Each row holds one
+# device type, two or three groups side by side, which keeps the cell near
+# square with tall fingers.
 set svma_rows {
-    {CCP RTIE CCN}
-    {MQNP MQN3 MCNP MCNN MCNN MCNP MQNN}
-    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP}
-    {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3}
-    {MS1 MT1 MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3 MT2 MS2}
-    {MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP}
-    {MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
+    {CCP MQNP MCNP MCNN MQN3 RTIE MCNN MCNP MQNN CCN}
+    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP
+     MS1 MT1 MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3 MT2 MS2}
+    {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3
+     MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP
+     MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
 }
 set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}
 
@@ -89,25 +90,40 @@ set tgate_devices {
 
 # switch rows above the array, bottom first, in the order of the SPICE level
 set switch_rows {
-    {xsip1 xsip2 xsip3 xsin1 xsin2 xsin3}
-    {xdpp1 xdpp2 xdpp3 xdpn1 xdpn2 xdpn3 xdnp1 xdnp2 xdnp3 xdnn1 xdnn2 xdnn3}
-    {xtcp1 xtcp2 xtcp3 xtcn1 xtcn2 xtcn3}
-    {xtsp1 xtsp2 xtsp3 xtsp4 xtsp5 xtsn1 xtsn2 xtsn3 xtsn4 xtsn5}
-    {xrsp1 xrsp2 xrsn1 xrsn2 xrop1 xrop2 xron1 xron2}
-    {xcosp1 xcosp2 xcosn1 xcosn2 xcocp1 xcocp2 xcocn1 xcocn2}
-    {xcisn1 xcisn2 xcisn3 xcisp1 xcisp2 xcisp3 xcicp1 xcicp2 xcicp3 xcicn1 xcicn2 xcicn3}
+    {xsip1 xsip2 xsip3 xsip4 xsip5 xsip6
+     xsin1 xsin2 xsin3 xsin4 xsin5 xsin6}
+    {xdpp1 xdpp2 xdpp3 xdpp4 xdpp5 xdpp6
+     xdpn1 xdpn2 xdpn3 xdpn4 xdpn5 xdpn6
+     xdnp1 xdnp2 xdnp3 xdnp4 xdnp5 xdnp6
+     xdnn1 xdnn2 xdnn3 xdnn4 xdnn5 xdnn6}
+    {xtcp1 xtcp2 xtcp3 xtcp4 xtcp5 xtcp6
+     xtcn1 xtcn2 xtcn3 xtcn4 xtcn5 xtcn6}
+    {xtsp1 xtsp2 xtsp3 xtsp4 xtsp5 xtsp6 xtsp7 xtsp8 xtsp9 xtsp10
+     xtsn1 xtsn2 xtsn3 xtsn4 xtsn5 xtsn6 xtsn7 xtsn8 xtsn9 xtsn10}
+    {xrsp1 xrsp2 xrsp3 xrsp4
+     xrsn1 xrsn2 xrsn3 xrsn4
+     xrop1 xrop2 xrop3 xrop4
+     xron1 xron2 xron3 xron4}
+    {xcosp1 xcosp2 xcosp3 xcosp4
+     xcosn1 xcosn2 xcosn3 xcosn4
+     xcocp1 xcocp2 xcocp3 xcocp4
+     xcocn1 xcocn2 xcocn3 xcocn4}
+    {xcisn1 xcisn2 xcisn3 xcisn4 xcisn5 xcisn6
+     xcisp1 xcisp2 xcisp3 xcisp4 xcisp5 xcisp6
+     xcicp1 xcicp2 xcicp3 xcicp4 xcicp5 xcicp6
+     xcicn1 xcicn2 xcicn3 xcicn4 xcicn5 xcicn6}
 }
 # resonator switches and Cg, in the band across the middle of the array
-set resonator_row {xgap1 xgbp1 xgap2 xgbp2 xcgp xcgn xgan1 xgbn1 xgan2 xgbn2}
+set resonator_row {xgap1 xgbp1 xgap2 xgbp2 xcgp0 xcgn0 xcgn1 xcgp1 xgan1 xgbn1 xgan2 xgbn2}
 
 # Lower half of the active array, bottom row first: a CsP, b CsN, P CiP,
 # N CiN. The upper half is this pattern turned through 180 degrees, so every
 # capacitor has its centroid at the centre of the array.
 set array_half {
-    {P N P N P N P N P N}
-    {N P N P N P N P N P}
-    {P N a b P N a b P N}
-    {a b N P b a P N a b}
+    {P N P N P N P N P N P N P N P N P N P N}
+    {N P N P N P N P N P N P N P N P N P N P}
+    {P N a b P N a b P N a b P N a b P N a b}
+    {a b N P b a P N a b N P b a P N a b N P}
 }
 array set array_groups {a xcsp b xcsn P xcip N xcin}
 
@@ -228,12 +244,15 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     set xg1 [expr {$cx + ($nf - 0.5 - $nf / 2.0) * $p}]
     # the kit sets p-channel contacts 45 nm further from the diffusion
     set gap [expr {[string index $model 0] eq "p" ? 0.205 : 0.16}]
-    rect metal1 [expr {$xg0 - 0.145}] [expr {$top + $gap}] [expr {$xg1 + 0.145}] [expr {$top + $gap + 0.23}]
+    # At an odd finger width the kit's contacts and the bar round apart, and a
+    # 5 nm notch opens beside the via pad. The bar is made as tall as the pad.
+    set yg [grid [expr {$top + $gap + 0.115}]]
+    rect metal1 [expr {$xg0 - 0.145}] [expr {min($top + $gap, $yg - 0.13)}] \
+                [expr {$xg1 + 0.145}] [expr {max($top + $gap + 0.23, $yg + 0.13)}]
 
     # the lower contacts are joined too, which also gives them the minimum m1 area
     set bottom [expr {$cy - $w / 2.0}]
     rect metal1 [expr {$xg0 - 0.185}] [expr {$bottom - $gap - 0.23}] [expr {$xg1 + 0.185}] [expr {$bottom - $gap}]
-    set yg [grid [expr {$top + $gap + 0.115}]]
     via1 $cx $yg h
     rect metal2 [expr {$cx - 0.13}] [expr {$yg - 0.16}] [expr {$cx + 0.13}] [expr {$yg + 0.7}]
     via2 $cx [expr {$yg + 0.5}]
@@ -243,6 +262,8 @@ proc mos_unit {name model w l nf x0 y0 drain gate source ring} {
     # top and bottom, so the lower bar is tied to the gate by a metal3 spine.
     if {$nf > 1 && $l < 0.26} {
         set yb [grid [expr {$bottom - $gap - 0.115}]]
+        rect metal1 [expr {$xg0 - 0.185}] [expr {min($bottom - $gap - 0.23, $yb - 0.13)}] \
+                    [expr {$xg1 + 0.185}] [expr {max($bottom - $gap, $yb + 0.13)}]
         via1 $cx $yb h
         via2 $cx $yb
         rect metal3 [expr {$cx - 0.2}] [expr {$yb - 0.2}] [expr {$cx + 0.2}] [expr {$yg + 0.7}]
