@@ -71,13 +71,13 @@ set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}
 
 # Order of the channel tracks and of the trunks, the mirror nodes nearest the
 # cell. The two nets of a pair get a free slot between them, because their
-# coupling counts twice for the differential signal. The bias and common-mode
-# nets are high-impedance, so the outputs and the clocks are kept off them by
-# a rail or a free slot (-).
+# coupling counts twice for the differential signal, and adjacent pairs are a
+# slot apart too. The bias and common-mode nets are high-impedance, so the
+# outputs and the clocks are kept off them by a rail or a free slot (-).
 set svma_order {
-    {XPP XPN} {XNP XNN} {FP FN} {SPP SPN} {SNP SNN} {INP INN} {TS1 TS2}
-    {TT1 TT2} {DPP DPN} {DNP DNN} VDD {OUTP OUTN} VSS - CMC CMG VBN VCM
-    VCASN VCASP - HOLD HOLDB EN ENB
+    {XPP XPN} - {XNP XNN} - {FP FN} - {SPP SPN} - {SNP SNN} - {INP INN} -
+    {TS1 TS2} - {TT1 TT2} - {DPP DPN} - {DNP DNN} VDD {OUTP OUTN} VSS - CMC
+    CMG VBN VCM VCASN VCASP - HOLD HOLDB EN ENB
 }
 
 # -----------------------------------------------------------------------------
@@ -676,7 +676,9 @@ foreach letter {a b P N} {
 # upper half upwards, leaving the middle band to the resonator switches
 lassign $unit_size(xcsp) big_w big_l
 set unit_pitch_x [expr {$big_w + 1.86 + 1.4}]
-set array_order {VSS BP BN TP TN OUTP OUTN SP SN}
+# The nets of side P and side N lie on either side of a grounded track, so
+# the summing nodes and the outputs see the other side alike.
+set array_order {VSS BP TP OUTP SP VSS#1 SN OUTN TN BN}
 set y 0.0
 set index 0
 for {set r -1} {$r <= 2 * $rows_half} {incr r} {
@@ -689,7 +691,9 @@ for {set r -1} {$r <= 2 * $rows_half} {incr r} {
             lappend row_nets $group_nets($array_groups([lindex $active $r $c]))
         }
     }
+    # shield tracks take a slot of the channel too
     set count [llength [lsort -unique [concat {*}$row_nets]]]
+    incr count [llength [lsearch -all $array_order *#*]]
     set ycap $y
     if {$dir < 0} {set ycap [expr {$y + ($count - 1) * $pitch + 2.5}]}
     set c -1
