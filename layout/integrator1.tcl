@@ -691,8 +691,8 @@ for {set r -1} {$r <= 2 * $rows_half} {incr r} {
             lappend row_nets $group_nets($array_groups([lindex $active $r $c]))
         }
     }
-    # shield tracks take a slot of the channel too
     set count [llength [lsort -unique [concat {*}$row_nets]]]
+    # shield tracks take a slot of the channel too
     incr count [llength [lsearch -all $array_order *#*]]
     set ycap $y
     if {$dir < 0} {set ycap [expr {$y + ($count - 1) * $pitch + 2.5}]}
