@@ -71,13 +71,14 @@ set svma_ports {INP INN OUTP OUTN VCM VBN VCASN VCASP EN ENB HOLD HOLDB VDD VSS}
 
 # Order of the channel tracks and of the trunks, the mirror nodes nearest the
 # cell. The two nets of a pair get a free slot between them, because their
-# coupling counts twice for the differential signal, and adjacent pairs are a
-# slot apart too. The bias and common-mode nets are high-impedance, so the
-# outputs and the clocks are kept off them by a rail or a free slot (-).
+# coupling counts twice for the differential signal. Adjacent pairs are split
+# by a grounded track, so both nets of a pair see the next pair alike. The
+# bias and common-mode nets are high-impedance, so the outputs and the clocks
+# are kept off them by a rail or a free slot (-).
 set svma_order {
-    {XPP XPN} - {XNP XNN} - {FP FN} - {SPP SPN} - {SNP SNN} - {INP INN} -
-    {TS1 TS2} - {TT1 TT2} - {DPP DPN} - {DNP DNN} VDD {OUTP OUTN} VSS - CMC
-    CMG VBN VCM VCASN VCASP - HOLD HOLDB EN ENB
+    {XPP XPN} VSS#1 {XNP XNN} VSS#2 {FP FN} VSS#3 {SPP SPN} VSS#4 {SNP SNN}
+    VSS#5 {INP INN} VSS#6 {TS1 TS2} - {TT1 TT2} - {DPP DPN} - {DNP DNN} VDD
+    {OUTP OUTN} VSS - CMC CMG VBN VCM VCASN VCASP - HOLD HOLDB EN ENB
 }
 
 # -----------------------------------------------------------------------------
@@ -457,23 +458,26 @@ proc channel {y0 {order {}}} {
 }
 
 # Nets of the order list that are present, a pair given as {A B} with a free
-# slot (-) between its nets when both are present, and the free slots that
-# stand between present nets.
+# slot (-) between its nets when both are present, and the free slots and
+# shield tracks (NET#k) that stand between present nets.
 proc spread {order nets} {
     set result {}
     foreach item $order {
-        if {$item eq "-"} {
-            if {[llength $result] && [lindex $result end] ne "-"} {lappend result -}
+        if {$item eq "-" || [string match *#* $item]} {
+            set last [lindex $result end]
+            if {[llength $result] && $last ne "-" && ![string match *#* $last]} {lappend result $item}
             continue
         }
-        set present [lmap n $item {expr {$n in $nets || [string match *#* $n] ? $n : [continue]}}]
+        set present [lmap n $item {expr {$n in $nets ? $n : [continue]}}]
         if {[llength $present] == 2} {
             lappend result [lindex $present 0] - [lindex $present 1]
         } else {
             lappend result {*}$present
         }
     }
-    if {[lindex $result end] eq "-"} {set result [lrange $result 0 end-1]}
+    while {[lindex $result end] eq "-" || [string match *#* [lindex $result end]]} {
+        set result [lrange $result 0 end-1]
+    }
     return $result
 }
 
@@ -491,6 +495,7 @@ proc trunks {x0 dir ports {reach {}} {order {}}} {
         expr {[dict get $count $net] > 1 || $net in $ports ? $net : [continue]}
     }]
     set names [concat [spread $order $needed] [lmap n $needed {expr {$n in [concat {*}$order] ? [continue] : $n}}]]
+    set names [lmap n $names {expr {[string match *#* $n] ? "-" : $n}}]
     set trunk_x [dict create]
     set x $x0
     foreach net $names {
