@@ -20,8 +20,8 @@ svma or a trial netlist stood in for the schematic.
 1.1 Sizing
 ----------
 
-This section describes the drawn svma. The schematic now carries the
-quieter sizing of Section 7.9, which has not been drawn.
+This section describes the first sizing. The schematic and the drawn svma
+now carry the quieter sizing of Section 7.9, drawn as Section 5.20 describes.
 
 The sizes and the hand numbers behind them are given in the next table. The
 NMOS core is sized in W/L units of 0.25 um devices, and the PMOS core has
@@ -1580,6 +1580,183 @@ their margins. In the worst case at ss_hot (steps to -0.2 V) the short run
 ends 1.2 mV from the long one, after an overshoot of 232 %. The row stays
 pending.
 
+5.20 Redraw at the quieter sizes
+--------------------------------
+
+svma and integrator1 are drawn at the sizes of Section 7.9.1. Every drawn
+finger is extracted as a device of its own (Section 5.18), so each device
+has the fewest fingers that still give both sides of a pair two units about
+one centre. The fingers are taller than before, up to 37.5 um, and a first
+drawing in the seven rows of Section 5.15 was 84 um wide and 270 um tall. The
+svma is therefore drawn in three rows, each of one device type, with two or
+three groups side by side. Every pair is mirrored about the centre of its
+own group. The schematic keeps the nf of Section 7.9.1, and LVS merges the
+parallel fingers.
+
+5.20.1 Fingers and rows
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn fingers are given in the next table. A unit is one placement in a
+row, and a device with two units has one on each side of its group centre.
+
+================  ============  =======  =====  ==================
+Device            W/L (um)      Fingers  Units  Finger width (um)
+================  ============  =======  =====  ==================
+MI1 to MI4        96/0.5        4        2      24
+MS1, MS2          20/0.15       1        1      20
+MT1, MT2          12/1          1        1      12
+MF1 to MF4        30/2          2        2      15
+MNAP, MNAN        16/0.5        2        2      8
+MNBP, MNBN        63/0.5        2        2      31.5
+MNCP, MNCN        2/1           1        1      2
+MNOP, MNON        22/0.5        2        2      11
+MCNP, MCNN        300/0.25      8        2      37.5
+MQNP, MQNN        10/0.15       1        1      10
+MQN3              4/0.15        1        1      4
+MPAP, MPAN        33.6/0.35     2        2      16.8
+MPBP, MPBN        132.3/0.35    4        2      33.075
+MPCP, MPCN        3/0.5         1        1      3
+MPOP, MPON        37/0.35       2        2      18.5
+MCPP, MCPN        288/0.5       8        2      36
+MQPP, MQPN        40/0.35       2        1      20
+MQP3              4/0.35        1        1      4
+================  ============  =======  =====  ==================
+
+The rows are, from the bottom, the CMFB capacitors with the output hold
+switches and the NMOS cascodes, then the NMOS mirror beside the input pairs
+and their tails, then the flip mirror beside the PMOS mirror and the PMOS
+cascodes with their hold switches. MNBP and MNBN were first drawn with four
+fingers of 15.75 um. Two fingers of 31.5 um save two devices and add 7.5 um
+to the height of their row, and were kept.
+
+In integrator1 the seven switch rows hold 12, 24, 12, 20, 16, 16 and 24
+units (sampling, DAC, Cs1 top plate to VCMI, summing node, Ci1 reset,
+output chopper and input chopper), which keeps each row within the width of
+the array. The lower half of the active array has four rows of 20 units.
+The first two alternate CiP and CiN, and the other two interleave all four
+groups in runs of four, which gives 10 CsP, 10 CsN, 30 CiP and 30 CiN
+units. The upper half is the lower half turned through 180 degrees, so every
+group has its centroid at the centre of the array. A ring of 60 grounded
+dummies surrounds the 160 active units, and Cg sits in the resonator band in
+the order xcgp0, xcgn0, xcgn1, xcgp1.
+
+5.20.2 Cells
+~~~~~~~~~~~~
+
+The cells are given in the next table. The area is the figure of `signoff
+run signoff/svma.toml --only drc,lvs` and of the same run of
+integrator1.toml, and the wiring is the sum of the C elements in the
+extracted netlists of the runs of Section 5.20.3.
+
+===========  =================  ==========  ============  ====  ===========
+Cell         Size (um)          Area (um2)  Transistors   MIM   Wiring (fF)
+===========  =================  ==========  ============  ====  ===========
+svma         154.18 x 182.29    28,105      100           2     2,328
+integrator1  487.96 x 614.20    299,703     364           226   14,839
+===========  =================  ==========  ============  ====  ===========
+
+The extracted svma has 103 devices (100 transistors, 2 MIM and RTIE) against
+41 in the schematic. The previous script drew 96 transistors at half the
+widths. DRC has zero errors in KLayout and in Magic, and LVS matches, for
+both cells. With the planted array fault applied to the script, LVS of
+integrator1 still fails on the miswired CsP unit.
+
+5.20.3 Figures
+~~~~~~~~~~~~~~
+
+The figures at tt are given in the next table. svma_gain is from `signoff
+sim signoff/svma.toml svma_gain --corner tt`, the column of the extracted
+svma from `signoff sim signoff/chord.toml BENCH --corner tt` (extracted
+svma, the integrator and the other blocks from their schematics), and the
+column of the extracted integrator1 from `signoff sim
+signoff/integrator1.toml resonator int1_settle --corner tt`. The schematic
+column is from Section 7.9.3.
+
+==========================  ==========  ==============  ===================  ===========
+Figure                      Schematic   Extracted svma  Extracted            Limit
+                                                        integrator1
+==========================  ==========  ==============  ===================  ===========
+svma_gain gain_db           75.8        75.78                                55
+svma_loop diff_pm_deg       59.4        52.7                                 45
+svma_loop cm_pm_deg         80.1        78.9                                 45
+svma_loop decay_ns          7.67        10.39
+svma_slew peak_ratio        4.38        4.26                                 4
+svma_slew power_uw          186.6       201.1
+int1_settle error_pct       1.33        2.58            7.63                 0.05
+int1_settle overshoot_pct   132         163             146
+resonator g                 6.21e-4                     6.52e-4              4e-4, 8e-4
+resonator a1                                            0.3314
+==========================  ==========  ==============  ===================  ===========
+
+The gain, both phase margins and the peak ratio keep their rows on the
+extracted svma. The small-signal decay grows by a third. `signoff sim
+signoff/chord.toml svma_loop --corner ss_hot` reads 9.67 ns on the extracted
+svma, against 7.04 ns on the schematic and the 7 ns budget, with a
+differential margin of 60.3 deg. The mirror nodes carry 80 to 103 fF of
+wiring (XPP 97, XPN 103, XNP 80, XNN 85 fF) on top of about 0.5 pF of gate.
+int1_settle misses its row on every level, for the reason given in Section
+7.9.5. The whole extracted integrator1 is three times worse than the
+extracted svma alone, because the array loads the outputs and the summing
+nodes several times more than the wire estimates of the SPICE level (Section
+5.20.6). Only tt was run on the drawn cells, apart from svma_loop at ss_hot.
+
+5.20.4 Gate bar notch at 33.075 um fingers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+When MNBP and MNBN went to two fingers, the top row moved up by 7.5 um, and
+DRC found metal1 spacing errors at the gate contacts of MPBP and MPBN (40 of
+met1.2 in Magic, 8 of m1.2 in KLayout). Their 33.075 um fingers put the top
+of the diffusion between grid points, and at the new height the kit's
+contact pads ended 5 nm above the gate bar, which left a 5 nm notch beside
+the via pad. The same fingers had passed one row lower. The gate bar, and
+the lower bar where it carries a via, is now as tall as the via pad, which
+covers the kit's pads whichever way they round.
+
+5.20.5 Array tracks by side
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first drawing kept the array track order of the earlier layout (VSS, BP,
+BN, TP, TN, OUTP, OUTN, SP, SN) and the svma order of Section 5.16. The
+extracted integrator1 (runs of Section 5.20.3) had 251 fF from SP to OUTN
+against 45 fF from SN to OUTP, 373 fF between the summing nodes and 380 fF
+between the outputs, and int1_settle read 8.47 % at tt. In the svma
+channels, XPN took 10.9 fF from XNP against 0.9 fF from XPP to XNN, and XNN
+11.2 fF from FP against 0.1 fF from XNP to FN, because adjacent pairs
+touched on one side only.
+
+The array tracks now run BP, TP, OUTP, SP, a grounded track, SN, OUTN, TN
+and BN, so each side sees the other alike, and in the svma a grounded track
+splits adjacent pairs. A shield track of an order list is now dropped where
+no net lies on one side of it. SP to OUTN fell to 37.5 fF (SN to OUTP
+37.3 fF), the summing nodes to 144 fF and the outputs to 170 fF, and the
+svma pair couplings to 3.6 fF (XPN to XNP) and 3.3 fF (XNN to FP).
+int1_settle read 7.39 % with free slots in place of the svma shields and
+7.63 % with them, within the scatter of Section 5.17, and the shielded
+drawing was kept.
+
+5.20.6 Extracted wire loads
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads of the extracted integrator1 are given in the next table with the
+estimates of the SPICE level. The rail load is the sum of the C elements to
+VSS and VDD. Cs1 and Ci1 also take a stray between their own plates, which
+an element to ground cannot represent.
+
+==========  ========  ================  ==========================================
+Nets        Estimate  Rails, P and N    Largest couplings (fF)
+            (fF)      (fF)
+==========  ========  ================  ==========================================
+SP, SN      120       458, 480          OUTP 1,563 (parallel to Ci1P), SN 144
+TP, TN      80        151, 109          BP 550 (parallel to Cs1P), OUTP 104
+BP, BN      80        301, 265          TP 550, BN 90
+OUTP, OUTN  100       577, 503          SP 1,563, OUTN 170
+==========  ========  ================  ==========================================
+
+The plate strays are 5.2 % of Ci1 and 5.5 % of Cs1, so they nearly cancel in
+a1, which reads 0.3314 in the resonator run. AMPOUTP and AMPOUTN, between
+the svma and the output chopper, carry 84 and 104 fF to the rails and 78 fF
+between them, and have no estimate.
+
 6. Model
 ========
 
@@ -2329,8 +2506,8 @@ Every SVMA current doubles with its widths (tails of 30 uA), so the loop
 keeps the speed of P7 while the sampled noise, which follows K times the
 mirror boost over CL, halves. Figures are from the schematic (`signoff sim
 signoff/chord.toml BENCH --corner C --schematic`) unless a note names a
-trial netlist. The drawn svma and integrator1 still have the sizes of
-Section 1.1, and no extracted cell was run.
+trial netlist. Section 5.20 gives the drawn cells at these sizes and their
+extracted figures.
 
 7.9.1 Sizes
 ~~~~~~~~~~~
@@ -2544,8 +2721,7 @@ now carry about 480 fF and 1280 fF, so they must grow by about 1.45 times.
 That change was not made. The resonator reads g = 6.21e-4 at tt and 6.74e-4
 at ss_hot, against 6.20e-4 and 6.73e-4 with the old integrator.
 
-The drawn svma and integrator1 were not redrawn. layout/integrator1.tcl must
-change as follows before `make layout` can draw them:
+layout/integrator1.tcl changed as follows for the redraw of Section 5.20:
 
 - svma_devices takes the sizes of Section 7.9.1, with finger counts chosen
   for its rows.
@@ -2557,8 +2733,8 @@ change as follows before `make layout` can draw them:
   80) with a common centroid, and the units are now named xcsp00 to xcsp19
   and xcip00 to xcip59 (xcsn and xcin alike).
 
-The doubled wire estimates of spice/integrator1.spice must be replaced by
-the extracted values once the array is drawn.
+Section 5.20.6 gives the extracted loads that can replace the doubled wire
+estimates of spice/integrator1.spice, which was not changed.
 
 7.9.7 Runs
 ~~~~~~~~~~
@@ -2566,9 +2742,10 @@ the extracted values once the array is drawn.
 On the schematic, int1_noise, svma_slew, svma_loop, svma_gain, svma_noise
 and int1_settle were run at every corner, svma_offset at tt and ss_hot,
 phase_gen at every corner, resonator at tt and ss_hot, and convert at tt.
-No bench was run on an extracted svma, and transfer, agreement, the model
-bench (sndr), bias_start, the comparator benches and ota2_loop were not
-run. The model's sndr was not read again.
+No bench of this section was run on an extracted cell (Section 5.20 has
+those runs), and transfer, agreement, the model bench (sndr), bias_start,
+the comparator benches and ota2_loop were not run. The model's sndr was not
+read again.
 
 8. Decimator
 ============
