@@ -114,6 +114,8 @@ set num_threads=1
 set worst = 0
 set overshoot = 0
 set excursion = 0
+set held = 0
+set drift = 0
 foreach sg 1 -1
   alterparam side = $sg
   alterparam stretch = 1
@@ -122,13 +124,20 @@ foreach sg 1 -1
   let yd = v(outp) - v(outn)
   let swing = abs(v(xint1.sp) - 1.1)
   let swing_n = abs(v(xint1.sn) - 1.1)
+  let out_p = abs(v(outp) - 0.9)
+  let out_n = abs(v(outn) - 0.9)
+  let cm = (v(outp) + v(outn))/2 - 0.9
   let start = 0
   let ov = $overshoot
   let ex = $excursion
+  let ho = $held
+  let cd = $drift
   foreach k 1 2 3
     let tend = $k * 156.25n + 149n
     let tbeg = $k * 156.25n + 81n
+    let tdac = $k * 156.25n + 80n
     meas tran ya$k find yd at=$&tend
+    meas tran cm$k find cm at=$&tend
     let yend = ya$k
     let dir = 1
     if yend < start
@@ -148,10 +157,27 @@ foreach sg 1 -1
     if this > ex
       let ex = this
     end
+
+    let hold_win = (time >= tdac) * (time <= tbeg)
+    let this = vecmax(out_p * hold_win)
+    if this > ho
+      let ho = this
+    end
+    let this = vecmax(out_n * hold_win)
+    if this > ho
+      let ho = this
+    end
+
+    let this = 1000 * abs(cm$k)
+    if this > cd
+      let cd = this
+    end
     let start = yend
   end
   set overshoot = $&ov
   set excursion = $&ex
+  set held = $&ho
+  set drift = $&cd
   set short1 = $&ya1
   set short2 = $&ya2
   set short3 = $&ya3
@@ -178,4 +204,6 @@ end
 echo "error_pct = $worst"
 echo "overshoot_pct = $overshoot"
 echo "excursion_v = $excursion"
+echo "hold_excursion_v = $held"
+echo "final_cm_mv = $drift"
 .endc
