@@ -94,6 +94,7 @@ set switch_rows {
     {xtcp1 xtcp2 xtcp3 xtcn1 xtcn2 xtcn3}
     {xtsp1 xtsp2 xtsp3 xtsp4 xtsp5 xtsn1 xtsn2 xtsn3 xtsn4 xtsn5}
     {xrsp1 xrsp2 xrsn1 xrsn2 xrop1 xrop2 xron1 xron2}
+    {xhop1 xhop2 xhop3 xhop4 xhop5 xhop6 xhop7 xhop8 xhon1 xhon2 xhon3 xhon4 xhon5 xhon6 xhon7 xhon8}
     {xcosp1 xcosp2 xcosn1 xcosn2 xcocp1 xcocp2 xcocn1 xcocn2}
     {xcisn1 xcisn2 xcisn3 xcisp1 xcisp2 xcisp3 xcicp1 xcicp2 xcicp3 xcicn1 xcicn2 xcicn3}
 }

@@ -205,6 +205,29 @@ xgan2 P2D P2DB VCM GAN VDD VSS tgate
 xgbn2 P2 P2B GBN SP VDD VSS tgate
 
 * -----------------------------------------------------------------------------
+* Output hold at the integrator outputs, eight units a side
+* -----------------------------------------------------------------------------
+* The DAC step reaches the outputs through Ci1 while they are held. The hold
+* inside the SVMA sits behind the output chopper, so these switches take the
+* step current at OUTP and OUTN without it.
+xhop1 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop2 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop3 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop4 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop5 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop6 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop7 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhop8 HOLD HOLDB OUTP VCM VDD VSS tgate
+xhon1 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon2 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon3 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon4 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon5 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon6 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon7 HOLD HOLDB OUTN VCM VDD VSS tgate
+xhon8 HOLD HOLDB OUTN VCM VDD VSS tgate
+
+* -----------------------------------------------------------------------------
 * Reset of Ci1
 * -----------------------------------------------------------------------------
 * Each plate goes to its own common mode, so Ci1 leaves reset holding
