@@ -40,8 +40,8 @@ xl2d  p2d  cload c=60f
 xl2db p2db cload c=160f
 xlen  en   cload c=75f
 xlenb enb  cload c=200f
-xlh   hold  cload c=40f
-xlhb  holdb cload c=170f
+xlh   hold  cload c=280f
+xlhb  holdb cload c=810f
 xlck  ckc  cload c=30f
 xla   d1p  cload c=60f
 xlab  d1pb cload c=160f
