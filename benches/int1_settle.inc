@@ -7,6 +7,7 @@
 .param tph2={72n*stretch}
 .param tper={156.25n + tph2 - 72n}
 .param e=0.5n
+.param ten=78n
 
 * -----------------------------------------------------------------------------
 * Supplies and references
@@ -136,6 +137,7 @@ foreach sg 1 -1
     let tend = $k * 156.25n + 149n
     let tbeg = $k * 156.25n + 81n
     let tdac = $k * 156.25n + 80n
+    let trel = $k * 156.25n + 82n
     meas tran ya$k find yd at=$&tend
     meas tran cm$k find cm at=$&tend
     let yend = ya$k
@@ -158,7 +160,7 @@ foreach sg 1 -1
       let ex = this
     end
 
-    let hold_win = (time >= tdac) * (time <= tbeg)
+    let hold_win = (time >= tdac) * (time <= trel)
     let this = vecmax(out_p * hold_win)
     if this > ho
       let ho = this

@@ -1,8 +1,12 @@
 * =============================================================================
 * phases.inc                         bench clock phases through 50 Ohm
 * =============================================================================
-* Needs vsup, tph2 (phase-2 width), tper (period) and e (edge). The nominal
-* edges are those of the phase generator at typical.
+* Needs vsup, tph2 (phase-2 width), tper (period), e (edge) and ten (rise of
+* EN). The nominal edges are those of the phase generator at typical, except
+* the hold release, which is placed 2 ns after P2D as the phase generator
+* places it at ss_hot and ss_cold, where the DAC edge through the held outputs
+* is slowest. The phase generator raises EN with P2 (ten = 78n), so the SVMA
+* wakes while its outputs are still held. EN always falls with P2D.
 
 vgp1   gp1   0  pulse(0 {vsup} 0        {e} {e} {72n-e}    {tper})
 vgp1b  gp1b  0  pulse({vsup} 0 0        {e} {e} {72n-e}    {tper})
@@ -12,10 +16,10 @@ vgp2   gp2   0  pulse(0 {vsup} 78n      {e} {e} {tph2-e}   {tper})
 vgp2b  gp2b  0  pulse({vsup} 0 78n      {e} {e} {tph2-e}   {tper})
 vgp2d  gp2d  0  pulse(0 {vsup} 80n      {e} {e} {tph2-e}   {tper})
 vgp2db gp2db 0  pulse({vsup} 0 80n      {e} {e} {tph2-e}   {tper})
-vghold ghold 0  pulse(0 {vsup} 0        {e} {e} {81n-e}    {tper})
-vgholb gholb 0  pulse({vsup} 0 0        {e} {e} {81n-e}    {tper})
-vgen   gen   0  pulse(0 {vsup} 81n      {e} {e} {tph2-1n-e} {tper})
-vgenb  genb  0  pulse({vsup} 0 81n      {e} {e} {tph2-1n-e} {tper})
+vghold ghold 0  pulse(0 {vsup} 0        {e} {e} {82n-e}    {tper})
+vgholb gholb 0  pulse({vsup} 0 0        {e} {e} {82n-e}    {tper})
+vgen   gen   0  pulse(0 {vsup} {ten}    {e} {e} {tph2+80n-ten-e} {tper})
+vgenb  genb  0  pulse({vsup} 0 {ten}    {e} {e} {tph2+80n-ten-e} {tper})
 
 * Chop clocks toggle 1 ns after EN falls, from the end of the reset period
 * on, and the output pair follows 0.5 ns later.

@@ -6,6 +6,7 @@
 .param tph2=72n
 .param tper=156.25n
 .param e=0.5n
+.param ten=78n
 
 * Run inputs: differential u and y2 in volts, held for the whole run.
 .param ud=0

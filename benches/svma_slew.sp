@@ -5,6 +5,9 @@
 .param tph2=72n
 .param tper=156.25n
 .param e=0.5n
+* EN rises at the hold release, not with P2 as in the modulator, so that the
+* step windows see the SVMA's own peak and not its current into the hold.
+.param ten=82n
 
 * -----------------------------------------------------------------------------
 * Supplies, references and bias
@@ -282,7 +285,7 @@ let yd = v(outp) - v(outn)
 * Step windows open 1 ns after the hold release, because until then the DAC
 * step runs through the hold switches and is no SVMA current. The quiescent
 * window is the last 10 ns of phase 2 in period 3.
-let wstep = (time >= 238.25n) * (time <= 308.25n) + (time >= 394.5n) * (time <= 464.5n)
+let wstep = (time >= 239.25n) * (time <= 308.25n) + (time >= 395.5n) * (time <= 464.5n)
 let wq = (time >= 608.75n) * (time <= 618.75n)
 let peak_ua = 1e6 * vecmax(vecmax(ia * wstep), vecmax(ib * wstep))
 let qint = integ(idd * wq)

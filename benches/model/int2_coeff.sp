@@ -7,6 +7,7 @@
 .param tph2=72n
 .param tper=156.25n
 .param e=0.5n
+.param ten=78n
 
 * Run inputs: differential y1 in volts, and the DAC selects of phase 1 as a
 * delay, period and height for each of D2P and D2N.
@@ -54,8 +55,8 @@ rgrstb grstb rstb 50
 
 * y1 as the first integrator gives it: VCM while the SVMA output is held,
 * the run's value from the hold release to the next rise of P1
-vgyp  gyp   0  pulse(0.9 {0.9 + y1d/2} 81n {e} {e} {tper-81n-2*e} {tper})
-vgyn  gyn   0  pulse(0.9 {0.9 - y1d/2} 81n {e} {e} {tper-81n-2*e} {tper})
+vgyp  gyp   0  pulse(0.9 {0.9 + y1d/2} 82n {e} {e} {tper-82n-2*e} {tper})
+vgyn  gyn   0  pulse(0.9 {0.9 - y1d/2} 82n {e} {e} {tper-82n-2*e} {tper})
 rgyp  gyp   y1p  50
 rgyn  gyn   y1n  50
 
