@@ -372,6 +372,231 @@ w13) and 3.94 on the extracted svma, and int1_settling reads 0.062 % at ss,
 crossings/crossings.toml BENCH --corner C`, and `make crossings` was not
 run.
 
+1.11 Large-signal settling
+--------------------------
+
+int1_settle prints the large-signal figures of CHORD architecture, Section 4
+beside its error. Each is the worst of the three steps and of both signs, as
+listed in the next table.
+
+=======================  =================================================================
+Figure                   Content
+=======================  =================================================================
+error_pct                end of phase 2 against the long run, of the final value
+overshoot_pct            largest move past the final value from 81 ns on, of the step
+excursion_v              largest summing-node distance from VCMI from 81 ns on
+hold_excursion_v         largest output distance from VCM from the DAC edge (80 ns) to
+                         the hold release (82 ns)
+final_cm_mv              output common mode against VCM at the end of phase 2
+=======================  =================================================================
+
+The project row int1_common_mode holds final_cm_mv to 30 mV. The windows of
+the first three figures are those of the earlier bench.
+
+1.11.1 Waveforms as built
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drawn design was read at ss_hot on the schematic, from a copy of the
+int1_settle deck that saves the inner nodes (first sign, steps to +0.47,
++0.67 and +0.20 V). Four causes were found.
+
+The hold does not hold because its switches sit inside the SVMA, behind the
+two-unit output chopper. The DAC step current through Ci1 meets about 2 kOhm
+to VCM, so OUTP and OUTN move 0.36 V by the release at 81 ns and 0.49 V in
+the third step.
+
+The outputs then float while the SVMA wakes. The flip nodes FP and FN start
+near VDD minus a threshold, and the tail current takes 4 to 5 ns to pull
+them down, so XNN starts to rise only 4 ns after EN. Meanwhile the rest of
+the DAC edge carries the outputs on to 0.94 V differential (1.36 V in the
+third step), three times the final y1.
+
+The variable mirror stays boosted because the common mode collapses. The
+sink peak on one output outruns the source peak on the other, the common
+mode falls to 0.53 to 0.60 V, and the divider cuts MT2 (CMG 0.50 V against
+0.71 V at rest). With Icmfb gone, FP cannot fall when the error reverses, so
+XNP stays at 0.50 V, MNBN stays off, and XNN holds 0.84 V (rest 0.735 V) 6 ns
+after the summing-node error crosses zero.
+
+The common mode ends low because of the output ratios. The NMOS output is
+five times the balanced stack (note 1.1), so the CMFB lowers Icmfb below It
+to balance the source side. CMG ends 52 mV under VBN, the level that the
+hold gives it, and the output common mode ends 86 mV under VCM.
+
+1.11.2 Changes
+~~~~~~~~~~~~~~
+
+Three changes were adopted.
+
+- Eight unit switches a side hold OUTP and OUTN at VCM in integrator1, on
+  HOLD and HOLDB, so the step current no longer crosses the output chopper.
+  Eight units are 300 Ohm at 0.9 V and ss_cold (note 2.1).
+- EN rises with P2 and falls with P2D (a NAND of the P2 and P2D phases in
+  phase_gen). The SVMA wakes under the hold, with the full load attached,
+  and is awake when the hold releases. The release itself still follows the
+  delayed P2D (note 2.7).
+- The bench clocks release the hold 2 ns after P2D, where the phase
+  generator releases it at ss_hot (1.96 ns) and ss_cold (2.01 ns). At tt and
+  ff_cold the generator releases earlier (1.23 and 0.78 ns), with faster
+  switches. svma_slew keeps EN at the release, so that its windows see the
+  SVMA's own peak and not its current into the hold.
+
+With the outputs held by the new switches, the DAC edge decays with a time
+constant near 1.5 ns at ss_hot (bottom plate BP, 81 to 82.5 ns). Wider DAC
+switches (six units) left the error as it was (0.103 against 0.099 %), so
+the series path of Cs1 with the summing-node and hold switches sets it.
+Three time constants would need the release 4.5 ns after P2D, which the
+hold_window row (63.40 ns at ss_cold) does not leave. The SVMA awake at the release takes the rest of the edge
+instead.
+
+1.11.3 Attempts
+~~~~~~~~~~~~~~~
+
+The attempts are listed in the next table. Each is a copy of the int1_settle
+deck at ss_hot on the schematic, with the sizes of the drawn svma and with
+the sizes of probe P7 of note 7.8 (P7 column, error only). Hold is the number
+of output hold units at OUTP and OUTN, EN and release are the times of the
+rise of EN and of the hold release (P2 at 78 ns, P2D at 80 ns). The copies
+save more nodes than the deck and read about 0.01 % lower than the deck
+itself at the 0.03 % level (0.027 against 0.037 % for the adopted design).
+In the copies the chop clocks moved with the release.
+
+=====  ======  ========  =========  ==================  =========  ==========  ======  ======  =============================
+Hold   EN      Release   Other      Error (%)           Overshoot  Hold        CM      P7 (%)  Result
+                                                        (%)        excursion   (mV)
+                                                                   (V)
+=====  ======  ========  =========  ==================  =========  ==========  ======  ======  =============================
+0      81      81                   0.160               196        0.491       89      7.37    as built
+8      81      81                   0.173               195        0.163       79      4.29    outputs float after release
+16     81      81                   0.184               194        0.111       78      3.76    same
+0      83      83                   0.176               193        0.511       89      3.10    hold still fails
+8      83      83                   0.036               188        0.163       77      2.07    meets, costs 2 ns of window
+16     83      83                   0.012               186        0.111       77      2.48    same
+16     82      82                   0.099               189        0.111       78
+16     82      82        DAC 6      0.103               201        0.140       77              wider DAC no help
+24     82      82        DAC 6      0.098               199        0.109       77
+16     78      81                   0.095               182        0.109       79              release too early
+16     80      82                   0.038               184        0.114       82
+0      78      82                   0.098               184        0.501       94              hold still fails
+16     78      82                   0.033               174        0.109       76      1.39
+8      78      82                   0.023               177        0.160       77      1.45    adopted
+8      78      82        eq 0.42/1  0.082               1          0.160       77              recovery in 2 ns, slow tail
+8      78      82        eq 0.42/2  0.051               83         0.160       77      0.22
+8      78      82        eq 0.42/4  0.032               130        0.160       77      0.41    peak ratio 3.89 at ff_cold
+=====  ======  ========  =========  ==================  =========  ==========  ======  ======  =============================
+
+The equalizers (eq) were an NMOS from XNP to XNN with its gate at VDD and an
+lvt PMOS from FP to FN with its gate at VSS, at the W/L given. They carry no
+current at rest and pull the boosted mirror node towards its partner, which
+is the discharge path of CHORD architecture, Section 4. At 0.42/1 the mirror
+nodes reach rest within 2 ns of the error reversing and the overshoot
+vanishes (1 %), but the loop then creeps to its final value, because the
+equalizers also take the small-signal boost of the mirror. At 0.42/4 the
+schematic svma read a peak ratio of 3.89 at ff_cold against 4.92 without them
+(svma_slew), and svma_loop read a decay of 2.63 ns at tt against 2.28 ns
+(note 7.8, P0). They were drawn,
+passed DRC and LVS, and were taken out again. With the P7 sizes they cut
+the error from 1.45 to 0.22 % (0.42/2), so they belong with the quieter
+SVMA, where the peak ratio and the loop can be set together.
+
+1.11.4 Waveforms after the changes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The next two tables give y1 and x (differential, V), XNN (V) and the output
+common mode CM (V) against the time after P2 rises, as built (first four
+columns) and with the adopted changes (last four), in periods 1 and 3 at
+ss_hot on the schematic. The rest level of XNN is 0.737 V.
+
+Period 1, step to +0.47 V.
+
+=========  ========  ========  ========  ========  ========  ========  ========  ========
+Time (ns)  y1        x         XNN       CM        y1        x         XNN       CM
+=========  ========  ========  ========  ========  ========  ========  ========  ========
++3         -0.662    -0.696    0.526     0.863     -0.235    -0.298    0.520     0.894
++6         -0.940    -1.008    0.509     0.865     -0.492    -0.677    0.832     0.919
++10        -0.641    -0.755    1.273     0.808     +0.072    -0.226    1.201     0.738
++11        -0.444    -0.598    1.342     0.756     +0.218    -0.117    1.114     0.702
++12        -0.242    -0.442    1.302     0.707     +0.354    -0.018    1.039     0.672
++13        -0.042    -0.290    1.227     0.664     +0.467    +0.060    0.976     0.653
++16        +0.483    +0.090    1.024     0.595     +0.623    +0.141    0.816     0.654
++17        +0.608    +0.171    0.974     0.600     +0.623    +0.130    0.763     0.664
++18        +0.704    +0.229    0.932     0.605     +0.612    +0.113    0.716     0.676
++19        +0.767    +0.261    0.897     0.608     +0.599    +0.097    0.682     0.687
++20        +0.810    +0.280    0.868     0.611     +0.587    +0.085    0.659     0.698
++70        +0.465    -0.001    0.735     0.811     +0.466    -0.001    0.737     0.823
+=========  ========  ========  ========  ========  ========  ========  ========  ========
+
+Period 3, step to +0.20 V against v = +1.
+
+=========  ========  ========  ========  ========  ========  ========  ========  ========
+Time (ns)  y1        x         XNN       CM        y1        x         XNN       CM
+=========  ========  ========  ========  ========  ========  ========  ========  ========
++3         +0.908    +0.325    0.536     0.863     +0.301    -0.231    0.523     0.894
++6         +1.357    +0.827    0.539     0.846     +0.853    +0.477    0.905     0.905
++10        +1.308    +0.786    0.562     0.861     +0.865    +0.457    0.689     0.827
++11        +1.144    +0.643    0.567     0.817     +0.755    +0.367    0.672     0.802
++12        +0.929    +0.467    0.567     0.764     +0.636    +0.273    0.658     0.780
++13        +0.678    +0.265    0.561     0.709     +0.509    +0.176    0.646     0.759
++16        -0.000    -0.239    0.538     0.595     +0.242    -0.009    0.619     0.738
++17        -0.141    -0.326    0.530     0.579     +0.205    -0.025    0.614     0.745
++18        -0.237    -0.376    0.524     0.565     +0.188    -0.029    0.611     0.754
++19        -0.302    -0.407    0.519     0.553     +0.182    -0.026    0.611     0.763
++20        -0.342    -0.421    0.517     0.540     +0.180    -0.021    0.613     0.773
++70        +0.199    -0.000    0.737     0.811     +0.199    -0.000    0.738     0.824
+=========  ========  ========  ========  ========  ========  ========  ========  ========
+
+The outputs now wake at y1 = -0.24 V in place of -0.66 V, and x crosses
+zero 12.2 ns after P2 in period 1 and 4.2 ns in period 3. XNN still reaches
+1.32 V and is 0.91 V 2 ns after the crossing in period 1, so the recovery
+rule is not met. With the P7 sizes the same changes leave x crossing zero
+24 ns after P2 in period 1, because XNN needs until 17 ns after P2 to reach
+its peak under 15 uA tails.
+
+1.11.5 Figures
+~~~~~~~~~~~~~~
+
+The figures of the drawn design (the deck with the new figures on the
+earlier design) and of the adopted changes are given in the next table, as
+error (%), overshoot (%), hold excursion (V) and final common mode (mV). The
+schematic rows come from `signoff sim signoff/chord.toml int1_settle --corner
+C --schematic`, the extracted svma from the same without --schematic, and
+the extracted integrator1 from `signoff sim signoff/integrator1.toml
+int1_settle --corner C`. The hold excursion of the drawn design ends at its
+release (81 ns).
+
+=====================  ========  ============================  ============================  ============================  ============================
+Bench                  Design    tt                            ss_hot                        ss_cold                       ff_cold
+=====================  ========  ============================  ============================  ============================  ============================
+schematic              drawn     0.013, 230, 0.522, 82         0.178, 197, 0.491, 86         0.072, 173, 0.498, 68         0.026, 236, 0.517, 68
+schematic              adopted   0.003, 216, 0.123, 60         0.037, 179, 0.160, 74         0.062, 161, 0.194, 59         0.011, 231, 0.105, 48
+extracted svma         drawn     0.057, 267, 0.506, 101        0.350, 232, 0.477, 109        0.380, 218, 0.481, 88         0.017, 275, 0.499, 85
+extracted svma         adopted   0.019, 250, 0.122, 80         0.164, 214, 0.160, 99         0.360, 207, 0.193, 79         0.024, 266, 0.104, 62
+extracted integrator1  drawn     0.404, 227, 0.352, 103        3.081, 193, 0.300, 109        0.426, 197, 0.305, 85         0.018, 232, 0.350, 92
+extracted integrator1  adopted   0.059, 208, 0.099, 82         0.182, 175, 0.137, 101        0.425, 185, 0.174, 81         0.008, 225, 0.081, 64
+=====================  ========  ============================  ============================  ============================  ============================
+
+The summing-node excursion fell from 0.45 to 0.53 V to 0.33 to 0.45 V on the
+schematic. The rows of the other benches that the changes touch read as
+follows (schematic): svma_slew peak ratio 5.17, 4.84, 5.76 and 4.92 at tt,
+ss_hot, ss_cold and ff_cold (4.49 at ss_hot and 4.22 at ff_cold on the
+extracted svma), phase_gen hold_window 69.84, 64.30, 63.40 and 73.11 ns and
+hold_release 1.23, 1.96, 2.01 and 0.78 ns, with every phase_gen row met, and
+resonator g 6.20e-4 at tt. The phase generator draws 127.0 uW at tt against
+107.0 uW before, for the wider hold drivers. convert and transfer were not
+run.
+
+1.11.6 Open items
+~~~~~~~~~~~~~~~~~
+
+The hold now keeps each output inside the swing budget (0.19 V at most), but
+the DAC edge is not settled to three time constants at the release, the
+mirror nodes do not return to rest within 2 ns without the equalizers, and
+the common mode ends 48 to 101 mV under VCM. The common mode is set by the
+output ratio of the drawn svma, and the P7 sizes end within 12.5 mV at ss_hot
+with the adopted changes. int1_settling is met on the schematic at ss_hot
+but not at ss_cold (0.062 %), where period 3 rings once and leaves about
+120 uV, and not on either extracted cell at the slow corners.
+
 2. Other blocks
 ===============
 
@@ -529,9 +754,12 @@ the first cut), which leaves room inside the 4e-4 to 8e-4 window for the
 ---------------------------------
 
 The phase generator holds the SVMA outputs and CMFB capacitors at VCM from
-the rise of P1 (an SR latch set by P1) and releases them when EN rises. EN
-is P2D delayed by one slow inverter stage on its rising edge only, so it
-falls with P2D. With the P2D delay stage at its first length (PMOS L = 1.2)
+the rise of P1 (an SR latch set by P1) and releases them on P2D delayed by
+one slow inverter stage on its rising edge only. EN first rose with that
+release. It now rises with P2 and falls with P2D, so the SVMA wakes while
+the outputs are held (note 1.11), and the hold drivers were widened for the
+output hold switches of integrator1 (HOLD 3/9 um, HOLDB 6/20 um behind two
+predrivers). With the P2D delay stage at its first length (PMOS L = 1.2)
 the hold-to-P2-fall window was 60.1 ns at ss_hot against 63 ns; the PMOS of
 both P2D delay stages are now L = 0.5, so P2D follows P2 more closely on its
 rise, and the window is 64.3 ns at ss_hot and 63.3 ns at ss_cold

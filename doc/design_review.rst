@@ -283,10 +283,11 @@ and the CI time were measured afresh.
        wakes at its class-AB peak.
      - blocks int1_settling, int1_headroom
      - The hold keeps each output inside the swing budget; see R26.
-     - int1_settle prints the summing-node excursion (excursion_v) and the
-       overshoot at every corner. The output excursion from the DAC edge
-       to the SVMA's wake is not printed yet (pending, with the rows
-       int1_settling and int1_headroom).
+     - int1_settle prints the summing-node excursion (excursion_v), the
+       overshoot and the output excursion from the DAC edge to the hold
+       release (hold_excursion_v) at every corner. Output hold switches in
+       integrator1 keep it within 0.19 V (design notes 1.11); the rows
+       int1_settling and int1_headroom are still pending.
    * - R23
      - The mirror node stays boosted 6 to 8 ns after the error reverses, so
        the output overshoots by 80 to 180 % and its common mode ends 80 to
@@ -294,9 +295,9 @@ and the CI time were measured afresh.
      - blocks int1_settling, int1_headroom
      - Mirror nodes at rest within about 2 ns of the error reversing;
        output common mode within 30 mV of VCM at the end of phase 2.
-     - int1_settle prints overshoot_pct at every corner; the final common
-       mode is not printed yet (pending, with int1_settling and
-       int1_headroom).
+     - int1_settle prints overshoot_pct and the final common mode
+       (final_cm_mv, row int1_common_mode) at every corner. Both are still
+       missed with the drawn svma (design notes 1.11, pending).
    * - R24
      - CI took 245 to 281 CPU-minutes, at least 123 minutes on a 2-core
        machine against CI's 120, and the resonator fault reran the model
@@ -338,8 +339,10 @@ The rewritten plan was read by hand once more. Five findings held.
      - The hold keeps the outputs inside the swing budget, the DAC edge
        settles to three time constants before the release, and the
        overshoot is left to the mirror recovery.
-     - The output excursion from the DAC edge to the SVMA's wake is to be
-       printed by int1_settle (pending).
+     - int1_settle prints the output excursion from the DAC edge to the
+       hold release (hold_excursion_v) at every corner. The DAC edge is not
+       yet settled to three time constants at the release (design notes
+       1.11, pending).
    * - R27
      - A small K is undone by the mirror's boost, and a strong-inversion
        core at K = 2 cannot reach a peak ratio of 4 at 1.62 V.
