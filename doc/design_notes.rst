@@ -483,6 +483,7 @@ Hold   EN      Release   Other      Error (%)           Overshoot  Hold        C
 8      78      82        eq 0.42/1  0.082               1          0.160       77              recovery in 2 ns, slow tail
 8      78      82        eq 0.42/2  0.051               83         0.160       77      0.22
 8      78      82        eq 0.42/4  0.032               130        0.160       77      0.41    peak ratio 3.89 at ff_cold
+8      78      82        tail 3/1   0.051               160        0.161       108     1.55    common mode worse
 =====  ======  ========  =========  ==================  =========  ==========  ======  ======  =============================
 
 The equalizers (eq) were an NMOS from XNP to XNN with its gate at VDD and an
@@ -498,6 +499,11 @@ schematic svma read a peak ratio of 3.89 at ff_cold against 4.92 without them
 passed DRC and LVS, and were taken out again. With the P7 sizes they cut
 the error from 1.45 to 0.22 % (0.42/2), so they belong with the quieter
 SVMA, where the peak ratio and the loop can be set together.
+
+The tail trial added an nfet_01v8 3/1 on VBN beside MT2 (1/1 with the P7
+sizes), a fixed sixth of Icmfb, so that the collapse of the common mode could
+not cut the sink half off. It made both the error and the common mode worse
+and was dropped.
 
 1.11.4 Waveforms after the changes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -582,8 +588,11 @@ ss_hot, ss_cold and ff_cold (4.49 at ss_hot and 4.22 at ff_cold on the
 extracted svma), phase_gen hold_window 69.84, 64.30, 63.40 and 73.11 ns and
 hold_release 1.23, 1.96, 2.01 and 0.78 ns, with every phase_gen row met, and
 resonator g 6.20e-4 at tt. The phase generator draws 127.0 uW at tt against
-107.0 uW before, for the wider hold drivers. convert and transfer were not
-run.
+107.0 uW before, for the wider hold drivers. `signoff sim signoff/chord.toml
+convert --corner tt --schematic` reads 0.39 % FS, 530 uW and an
+int1_headroom of 0.145 V, and transfer at +0.6 V reads an int1_headroom of
+0.152 V at ss_hot (0.156 V at -0.6 V) and 0.066 V at ff_cold (schematic,
+--at vin). The other transfer points and corners were not run.
 
 1.11.6 Open items
 ~~~~~~~~~~~~~~~~~
