@@ -40,8 +40,8 @@ xl2d  p2d  cload c=60f
 xl2db p2db cload c=160f
 xlen  en   cload c=150f
 xlenb enb  cload c=200f
-xlh   hold  cload c=80f
-xlhb  holdb cload c=340f
+xlh   hold  cload c=560f
+xlhb  holdb cload c=1620f
 xlck  ckc  cload c=30f
 xla   d1p  cload c=150f
 xlab  d1pb cload c=400f

@@ -105,6 +105,10 @@ set switch_rows {
      xrsn1 xrsn2 xrsn3 xrsn4
      xrop1 xrop2 xrop3 xrop4
      xron1 xron2 xron3 xron4}
+    {xhop1 xhop2 xhop3 xhop4 xhop5 xhop6 xhop7 xhop8
+     xhon1 xhon2 xhon3 xhon4 xhon5 xhon6 xhon7 xhon8}
+    {xhop9 xhop10 xhop11 xhop12 xhop13 xhop14 xhop15 xhop16
+     xhon9 xhon10 xhon11 xhon12 xhon13 xhon14 xhon15 xhon16}
     {xcosp1 xcosp2 xcosp3 xcosp4
      xcosn1 xcosn2 xcosn3 xcosn4
      xcocp1 xcocp2 xcocp3 xcocp4

@@ -272,6 +272,17 @@ xgan2 P2D P2DB VCM GAN VDD VSS tgate
 xgbn2 P2 P2B GBN SP VDD VSS tgate
 
 * -----------------------------------------------------------------------------
+* Output hold at the integrator outputs, sixteen units a side
+* -----------------------------------------------------------------------------
+* The DAC step reaches the outputs through Ci1 while they are held. The hold
+* inside the SVMA sits behind the output chopper, so these switches take the
+* step current at OUTP and OUTN without it.
+xhopn OUTP HOLD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=16 m=16
+xhopp VCM HOLDB OUTP VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=16 m=16
+xhonn OUTN HOLD VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 nrd=0.058 nrs=0.058 mult=16 m=16
+xhonp VCM HOLDB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=16 m=16
+
+* -----------------------------------------------------------------------------
 * Reset of Ci1
 * -----------------------------------------------------------------------------
 * Each plate goes to its own common mode, so Ci1 leaves reset holding
