@@ -1342,6 +1342,21 @@ The next saving is therefore in the number of device instances that the
 redrawn first integrator puts into the modulator runs, which needs its
 layout and LVS again.
 
+The fourth attempt took that saving. The first integrator's SPICE level now
+writes each wide switch as the unit's two devices with m set to its units
+(Section 2.1), so its 70 tgate instances became 22 device pairs and 8
+tgates, and the doubled integrator of Section 7.9 (its switch rows twice as
+wide) adds no device at all. The phase generator was measured alone: a
+24-cycle copy with its outputs loaded by capacitors takes as many time
+points (258 a period) as the whole modulator, so its edges set the step,
+and without its seven delay capacitors it took only 11 % fewer points, so
+its devices were left as they are. Two 24-cycle copies at tt showed what
+else does not pay: the schematic svma in place of the extracted one saved
+3 %, and a 4 ns step limit took 26 % more time through more iterations a
+point. The 256-cycle transfer run at tt and +0.3 V took 6.0 CPU-minutes on
+the previous design (extracted svma) and 4.1 CPU-minutes with the m
+switches and the doubled integrator (schematic svma), each run alone.
+
 `signoff run signoff/chord.toml --only faults` was run once before the
 split. Each of the three faults failed its row: model_resonator read
 -5.71e-4 to -6.82e-4 at the four corners, svma_cm_stability -180 deg and
