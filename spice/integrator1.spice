@@ -297,15 +297,89 @@ xronn OUTN RSTI VCM VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=5 nf=1 ad=1.45 as=1
 xronp VCM RSTB OUTN VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 mult=4 m=4
 
 * -----------------------------------------------------------------------------
-* Estimated wire loads
+* Wire loads of the drawn integrator1
 * -----------------------------------------------------------------------------
-* Summing nodes and top plates run across the capacitor array.
-cwsp SP  VSS 120f
-cwsn SN  VSS 120f
-cwtp TP  VSS 80f
-cwtn TN  VSS 80f
-cwbp BP  VSS 80f
-cwbn BN  VSS 80f
-cwop OUTP VSS 100f
-cwon OUTN VSS 100f
+* Taken from the extracted integrator1 (CHORD design notes, Section 7.10.1).
+* Couplings of 20 fF and more keep their nets, smaller ones are added to the
+* VSS element. The amplifier ports carry only what lies outside the svma cell,
+* whose own wiring comes with its extraction. The Cs1 and Ci1 strays sit
+* across their plates.
+
+* summing nodes
+cwspvss          SP       VSS      524f
+cwsptn           SP       TN       55f
+cwsptp           SP       TP       49f
+cwspvcm          SP       VCM      32f
+cwspvdd          SP       VDD      30f
+cwspvbn          SP       VBN      29f
+cwspvcmi         SP       VCMI     20f
+cwsnvss          SN       VSS      545f
+cwsnsp           SN       SP       147f
+cwsntn           SN       TN       45f
+cwsnp2b          SN       P2B      38f
+cwsnrsti         SN       RSTI     34f
+cwsnholdb        SN       HOLDB    32f
+cwsnvdd          SN       VDD      29f
+
+* Cs1 top plates
+cwtpvss          TP       VSS      152f
+cwtpvcmi         TP       VCMI     57f
+cwtpvdd          TP       VDD      49f
+cwtnvss          TN       VSS      128f
+cwtntp           TN       TP       82f
+cwtnp1b          TN       P1B      32f
+cwtnvcmi         TN       VCMI     25f
+cwtnvdd          TN       VDD      17f
+
+* Cs1 bottom plates
+cwbptp           BP       TP       550f
+cwbpvss          BP       VSS      344f
+cwbpd1n          BP       D1N      32f
+cwbpinn          BP       INN      28f
+cwbpvrefp        BP       VREFP    24f
+cwbpinp          BP       INP      24f
+cwbpvrefn        BP       VREFN    23f
+cwbpvdd          BP       VDD      20f
+cwbntn           BN       TN       550f
+cwbnvss          BN       VSS      316f
+cwbnbp           BN       BP       89f
+cwbnvrefn        BN       VREFN    23f
+cwbninn          BN       INN      22f
+cwbnvrefp        BN       VREFP    22f
+cwbnvdd          BN       VDD      20f
+
+* outputs
+cwoutpsp         OUTP     SP       1563f
+cwoutpvss        OUTP     VSS      684f
+cwoutpvcm        OUTP     VCM      148f
+cwoutptp         OUTP     TP       104f
+cwoutpvdd        OUTP     VDD      62f
+cwoutpsn         OUTP     SN       37f
+cwoutprstb       OUTP     RSTB     30f
+cwoutnsn         OUTN     SN       1564f
+cwoutnvss        OUTN     VSS      606f
+cwoutnoutp       OUTN     OUTP     228f
+cwoutntn         OUTN     TN       107f
+cwoutnvcm        OUTN     VCM      78f
+cwoutnholdb      OUTN     HOLDB    66f
+cwoutnsp         OUTN     SP       38f
+cwoutnchob       OUTN     CHOB     36f
+cwoutnvdd        OUTN     VDD      31f
+
+* amplifier ports outside the svma cell
+cwampinpvss      AMPINP   VSS      52f
+cwampinpsp       AMPINP   SP       24f
+cwampinpsn       AMPINP   SN       23f
+cwampinpvdd      AMPINP   VDD      13f
+cwampinnvss      AMPINN   VSS      48f
+cwampinnsp       AMPINN   SP       24f
+cwampinnsn       AMPINN   SN       24f
+cwampinnvdd      AMPINN   VDD      14f
+cwampoutpvss     AMPOUTP  VSS      66f
+cwampoutpcho     AMPOUTP  CHO      36f
+cwampoutpch      AMPOUTP  CH       31f
+cwampoutpvdd     AMPOUTP  VDD      9f
+cwampoutnvss     AMPOUTN  VSS      101f
+cwampoutnampoutp AMPOUTN  AMPOUTP  62f
+cwampoutnvdd     AMPOUTN  VDD      9f
 .ends
