@@ -14,16 +14,17 @@ set svma_devices {
     MI4   nfet_01v8_lvt   96     0.5   4   FP    INN    TS2   VSS
     MS1   nfet_01v8_lvt   20     0.15  1   TS1   EN     TT1   VSS
     MS2   nfet_01v8_lvt   20     0.15  1   TS2   EN     TT2   VSS
-    MT1   nfet_01v8       12     1     1   TT1   VBN    VSS   VSS
-    MT2   nfet_01v8       12     1     1   TT2   CMG    VSS   VSS
+    MT1   nfet_01v8       24     1     1   TT1   VBN    VSS   VSS
+    MT2   nfet_01v8       16     1     1   TT2   CMG    VSS   VSS
     MNAP  nfet_01v8       16     0.5   2   XNP   XNP    SNP   VSS
     MNBP  nfet_01v8       63     0.5   2   SNP   XNN    VSS   VSS
     MNCP  nfet_01v8       2      1     1   SNP   XNP    VSS   VSS
-    MNOP  nfet_01v8       22     0.5   2   DNP   XNP    VSS   VSS
+    MNOP  nfet_01v8       33     0.5   2   DNP   XNP    VSS   VSS
     MNAN  nfet_01v8       16     0.5   2   XNN   XNN    SNN   VSS
     MNBN  nfet_01v8       63     0.5   2   SNN   XNP    VSS   VSS
     MNCN  nfet_01v8       2      1     1   SNN   XNN    VSS   VSS
-    MNON  nfet_01v8       22     0.5   2   DNN   XNN    VSS   VSS
+    MNON  nfet_01v8       33     0.5   2   DNN   XNN    VSS   VSS
+    MEQN  nfet_01v8       0.42   2     1   XNP   VDD    XNN   VSS
     MCNP  nfet_01v8_lvt   300    0.25  8   OUTP  VCASN  DNP   VSS
     MCNN  nfet_01v8_lvt   300    0.25  8   OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   10     0.15  1   OUTP  HOLD   VCM   VSS
@@ -33,14 +34,15 @@ set svma_devices {
     MF2   pfet_01v8_lvt   30     2     2   XNP   FP     VDD   VDD
     MF3   pfet_01v8_lvt   30     2     2   FN    FN     VDD   VDD
     MF4   pfet_01v8_lvt   30     2     2   XNN   FN     VDD   VDD
+    MEQP  pfet_01v8_lvt   0.42   2     1   FN    VSS    FP    VDD
     MPAP  pfet_01v8_lvt   33.6   0.35  2   XPP   XPP    SPP   VDD
     MPBP  pfet_01v8_lvt   132.3  0.35  4   SPP   XPN    VDD   VDD
     MPCP  pfet_01v8_lvt   3      0.5   1   SPP   XPP    VDD   VDD
-    MPOP  pfet_01v8_lvt   37     0.35  2   DPP   XPP    VDD   VDD
+    MPOP  pfet_01v8_lvt   55.5   0.35  2   DPP   XPP    VDD   VDD
     MPAN  pfet_01v8_lvt   33.6   0.35  2   XPN   XPN    SPN   VDD
     MPBN  pfet_01v8_lvt   132.3  0.35  4   SPN   XPP    VDD   VDD
     MPCN  pfet_01v8_lvt   3      0.5   1   SPN   XPN    VDD   VDD
-    MPON  pfet_01v8_lvt   37     0.35  2   DPN   XPN    VDD   VDD
+    MPON  pfet_01v8_lvt   55.5   0.35  2   DPN   XPN    VDD   VDD
     MCPP  pfet_01v8       288    0.5   8   DPP   VCASP  OUTP  VDD
     MCPN  pfet_01v8       288    0.5   8   DPN   VCASP  OUTN  VDD
     MQPP  pfet_01v8_lvt   40     0.35  2   OUTP  HOLDB  VCM   VDD
@@ -61,9 +63,9 @@ set svma_devices {
 # square with tall fingers.
 set svma_rows {
     {CCP MQNP MCNP MCNN MQN3 RTIE MCNN MCNP MQNN CCN}
-    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MNCN MNAN MNAP MNBN MNBP MNON MNOP
+    {MNOP MNON MNBP MNBN MNAP MNAN MNCP MEQN MNCN MNAN MNAP MNBN MNBP MNON MNOP
      MS1 MT1 MI1 MI2 MI2 MI1 MI3 MI4 MI4 MI3 MT2 MS2}
-    {MF1 MF2 MF2 MF1 MF3 MF4 MF4 MF3
+    {MF1 MF2 MF2 MF1 MEQP MF3 MF4 MF4 MF3
      MPOP MPON MPBP MPBN MPAP MPAN MPCP MPCN MPAN MPAP MPBN MPBP MPON MPOP
      MQPP MQP3 MCPP MCPN MCPN MCPP MQPN}
 }

@@ -39,12 +39,12 @@ C {lab_pin.sym} -20 320 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=TT1}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
 T {tail switch: on from the hold release to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
 C {lab_pin.sym} 20 530 0 1 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 500 0 1 {name=l16 lab=VSS}
-T {It = 30 uA, 3 bias units: the currents scale with Cs1 and Ci1, so the loop keeps its speed at twice the load} 80 490 0 0 0.2 0.2 {}
+T {It = 60 uA, 6 bias units: the tail current charges the mirror nodes, so it sets the large-signal recovery} 80 490 0 0 0.2 0.2 {}
 T {Input pair 2 (sink side) and the CMFB tail} 1120 40 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 140 0 0 {name=MI3 L=0.5 W=96 nf=8 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 110 0 1 {name=l17 lab=FN}
@@ -64,12 +64,12 @@ C {lab_pin.sym} 1100 320 0 0 {name=l26 lab=EN}
 C {lab_pin.sym} 1140 350 0 1 {name=l27 lab=TT2}
 C {lab_pin.sym} 1140 320 0 1 {name=l28 lab=VSS}
 T {as MS1} 1200 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=12 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1120 500 0 0 {name=MT2 L=1 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 470 0 1 {name=l29 lab=TT2}
 C {lab_pin.sym} 1100 500 0 0 {name=l30 lab=CMG}
 C {lab_pin.sym} 1140 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1140 500 0 1 {name=l32 lab=VSS}
-T {Icmfb = 30 uA at rest: gate on the CMFB divider, so a rising output common mode raises the sink current} 1200 490 0 0 0.2 0.2 {}
+T {Icmfb = 40 uA at CMG = VBN, two thirds of It: the NMOS output K is 1.25 times the PMOS K, so the common mode ends at VCM} 1200 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1680 500 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
@@ -118,12 +118,12 @@ C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
 C {lab_pin.sym} 580 1070 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 580 1040 0 1 {name=l62 lab=VSS}
 T {C = 2/1: twice the length of A and B, so B/C = 63 in W/L sets the peak} 640 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.5 W=22 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.5 W=33 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
 C {lab_pin.sym} 580 890 0 1 {name=l65 lab=VSS}
 C {lab_pin.sym} 580 860 0 1 {name=l66 lab=VSS}
-T {output, K = 1.375 against A: a small K lowers the bandwidth and the noise that the loop samples} 640 850 0 0 0.2 0.2 {}
+T {output, K = 2.06 against A: the peak ratio at twice It, the noise still under its line} 640 850 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 860 0 0 {name=MNAN L=0.5 W=16 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1140 830 0 1 {name=l67 lab=XNN}
 C {lab_pin.sym} 1100 860 0 0 {name=l68 lab=XNN}
@@ -142,7 +142,7 @@ C {lab_pin.sym} 1660 1040 0 0 {name=l76 lab=XNN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l77 lab=VSS}
 C {lab_pin.sym} 1700 1040 0 1 {name=l78 lab=VSS}
 T {matched to MNCP} 1760 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.5 W=22 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 860 0 0 {name=MNON L=0.5 W=33 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 830 0 1 {name=l79 lab=DNN}
 C {lab_pin.sym} 1660 860 0 0 {name=l80 lab=XNN}
 C {lab_pin.sym} 1700 890 0 1 {name=l81 lab=VSS}
@@ -167,12 +167,12 @@ C {lab_pin.sym} 540 1580 0 0 {name=l92 lab=XPP}
 C {lab_pin.sym} 580 1610 0 1 {name=l93 lab=SPP}
 C {lab_pin.sym} 580 1580 0 1 {name=l94 lab=VDD}
 T {C} 640 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=37 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=55.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l96 lab=XPP}
 C {lab_pin.sym} 580 1430 0 1 {name=l97 lab=DPP}
 C {lab_pin.sym} 580 1400 0 1 {name=l98 lab=VDD}
-T {output, K = 1.1 against A: sets the rest current of both outputs} 640 1390 0 0 0.2 0.2 {}
+T {output, K = 1.65 against A: sets the rest current of both outputs} 640 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 1400 0 0 {name=MPAN L=0.35 W=33.6 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1140 1370 0 1 {name=l99 lab=SPN}
 C {lab_pin.sym} 1100 1400 0 0 {name=l100 lab=XPN}
@@ -191,12 +191,25 @@ C {lab_pin.sym} 1660 1580 0 0 {name=l108 lab=XPN}
 C {lab_pin.sym} 1700 1610 0 1 {name=l109 lab=SPN}
 C {lab_pin.sym} 1700 1580 0 1 {name=l110 lab=VDD}
 T {matched to MPCP} 1760 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=37 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1400 0 0 {name=MPON L=0.35 W=55.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1370 0 1 {name=l111 lab=VDD}
 C {lab_pin.sym} 1660 1400 0 0 {name=l112 lab=XPN}
 C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
 C {lab_pin.sym} 1700 1400 0 1 {name=l114 lab=VDD}
 T {matched to MPOP} 1760 1390 0 0 0.2 0.2 {}
+T {Mirror equalizers} 3360 760 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 860 0 0 {name=MEQN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3380 830 0 1 {name=l167 lab=XNP}
+C {lab_pin.sym} 3340 860 0 0 {name=l168 lab=VDD}
+C {lab_pin.sym} 3380 890 0 1 {name=l169 lab=XNN}
+C {lab_pin.sym} 3380 860 0 1 {name=l170 lab=VSS}
+T {0.42/2, always on: no current at rest, pulls the boosted NMOS mirror node back to its partner once the error reverses} 3440 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 1040 0 0 {name=MEQP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 3380 1010 0 1 {name=l171 lab=FP}
+C {lab_pin.sym} 3340 1040 0 0 {name=l172 lab=VSS}
+C {lab_pin.sym} 3380 1070 0 1 {name=l173 lab=FN}
+C {lab_pin.sym} 3380 1040 0 1 {name=l174 lab=VDD}
+T {0.42/2 lvt, always on: damps the flip pole of the sink half; a wider one costs peak ratio} 3440 1030 0 0 0.2 0.2 {}
 T {Output cascodes} 2240 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=288 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 830 0 1 {name=l115 lab=OUTP}
