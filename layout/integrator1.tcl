@@ -18,13 +18,13 @@ set svma_devices {
     MT2   nfet_01v8       16     1     1   TT2   CMG    VSS   VSS
     MNAP  nfet_01v8       16     0.5   2   XNP   XNP    SNP   VSS
     MNBP  nfet_01v8       63     0.5   2   SNP   XNN    VSS   VSS
-    MNCP  nfet_01v8       1      1     1   SNP   XNP    VSS   VSS
+    MNCP  nfet_01v8       2      1     1   SNP   XNP    VSS   VSS
     MNOP  nfet_01v8       33     0.5   2   DNP   XNP    VSS   VSS
     MNAN  nfet_01v8       16     0.5   2   XNN   XNN    SNN   VSS
     MNBN  nfet_01v8       63     0.5   2   SNN   XNP    VSS   VSS
-    MNCN  nfet_01v8       1      1     1   SNN   XNN    VSS   VSS
+    MNCN  nfet_01v8       2      1     1   SNN   XNN    VSS   VSS
     MNON  nfet_01v8       33     0.5   2   DNN   XNN    VSS   VSS
-    MEQN  nfet_01v8       0.42   4     1   XNP   VDD    XNN   VSS
+    MEQN  nfet_01v8       0.42   2     1   XNP   VDD    XNN   VSS
     MCNP  nfet_01v8_lvt   300    0.25  8   OUTP  VCASN  DNP   VSS
     MCNN  nfet_01v8_lvt   300    0.25  8   OUTN  VCASN  DNN   VSS
     MQNP  nfet_01v8_lvt   10     0.15  1   OUTP  HOLD   VCM   VSS
@@ -34,14 +34,14 @@ set svma_devices {
     MF2   pfet_01v8_lvt   30     2     2   XNP   FP     VDD   VDD
     MF3   pfet_01v8_lvt   30     2     2   FN    FN     VDD   VDD
     MF4   pfet_01v8_lvt   30     2     2   XNN   FN     VDD   VDD
-    MEQP  pfet_01v8_lvt   0.42   4     1   FN    VSS    FP    VDD
+    MEQP  pfet_01v8_lvt   0.42   2     1   FN    VSS    FP    VDD
     MPAP  pfet_01v8_lvt   33.6   0.35  2   XPP   XPP    SPP   VDD
     MPBP  pfet_01v8_lvt   132.3  0.35  4   SPP   XPN    VDD   VDD
-    MPCP  pfet_01v8_lvt   1.5    0.5   1   SPP   XPP    VDD   VDD
+    MPCP  pfet_01v8_lvt   3      0.5   1   SPP   XPP    VDD   VDD
     MPOP  pfet_01v8_lvt   55.5   0.35  2   DPP   XPP    VDD   VDD
     MPAN  pfet_01v8_lvt   33.6   0.35  2   XPN   XPN    SPN   VDD
     MPBN  pfet_01v8_lvt   132.3  0.35  4   SPN   XPP    VDD   VDD
-    MPCN  pfet_01v8_lvt   1.5    0.5   1   SPN   XPN    VDD   VDD
+    MPCN  pfet_01v8_lvt   3      0.5   1   SPN   XPN    VDD   VDD
     MPON  pfet_01v8_lvt   55.5   0.35  2   DPN   XPN    VDD   VDD
     MCPP  pfet_01v8       288    0.5   8   DPP   VCASP  OUTP  VDD
     MCPN  pfet_01v8       288    0.5   8   DPN   VCASP  OUTN  VDD

@@ -69,7 +69,7 @@ C {lab_pin.sym} 1140 470 0 1 {name=l29 lab=TT2}
 C {lab_pin.sym} 1100 500 0 0 {name=l30 lab=CMG}
 C {lab_pin.sym} 1140 530 0 1 {name=l31 lab=VSS}
 C {lab_pin.sym} 1140 500 0 1 {name=l32 lab=VSS}
-T {Icmfb = 40 uA at CMG = VBN, two thirds of It: the NMOS output K is 1.25 times the PMOS K, so the common mode ends near VCM; less costs peak ratio at ff_cold} 1200 490 0 0 0.2 0.2 {}
+T {Icmfb = 40 uA at CMG = VBN, two thirds of It: the NMOS output K is 1.25 times the PMOS K, so the common mode ends at VCM} 1200 490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m1.sym} 1680 500 0 0 {name=RTIE W=1 L=1 model=res_generic_m1 mult=1}
 C {lab_pin.sym} 1680 470 0 1 {name=l33 lab=CMC}
 C {lab_pin.sym} 1680 530 0 1 {name=l34 lab=CMG}
@@ -112,12 +112,12 @@ C {lab_pin.sym} -20 1040 0 0 {name=l56 lab=XNN}
 C {lab_pin.sym} 20 1070 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 20 1040 0 1 {name=l58 lab=VSS}
 T {B = 63/0.5: cross-coupled at the length of A, with A well below B + C for a boost near 1.3} 80 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 560 1040 0 0 {name=MNCP L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 1010 0 1 {name=l59 lab=SNP}
 C {lab_pin.sym} 540 1040 0 0 {name=l60 lab=XNP}
 C {lab_pin.sym} 580 1070 0 1 {name=l61 lab=VSS}
 C {lab_pin.sym} 580 1040 0 1 {name=l62 lab=VSS}
-T {C = 1/1: B/C = 126 in W/L, the peak that the equalizers take back at ff_cold} 640 1030 0 0 0.2 0.2 {}
+T {C = 2/1: twice the length of A and B, so B/C = 63 in W/L sets the peak} 640 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 860 0 0 {name=MNOP L=0.5 W=33 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 580 830 0 1 {name=l63 lab=DNP}
 C {lab_pin.sym} 540 860 0 0 {name=l64 lab=XNP}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1100 1040 0 0 {name=l72 lab=XNP}
 C {lab_pin.sym} 1140 1070 0 1 {name=l73 lab=VSS}
 C {lab_pin.sym} 1140 1040 0 1 {name=l74 lab=VSS}
 T {matched to MNBP} 1200 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MNCN L=1 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1680 1040 0 0 {name=MNCN L=1 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1700 1010 0 1 {name=l75 lab=SNN}
 C {lab_pin.sym} 1660 1040 0 0 {name=l76 lab=XNN}
 C {lab_pin.sym} 1700 1070 0 1 {name=l77 lab=VSS}
@@ -161,12 +161,12 @@ C {lab_pin.sym} -20 1580 0 0 {name=l88 lab=XPN}
 C {lab_pin.sym} 20 1610 0 1 {name=l89 lab=SPP}
 C {lab_pin.sym} 20 1580 0 1 {name=l90 lab=VDD}
 T {B, cross-coupled} 80 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1580 0 0 {name=MPCP L=0.5 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1580 0 0 {name=MPCP L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1550 0 1 {name=l91 lab=VDD}
 C {lab_pin.sym} 540 1580 0 0 {name=l92 lab=XPP}
 C {lab_pin.sym} 580 1610 0 1 {name=l93 lab=SPP}
 C {lab_pin.sym} 580 1580 0 1 {name=l94 lab=VDD}
-T {C, B/C = 126 as in the NMOS mirror} 640 1570 0 0 0.2 0.2 {}
+T {C} 640 1570 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 560 1400 0 0 {name=MPOP L=0.35 W=55.5 nf=2 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 580 1370 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 540 1400 0 0 {name=l96 lab=XPP}
@@ -185,7 +185,7 @@ C {lab_pin.sym} 1100 1580 0 0 {name=l104 lab=XPP}
 C {lab_pin.sym} 1140 1610 0 1 {name=l105 lab=SPN}
 C {lab_pin.sym} 1140 1580 0 1 {name=l106 lab=VDD}
 T {matched to MPBP} 1200 1570 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1580 0 0 {name=MPCN L=0.5 W=1.5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1680 1580 0 0 {name=MPCN L=0.5 W=3 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1700 1550 0 1 {name=l107 lab=VDD}
 C {lab_pin.sym} 1660 1580 0 0 {name=l108 lab=XPN}
 C {lab_pin.sym} 1700 1610 0 1 {name=l109 lab=SPN}
@@ -198,18 +198,18 @@ C {lab_pin.sym} 1700 1430 0 1 {name=l113 lab=DPN}
 C {lab_pin.sym} 1700 1400 0 1 {name=l114 lab=VDD}
 T {matched to MPOP} 1760 1390 0 0 0.2 0.2 {}
 T {Mirror equalizers} 3360 760 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3360 860 0 0 {name=MEQN L=4 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3360 860 0 0 {name=MEQN L=2 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3380 830 0 1 {name=l167 lab=XNP}
 C {lab_pin.sym} 3340 860 0 0 {name=l168 lab=VDD}
 C {lab_pin.sym} 3380 890 0 1 {name=l169 lab=XNN}
 C {lab_pin.sym} 3380 860 0 1 {name=l170 lab=VSS}
-T {0.42/4, always on: no current at rest, pulls the boosted NMOS mirror node back to its partner once the error reverses; at 0.42/2 the peak ratio fails at ff_cold} 3440 850 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 1040 0 0 {name=MEQP L=4 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+T {0.42/2, always on: no current at rest, pulls the boosted NMOS mirror node back to its partner once the error reverses} 3440 850 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3360 1040 0 0 {name=MEQP L=2 W=0.42 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 3380 1010 0 1 {name=l171 lab=FP}
 C {lab_pin.sym} 3340 1040 0 0 {name=l172 lab=VSS}
 C {lab_pin.sym} 3380 1070 0 1 {name=l173 lab=FN}
 C {lab_pin.sym} 3380 1040 0 1 {name=l174 lab=VDD}
-T {0.42/4 lvt, always on: damps the flip pole of the sink half; a stronger one costs peak ratio} 3440 1030 0 0 0.2 0.2 {}
+T {0.42/2 lvt, always on: damps the flip pole of the sink half; a wider one costs peak ratio} 3440 1030 0 0 0.2 0.2 {}
 T {Output cascodes} 2240 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 860 0 0 {name=MCPP L=0.5 W=288 nf=16 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2260 830 0 1 {name=l115 lab=OUTP}
