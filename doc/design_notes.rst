@@ -3012,6 +3012,309 @@ cell (Section 5.20 has those runs), and transfer, agreement, bias_start,
 the comparator benches, ota2_loop and the model bench at the other corners
 were not run.
 
+7.10 Settling of the quieter SVMA
+---------------------------------
+
+The SVMA of Section 7.9 now drives the first integrator with twice its tail
+current, outputs half as wide again and a pair of mirror equalizers (design
+e1), and the SPICE level of the integrator carries the wire loads of the
+drawn cell. The
+schematic figures are from `signoff sim signoff/chord.toml BENCH --corner C
+--schematic`, the extracted svma from the same without --schematic, and the
+extracted integrator1 from `signoff sim signoff/integrator1.toml int1_settle
+--corner C`. Attempts were run on trial netlists, copies of the int1_settle
+and svma_slew decks of those runs in which a script changed the svma
+subcircuit (schematic netlist or extracted netlist) and saved the inner
+nodes.
+
+7.10.1 Wire loads of the SPICE level
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The estimated wire loads of the integrator (Section 7.9.1) were replaced by
+the loads of the extracted integrator1 (`signoff sim signoff/integrator1.toml
+int1_settle --corner ss_hot`, drawing of Section 5.20 with the sixteen
+output hold units). Each coupling of 20 fF or more keeps its own pair of
+nets, and the smaller ones are added to the element to VSS. The amplifier
+ports carry only the part that lies outside the svma cell, the extracted
+integrator less the extracted svma. The totals are given in the next table.
+They are larger than those of Section 5.20.6, because the output hold
+switches were added to the drawing after that extraction.
+
+==========  ========  ================  ==========================================
+Nets        Estimate  Rails, P and N    Couplings kept (fF)
+            (fF)      (fF)
+==========  ========  ================  ==========================================
+SP, SN      120       554, 574          OUTP 1,563 across Ci1P, SN 147, TN 55,
+                                        TP 49, VCM 32, VBN 29, VCMI 20
+TP, TN      80        201, 145          BP 550 across Cs1P, TN 82, VCMI 57, 25
+BP, BN      80        364, 336          TP 550, BN 89, D1N 32, INN 28, VREFP and
+                                        VREFN 22 to 24
+OUTP, OUTN  100       746, 637          SP 1,563, OUTN 228, VCM 148 and 78, TP
+                                        104, HOLDB 66 (N), CHOB 36 (N)
+AMPOUT      none      75, 110           between them 62, CHO 36 and CH 31 (P)
+AMPIN       none      65, 62            SP and SN 23 to 24 each
+==========  ========  ================  ==========================================
+
+With the drawn loads the SPICE level with the extracted svma reads 3.62 %
+at ss_hot against 3.82 % for the whole extracted integrator1, where the
+estimates gave 2.51 %. On the schematic svma the error rises from 0.51 to
+0.81 % and int1_noise falls from 9.5e-11 to 6.4e-11 V^2, because the heavier
+outputs narrow the noise bandwidth.
+
+7.10.2 Cause
+~~~~~~~~~~~~
+
+A copy of the int1_settle deck at ss_hot that saves the inner nodes
+(schematic svma, drawn wire loads) shows three causes. The SVMA is not
+awake at the hold release. The flip nodes FP and FN float up to 1.27 V
+while EN is low, against 0.99 V at rest, and each carries about 1 pF of
+flip gate, so half the tail current needs about 5 ns to pull them down. The
+NMOS mirror nodes wake at 0.46 V against 0.63 V at rest. The outputs are
+therefore dragged by the rest of the DAC edge after the release, y1 reaches
+-0.46 V and x -0.65 V in period 1, and the output then slews 0.93 V
+differential. Second, the boosted mirror node (XNP up to 1.03 V) returns
+only through the weak C device, so y1 rings with a period near 30 ns and
+still moves by 2 mV at the end of the phase. Third, the ringing depends
+strongly on the mirror-node load. The wiring of the drawn svma on XPP, XPN,
+XNP, XNN, FP and FN (80 to 103 fF each, Section 5.20.3), added to the
+schematic as plain capacitors, takes the error from 0.81 to 3.12 %, and the
+PMOS mirror nodes alone to 2.77 %. That is why the drawn svma reads four
+times the schematic.
+
+7.10.3 Attempts
+~~~~~~~~~~~~~~~
+
+The attempts are listed in the next table, int1_settle error (%), overshoot
+(%) and final common mode (mV) at ss_hot, on trial netlists of the
+schematic svma (sch) or of the extracted svma with the named devices changed
+or added (ext). The start is the design of Section 7.9 with the drawn wire
+loads. eq L is the length of both mirror equalizers (0.42 um wide, NMOS
+from XNP to XNN with its gate on VDD, lvt PMOS from FP to FN with its gate on
+VSS). K x1.5 means MNO 33/0.5 and MPO 55.5/0.35.
+
+=====  =====================================  ============================  ===========================
+Trial  Change                                 int1_settle, ss_hot           Why changed or kept
+=====  =====================================  ============================  ===========================
+s0     start (sch)                            0.81, 103, 35                 rings, CM over its row
+s1     eq 2 (sch)                             0.067, 51, 20                 damped, see e1
+s2     eq 1 (sch)                             0.129, 35, 8                  creeps to its end
+s3     eq 2, NMOS half only (sch)             0.214, 60, 21                 flip pole still slow
+s4     tails 45 uA (sch)                      0.138, 103, 52                CM falls with It
+s5     tails 60 uA (sch)                      0.101, 101, 57                same
+s6     eq 2, tails 45 uA (sch)                0.096, 61, 39
+x0     start (ext)                            3.62, 152, 30                 drawn svma four times worse
+x1     eq 2 (ext)                             1.13, 81, 27                  not enough on the drawn cell
+x2     eq 2, tails 45 uA (ext)                0.253, 95, 49
+x3     eq 2, tails 60 uA (ext)                0.128, 104, 59                peak ratio 3.71 (sch)
+x4     x3, MT2 18/1 (ext)                     0.146, 101, 29                CM held by a smaller Icmfb
+x5     eq 2, flip 15/1, MT2 10/1 (ext)        0.082, 50, 10                 peak ratio 2.72 (sch)
+x6     eq 2, C halved (ext)                   2.53, 150, 24                 boost too high
+x7     PMOS equalizer only, 0.42/1 (ext)      1.86, 114, 33
+x8     2.5 uA sinks on FP and FN, eq 2 (ext)  0.637, 57, 29                 keeps the flip awake, small
+x9     eq 2, tails 60 uA, K x1.5, MT2 20/1    0.059, 152, 35                peak ratio 4.59 (sch)
+       (ext)
+x10    x9, eq 1.5, MT2 16/1 (ext)             0.055, 136, 10                0.108 % on the schematic
+e1     x9 with MT2 16/1, drawn                0.076, 153, 10                peak ratio 3.16 at ff_cold
+                                                                            (ext)
+x11    e1, eq 4 (ext)                         0.113, 173, 9                 peak ratio 3.88 at ff_cold
+                                                                            with C at 3/4 (ext)
+x12    e1, eq 4, C halved (ext)               0.195, 215, 6                 peak ratio 4.19 at ff_cold
+                                                                            (ext), built as e2
+e2     x12 drawn                              0.076 (sch), 0.288 on the     diff_pm 42.6 deg at ff_cold
+                                              extracted integrator1         and CM 38 mV at ss_cold
+                                                                            (ext), taken out again
+=====  =====================================  ============================  ===========================
+
+The peak ratio of these designs is given in the next table (svma_slew on
+trial netlists, schematic unless marked). The equalizers take current from
+the boosted node, more so at ff_cold, where their gates sit 1.98 V from
+the rail, and the drawn svma reads 0.7 to 1.0 less than its schematic at
+ff_cold.
+
+=====================================  ======  =======  ============================
+Design                                 ss_hot  ff_cold  ff_cold, extracted svma
+=====================================  ======  =======  ============================
+start (Section 7.9)                    4.58    4.77
+eq 2, MT2 10/1                         3.89
+eq 2, NMOS half only                   4.09
+eq 2, PMOS half only                   4.43
+eq 2, C halved                         5.30
+eq 2, tails 60 uA                      3.71
+e1 (x9 with MT2 16/1)                  4.46    3.85     3.16
+e1 without equalizers                          4.73
+e1, eq 8                                       4.51
+e1, eq 4                                       4.31
+e1, eq 4, C at 3/4                             4.70     3.88
+e1, eq 4, C halved                             4.57     4.19
+e1, eq 2, C halved                             4.57     3.61
+e1, eq 4, C halved, MT2 15/1 (drawn)                    3.90
+=====================================  ======  =======  ============================
+
+Faster recovery and a lower peak ratio come together. More tail current
+speeds the mirror nodes but lowers the ratio, because the peak is held by
+the output devices (about 0.7 mA at ss_hot) and not by It. Wider outputs
+(K x1.5) give the ratio back at twice It. The equalizers damp the ringing
+but take current from the boosted node, and a smaller C gives that peak
+back at a cost in settling. A short flip settles best and loses the peak
+ratio, because the flip output resistance holds the boosted XN node. A
+smaller Icmfb brings the common mode back to VCM (the NMOS output K is 1.25
+times the PMOS K) but lowers the sink peak at ff_cold, so MT2 stays at
+16/1.
+
+7.10.4 Sizes
+~~~~~~~~~~~~
+
+The devices that changed against Section 7.9.1 are given in the next table
+(design e1). Every other device keeps its size. The drawn fingers follow
+Section 5.20.1, and MEQN sits between MNCP and MNCN in the NMOS row, MEQP
+between the two flip groups in the PMOS row. DRC and LVS of svma and
+integrator1 pass (`signoff run signoff/svma.toml --only drc,lvs` and the
+same for integrator1.toml).
+
+===========  ==============  ==============  ===============  =======  ============================================
+Device       Model           Before (um)     Now (um)         Fingers  Reason
+===========  ==============  ==============  ===============  =======  ============================================
+MT1 (It)     nfet_01v8       12/1            24/1             1        60 uA, charges the mirror nodes twice as
+                                                                       fast
+MT2 (Icmfb)  nfet_01v8       12/1            16/1             1        40 uA at CMG = VBN, two thirds of It for the
+                                                                       output ratio
+MNOP, MNON   nfet_01v8       22/0.5          33/0.5           2        K = 2.06, the peak ratio at twice It
+MPOP, MPON   pfet_01v8_lvt   37/0.35         55.5/0.35        2        K = 1.65, sets the rest current
+MEQN         nfet_01v8       none            0.42/2           1        XNP to XNN, gate on VDD, no current at rest
+MEQP         pfet_01v8_lvt   none            0.42/2           1        FP to FN, gate on VSS, damps the flip pole
+===========  ==============  ==============  ===============  =======  ============================================
+
+7.10.5 Waveforms at ss_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The next two tables give y1 and x (differential, V), XNN (V) and the output
+common mode CM (V) of e1 against the time after P2 rises, in periods 1 and 3
+at ss_hot on the schematic (first sign, from a copy of the int1_settle deck
+that saves the inner nodes and reads the same 0.0997 % as the deck). XNN
+rests at 0.67 V.
+
+Period 1, step to +0.47 V.
+
+=========  ========  ========  ========  ========
+Time (ns)  y1        x         XNN       CM
+=========  ========  ========  ========  ========
++3         -0.218    -0.261    0.456     0.895
++6         -0.476    -0.648    0.571     0.941
++10        -0.378    -0.577    0.923     0.935
++11        -0.311    -0.525    0.983     0.919
++12        -0.237    -0.469    1.019     0.902
++13        -0.158    -0.410    1.032     0.886
++16        +0.083    -0.234    0.984     0.845
++17        +0.160    -0.179    0.958     0.837
++18        +0.235    -0.127    0.932     0.831
++19        +0.306    -0.077    0.909     0.828
++20        +0.374    -0.031    0.888     0.827
++70        +0.466    -0.000    0.671     0.899
+=========  ========  ========  ========  ========
+
+Period 3, step to +0.20 V against v = +1.
+
+=========  ========  ========  ========  ========
+Time (ns)  y1        x         XNN       CM
+=========  ========  ========  ========  ========
++3         +0.280    -0.249    0.460     0.898
++6         +0.693    +0.331    0.549     0.957
++10        +0.710    +0.355    0.612     0.975
++11        +0.669    +0.321    0.610     0.966
++12        +0.616    +0.279    0.605     0.954
++13        +0.555    +0.231    0.599     0.940
++16        +0.345    +0.075    0.584     0.899
++17        +0.272    +0.022    0.580     0.887
++18        +0.201    -0.029    0.576     0.876
++19        +0.139    -0.071    0.575     0.866
++20        +0.095    -0.098    0.579     0.856
++70        +0.196    -0.000    0.674     0.899
+=========  ========  ========  ========  ========
+
+In period 1, x crosses zero 20.7 ns after P2 (about 27 ns for the design
+of Section 7.9 with the same loads), because the SVMA still wakes with its
+NMOS mirror 0.2 V under rest. XNN peaks at 1.03 V and is 0.85 V 2 ns after
+the crossing, so the 2 ns recovery rule is still not met.
+In period 3, x crosses zero at 4.3, 17.4, 30.9 and 44.7 ns, a damped ring
+with a period near 27 ns. The figure at ss_hot is then set by a slow drift
+of a few tenths of a millivolt after 50 ns, with the output common mode and
+CMG still settling (CM loop crossover near 10 MHz, svma_loop), and by the
+DAC bottom plates, which are still 0.1 mV from their final value at the end
+of period 1.
+
+
+7.10.6 Figures
+~~~~~~~~~~~~~~
+
+The figures of e1 are given in the next table for the schematic (sch), the
+extracted svma (ext) and the extracted integrator1 (int), each from the runs
+named at the start of Section 7.10. The power is the svma_slew average over
+its three periods.
+
+================================  =========  =========  =========  =========  ===========
+Figure                            tt         ss_hot     ss_cold    ff_cold    Limit
+================================  =========  =========  =========  =========  ===========
+int1_settle error_pct, sch        0.015      0.100      0.249      0.024      0.05
+int1_settle error_pct, ext        0.057      0.076      0.236      0.049      0.05
+int1_settle error_pct, int        0.040      0.057      0.138      0.030      0.05
+int1_settle final_cm_mv, sch      5.9        6.3        19.2       6.7        30
+int1_settle final_cm_mv, ext      9.5        9.8        26.8       14.0       30
+int1_settle final_cm_mv, int      8.5        8.5        27.1       13.6
+int1_settle overshoot_pct, sch    81         107        68         52
+int1_settle overshoot_pct, ext    123        153        124        76
+int1_settle overshoot_pct, int    131        160        131        82
+svma_slew peak_ratio, sch         4.59       4.46       6.10       3.85       4
+svma_slew peak_ratio, ext         4.55       4.32       6.07       3.16       4
+svma_slew power_uw, sch           347.6      317.2      266.6      362.1
+int1_noise inband_v2, sch         7.00e-11   8.74e-11   6.48e-11   5.04e-11   1.1e-10
+int1_noise inband_v2, ext         7.23e-11   8.94e-11   6.74e-11   5.33e-11   1.1e-10
+int1_noise flicker_share, sch     0.052      0.043      0.052      0.070      0.1
+int1_noise flicker_share, ext     0.056      0.046      0.058      0.075      0.1
+svma_loop diff_pm_deg, sch        60.9       66.9       62.7       51.6       45
+svma_loop diff_pm_deg, ext        54.5       60.6       55.4       45.4       45
+svma_loop cm_pm_deg, sch          73.7       76.8       78.7       69.6       45
+svma_loop cm_pm_deg, ext          71.4       74.3       76.4       67.7       45
+svma_loop decay_ns, sch           3.73       3.33       2.53       4.33       7 at ss_hot
+svma_loop decay_ns, ext           5.22       4.82       3.83       5.90
+svma_gain gain_db, sch            74.7       71.9       77.3       76.1       55
+================================  =========  =========  =========  =========  ===========
+
+svma_offset reads 4.27 mV at tt on the extracted svma (three sigma of 30
+samples, against 3.96 mV for the schematic of Section 7.9.3). At ss_hot the
+samples spread with a sigma of 1.57 mV about a mean of -0.36 mV, so the
+three-sigma figure is -5.07 mV and signoff does not judge it, and the row is
+missed there by 0.07 mV. The schematic reads 3.87 mV at ss_hot, with
+its lowest mean minus three sigma at -3.95 mV. The power of the SVMA at tt rises
+from 186.6 to 347.6 uW (svma_slew, schematic), so the modulator should read
+about 624 uW against 900 uW. The convert bench was not run.
+
+7.10.7 Open items and runs
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The rows still missed by e1 are these:
+
+- int1_settling at ss_cold on every level (0.14 to 0.25 %) and at ss_hot on
+  the schematic (0.100 %) and the extracted svma (0.076 %). The ring is
+  damped, and the rest is the slow settling of the output common mode
+  after its dip of 80 to 130 mV, which a CM loop near 10 MHz leaves to the
+  end of the phase.
+- int1_settling_extracted at ss_hot (0.057 %) and ss_cold (0.138 %).
+- svma_peak_current at ff_cold (3.85 on the schematic, 3.16 on the
+  extracted svma). The equalizers are strongest at ff_cold, where their
+  gates sit furthest from their channels. An equalizer whose gate follows
+  the mirror bias, not a rail, is the next step.
+- svma_offset at ss_hot by 0.07 mV on the extracted svma.
+
+The diff margin at ff_cold is 45.4 deg on the extracted svma, at its row.
+On the schematic, int1_settle, svma_slew, int1_noise, svma_loop and
+svma_gain were run at every corner, and on the extracted svma int1_settle,
+svma_slew, int1_noise and svma_loop at every corner, int1_settle of the
+extracted integrator1 at every corner, and svma_offset at tt and ss_hot.
+svma_noise, svma_gain on the extracted svma, resonator, phase_gen,
+transfer, convert, agreement and the model bench were not run for e1. The
+loads of svma_loop, svma_gain, svma_offset and svma_slew still carry the
+wire estimates of Section 7.9.1, not the drawn loads of Section 7.10.1.
+
 8. Decimator
 ============
 
