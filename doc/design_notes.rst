@@ -3123,6 +3123,8 @@ x12    e1, eq 4, C halved (ext)               0.195, 215, 6                 peak
 e2     x12 drawn                              0.076 (sch), 0.288 on the     diff_pm 42.6 deg at ff_cold
                                               extracted integrator1         and CM 38 mV at ss_cold
                                                                             (ext), taken out again
+x13    e1, NMOS equalizer as an lvt PMOS      0.136, 176, 9; 0.213 and CM   peak ratio 3.83 at ff_cold
+       with its gate on VSS (ext)             30 mV at ss_cold              (ext)
 =====  =====================================  ============================  ===========================
 
 The peak ratio of these designs is given in the next table (svma_slew on
