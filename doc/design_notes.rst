@@ -3125,6 +3125,9 @@ e2     x12 drawn                              0.076 (sch), 0.288 on the     diff
                                                                             (ext), taken out again
 x13    e1, NMOS equalizer as an lvt PMOS      0.136, 176, 9; 0.213 and CM   peak ratio 3.83 at ff_cold
        with its gate on VSS (ext)             30 mV at ss_cold              (ext)
+x14    e1, NMOS equalizer 4/1 with its gate   0.135, 186, 9                 peak ratio 3.87 at ff_cold
+       on VCASN (ext)                                                       (ext)
+x15    x14 at 8/1 (ext)                       0.131, 186, 9                 gate too near its channel
 =====  =====================================  ============================  ===========================
 
 The peak ratio of these designs is given in the next table (svma_slew on
@@ -3303,8 +3306,9 @@ The rows still missed by e1 are these:
 - int1_settling_extracted at ss_hot (0.057 %) and ss_cold (0.138 %).
 - svma_peak_current at ff_cold (3.85 on the schematic, 3.16 on the
   extracted svma). The equalizers are strongest at ff_cold, where their
-  gates sit furthest from their channels. An equalizer whose gate follows
-  the mirror bias, not a rail, is the next step.
+  gates sit furthest from their channels. An NMOS equalizer on VCASN (x14)
+  gives back 0.7 of the ratio but less than half the damping, so both
+  halves need a gate that follows the mirror bias, not a rail.
 - svma_offset at ss_hot by 0.07 mV on the extracted svma.
 
 The diff margin at ff_cold is 45.4 deg on the extracted svma, at its row.
