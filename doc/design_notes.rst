@@ -3128,6 +3128,8 @@ x13    e1, NMOS equalizer as an lvt PMOS      0.136, 176, 9; 0.213 and CM   peak
 x14    e1, NMOS equalizer 4/1 with its gate   0.135, 186, 9                 peak ratio 3.87 at ff_cold
        on VCASN (ext)                                                       (ext)
 x15    x14 at 8/1 (ext)                       0.131, 186, 9                 gate too near its channel
+x16    x14, C halved (ext)                    0.284, 224, 7                 peak ratio 4.55 but diff_pm
+                                                                            41.5 deg at ff_cold (ext)
 =====  =====================================  ============================  ===========================
 
 The peak ratio of these designs is given in the next table (svma_slew on
