@@ -38,7 +38,7 @@ C {lab_pin.sym} 20 290 0 1 {name=l9 lab=TS1}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=EN}
 C {lab_pin.sym} 20 350 0 1 {name=l11 lab=TT1}
 C {lab_pin.sym} 20 320 0 1 {name=l12 lab=VSS}
-T {tail switch: on from the hold release to the fall of P2D, 20 mV drop} 80 310 0 0 0.2 0.2 {}
+T {tail switch: on from the rise of P2 to the fall of P2D, 20/0.15 keeps its drop small beside MT1 at 60 uA} 80 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 500 0 0 {name=MT1 L=1 W=24 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l13 lab=TT1}
 C {lab_pin.sym} -20 500 0 0 {name=l14 lab=VBN}
