@@ -3338,6 +3338,124 @@ transfer, convert, agreement and the model bench were not run for e1. The
 loads of svma_loop, svma_gain, svma_offset and svma_slew still carry the
 wire estimates of Section 7.9.1, not the drawn loads of Section 7.10.1.
 
+7.11 Peak ratio at ff_cold
+--------------------------
+
+svma_peak_current at ff_cold is the row that design e1 of Section 7.10 still
+misses on the extracted svma (3.16 against at least 4). The attempts below
+were made to bring it to 4.2 without losing the settling, the loop margins or
+the noise of e1. None did, so e1 is kept unchanged, and the schematic and the
+drawing of Section 7.10.4 stand.
+
+The e1 figures were repeated with `signoff sim signoff/chord.toml svma_slew
+--corner ff_cold`, `svma_loop --corner ff_cold` and `int1_settle --corner
+ss_hot` and `--corner ss_cold` of the same configuration (extracted svma).
+They read 3.16, 45.4 deg, 0.076 % and 0.236 % (final common mode 26.8 mV),
+as in Section 7.10.6. Every attempt was then run on copies of those four
+decks in which a script changed the lines of the extracted svma (trial
+netlists), so the wiring of the drawn cell is kept and the changed device
+carries the parasitics of the device it replaces.
+
+7.11.1 Waveforms at ff_cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+In svma_slew at ff_cold the largest OUTP current is a sink of 1,042.6 uA,
+6.9 ns into the second step window (402.4 ns), against a quiescent supply
+current of 329.6 uA. The largest OUTP source current is 693 uA. At the sink
+peak XNP is boosted to 0.98 V while XNN sits at 0.66 V, against 0.71 V for
+both at rest. The NMOS equalizer then has 1.32 V from gate to source and
+0.33 V across its channel, so it takes current from the boosted node for as
+long as the boost lasts. Without the equalizers XNP reaches 1.04 V and the
+sink peak 1,335.6 uA. The flip nodes FP and FN are within 20 mV of each other
+at the peak, so the PMOS equalizer costs the peak only through the earlier
+part of the step.
+
+7.11.2 Attempts
+~~~~~~~~~~~~~~~
+
+The attempts are given in the next table, svma_slew peak_ratio and
+svma_loop diff_pm_deg at ff_cold and int1_settle error_pct at ss_hot and
+ss_cold (final common mode in mV), all on trial netlists of the extracted
+svma. C is MNCP and MNCN (2/1 in e1), an ideal source is a voltage source
+from VSS inside the svma that stands for a bias node, and a dash means not
+run.
+
+=====  ========================================  =====  =====  ============  =====================
+Trial  Change against e1                         Ratio  PM     ss_hot,       Why dropped
+                                                        (deg)  ss_cold
+=====  ========================================  =====  =====  ============  =====================
+t0     none (e1)                                 3.16   45.4   0.076,        kept
+                                                               0.236 (26.8)
+t1     no MEQN                                   3.88   41.8   -             margin
+t2     no MEQP                                   3.35   -      -             small gain
+t3     no equalizers                             4.05   39.9   -             margin
+t4     MEQP gate on VCASP                        3.32   44.1   -             margin
+t5     MEQN 4/1 on VCASN, C 1.5/1                4.22   41.7   -             margin
+t6     MEQN nfet_01v8_lvt 1/1 or 4/1 on VCASN    3.88   41.8   -             off, as t1
+t7     MEQN 0.42/1                               -      47.9   -             ratio falls
+t8     MEQN gate on an ideal 1.5 V               3.77   42.3   0.098         margin, settling
+t9     MEQN 0.42/2 on an ideal 1.3 V             3.87   -      -             as t1
+t10    MEQN 2/2 on an ideal 1.4 V                3.74   42.0   -             margin
+t11    MEQN 4/2 on an ideal 1.4 V                3.60   42.2   -             margin
+t12    MEQN 8/2 on an ideal 1.3 V                3.76   41.8   -             margin
+t13    MEQN 2/2 on an ideal 1.55 V               3.25   45.0   -             no gain
+t14    MEQN 4/2 on an ideal 1.5 V                3.06   45.4   -             no gain
+t15    20 kOhm in place of MEQN                  2.90   46.3   -             ratio falls
+t16    40 kOhm in place of MEQN                  3.36   44.2   -             margin
+t17    C 1.5/1                                   3.40   45.4   0.090,        CM at ss_cold
+                                                               0.230 (32.8)
+t18    C 1/1                                     3.69   45.3   0.109,        settling, CM
+                                                               0.245 (43.7)
+t19    C 0.5/1                                   3.96   45.3   0.154,        settling, CM
+                                                               0.602 (64.4)
+t20    C 1/1, MEQP gate on VCASP                 3.89   43.9   -             margin
+t21    C 1/1, MEQN 0.42/1.5                      3.42   46.2   -             ratio
+t22    C 0.5/1, MEQN 0.42/1, MEQP on VCASP       3.34   46.5   -             ratio
+t23    MNOP and MNON 40/0.5                      3.78   42.7   -             margin, cm_pm 63.4
+t24    t23 with MPOP and MPON 67/0.35            3.19   41.7   -             margin
+t25    t23 with MEQN 0.42/1                      3.12   45.5   -             ratio
+=====  ========================================  =====  =====  ============  =====================
+
+At ff_cold VCASN is 0.99 V and VBN 0.72 V, only 0.28 V and 0.01 V above the
+NMOS mirror nodes at rest (0.71 V), so an NMOS equalizer on either bias is
+off at that corner (t5, t6), and the margin then falls to that of t1. VCASP
+sits at 0.44 V and still leaves the PMOS equalizer 0.78 V of gate drive
+against FP and FN at 1.22 V (t4).
+
+7.11.3 Result
+~~~~~~~~~~~~~
+
+At ff_cold the peak ratio and the differential margin move together. The
+NMOS equalizer holds 3.6 deg of the margin and costs 0.7 of the ratio, and
+every change of its gate or size, including a gate on a fixed voltage that
+lets it saturate (t10 to t14) and a plain resistor (t15, t16), lands on the
+same line from (45.4 deg, 3.1) to (41.8 deg, 3.9). The equalizer's damping
+of the boosted mirror node is exactly what the margin needs, so a gate that
+follows the mirror bias gives no ratio at an equal margin. Wider NMOS
+outputs (t23) lie on the same line, because the output gm raises the
+crossover. Only a smaller C raises the ratio at an equal margin (t17 to t19),
+and it gives up settling at ss_hot and the common mode at ss_cold, where the
+row of 30 mV is missed already at C = 1.5/1.
+
+The miss is therefore kept as an open item of e1, with this cause: the drawn
+mirror nodes XNP and XNN carry enough wiring (Section 7.10.2) that the
+margin at ff_cold needs the equalizer's damping, and that damping limits the
+boost. A fix must lower the wire capacitance of the NMOS mirror nodes in the
+drawing, or raise the margin by another route (for example a lower
+crossover), before the equalizer can be weakened.
+
+7.11.4 Runs
+~~~~~~~~~~~
+
+The e1 runs named at the start of Section 7.11 and the trial netlists of
+Section 7.11.2 were run at ff_cold (svma_slew, svma_loop), ss_hot and
+ss_cold (int1_settle), all with the extracted svma. The trials were not run
+on the schematic, at tt or ss_hot for svma_slew, or on svma_loop at other
+corners, and int1_noise, svma_gain, svma_offset and the extracted integrator1
+were not run for them. Because no device of e1 changed, the schematic, the
+layout, DRC and LVS were not rerun, and tests/faults/cmfb_source_tail.patch
+still applies.
+
 8. Decimator
 ============
 
