@@ -3414,6 +3414,10 @@ t22    C 0.5/1, MEQN 0.42/1, MEQP on VCASP       3.34   46.5   -             rat
 t23    MNOP and MNON 40/0.5                      3.78   42.7   -             margin, cm_pm 63.4
 t24    t23 with MPOP and MPON 67/0.35            3.19   41.7   -             margin
 t25    t23 with MEQN 0.42/1                      3.12   45.5   -             ratio
+t26    MNAP and MNAN 12/0.5                      3.37   43.6   -             margin, cm_pm 61.9
+t27    MNAP and MNAN 20/0.5                      3.01   46.2   -             ratio
+t28    MNBP and MNBN 80/0.5                      2.84   46.8   -             ratio
+t29    MNBP and MNBN 48/0.5                      3.49   43.3   -             margin
 =====  ========================================  =====  =====  ============  =====================
 
 At ff_cold VCASN is 0.99 V and VBN 0.72 V, only 0.28 V and 0.01 V above the
@@ -3430,19 +3434,21 @@ NMOS equalizer holds 3.6 deg of the margin and costs 0.7 of the ratio, and
 every change of its gate or size, including a gate on a fixed voltage that
 lets it saturate (t10 to t14) and a plain resistor (t15, t16), lands on the
 same line from (45.4 deg, 3.1) to (41.8 deg, 3.9). The equalizer's damping
-of the boosted mirror node is exactly what the margin needs, so a gate that
+of the boosted mirror node is what the margin needs, so a gate that
 follows the mirror bias gives no ratio at an equal margin. Wider NMOS
-outputs (t23) lie on the same line, because the output gm raises the
-crossover. Only a smaller C raises the ratio at an equal margin (t17 to t19),
-and it gives up settling at ss_hot and the common mode at ss_cold, where the
-row of 30 mV is missed already at C = 1.5/1.
+outputs (t23) and other sizes of the mirror devices A and B (t26 to t29) lie
+on the same line. Only a smaller C raises the ratio at an equal margin (t17
+to t19), and it gives up settling at ss_hot and the common mode at ss_cold,
+where the row of 30 mV is missed already at C = 1.5/1. With C at 1.5/1 and
+MEQN 4/1 on VCASN (t5) the ratio reaches 4.22, but the margin falls to
+41.7 deg.
 
 The miss is therefore kept as an open item of e1, with this cause: the drawn
 mirror nodes XNP and XNN carry enough wiring (Section 7.10.2) that the
 margin at ff_cold needs the equalizer's damping, and that damping limits the
-boost. A fix must lower the wire capacitance of the NMOS mirror nodes in the
-drawing, or raise the margin by another route (for example a lower
-crossover), before the equalizer can be weakened.
+boost. The schematic reads 51.6 deg and 3.85 at ff_cold. Less wire on the
+NMOS mirror nodes in the drawing, or a margin raised by another route (for
+example a lower crossover), is needed before the equalizer can be weakened.
 
 7.11.4 Runs
 ~~~~~~~~~~~
