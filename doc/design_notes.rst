@@ -3418,6 +3418,8 @@ t26    MNAP and MNAN 12/0.5                      3.37   43.6   -             mar
 t27    MNAP and MNAN 20/0.5                      3.01   46.2   -             ratio
 t28    MNBP and MNBN 80/0.5                      2.84   46.8   -             ratio
 t29    MNBP and MNBN 48/0.5                      3.49   43.3   -             margin
+t30    MI1 to MI4 64/0.5                         3.23   46.9   -             small gain
+t31    t30 without MEQN                          3.93   43.2   -             margin
 =====  ========================================  =====  =====  ============  =====================
 
 At ff_cold VCASN is 0.99 V and VBN 0.72 V, only 0.28 V and 0.01 V above the
@@ -3447,8 +3449,9 @@ The miss is therefore kept as an open item of e1, with this cause: the drawn
 mirror nodes XNP and XNN carry enough wiring (Section 7.10.2) that the
 margin at ff_cold needs the equalizer's damping, and that damping limits the
 boost. The schematic reads 51.6 deg and 3.85 at ff_cold. Less wire on the
-NMOS mirror nodes in the drawing, or a margin raised by another route (for
-example a lower crossover), is needed before the equalizer can be weakened.
+NMOS mirror nodes in the drawing, or a margin raised by another route, is
+needed before the equalizer can be weakened. A lower crossover from a
+narrower input pair (t30, t31) gives 1.4 deg, too little for that.
 
 7.11.4 Runs
 ~~~~~~~~~~~
