@@ -263,10 +263,10 @@ and the CI time were measured afresh.
      - Noise budgeted, measured and modelled as the charge that the first
        integrator keeps at the end of phase 2, with a line of 1.1e-10 V^2
        in band.
-     - int1_noise at every corner (rows int1_noise and
-       int1_flicker_share, pending at 13 to 21 times the line); the model
+     - int1_noise at every corner, met on the quieter SVMA (7.2e-11 to
+       8.9e-11 V^2, extracted svma, sign-off run of 1a7150a); the model
        bench takes noise1 from it (design notes 7.3 and 7.7), and the sndr
-       row is pending at 75.5 dB at tt.
+       row is met at every corner (85.3 to 86.8 dB).
    * - R21
      - The NMOS half of the SVMA holds nearly all the noise (mirror inputs
        about half, much of it flicker; PMOS flip a fifth), and the flicker
@@ -274,20 +274,20 @@ and the CI time were measured afresh.
      - blocks sndr
      - Small K, input pairs in moderate inversion, core and flip at lower
        gm/Id, CL larger where power allows.
-     - The breakdown by device at tt, integrated and at 3.2 MHz (design
-       notes 7.7); int1_noise at every corner. The quieter SVMA is not yet
-       built (pending).
+     - The breakdown by device at tt before (design notes 7.7) and after
+       the redesign (7.9.4); rows int1_noise and int1_flicker_share, met at
+       every corner (flicker share 0.046 to 0.075).
    * - R22
      - The hold does not hold: at ss_hot the outputs move 0.45 to 0.68 V a
        side within 2 ns of the DAC edge with the SVMA off, so the SVMA
        wakes at its class-AB peak.
      - blocks int1_settling, int1_headroom
      - The hold keeps each output inside the swing budget; see R26.
-     - int1_settle prints the summing-node excursion (excursion_v), the
-       overshoot and the output excursion from the DAC edge to the hold
-       release (hold_excursion_v) at every corner. Output hold switches in
-       integrator1 keep it within 0.19 V (design notes 1.11); the rows
-       int1_settling and int1_headroom are still pending.
+     - Sixteen output hold switches a side at the integrator outputs and EN
+       rising with P2 (design notes 1.11, 2.3); int1_settle prints
+       hold_excursion_v at every corner (0.09 to 0.18 V in the sign-off run
+       of 1a7150a). The rows int1_settling and int1_headroom are still
+       pending.
    * - R23
      - The mirror node stays boosted 6 to 8 ns after the error reverses, so
        the output overshoots by 80 to 180 % and its common mode ends 80 to
@@ -295,9 +295,10 @@ and the CI time were measured afresh.
      - blocks int1_settling, int1_headroom
      - Mirror nodes at rest within about 2 ns of the error reversing;
        output common mode within 30 mV of VCM at the end of phase 2.
-     - int1_settle prints overshoot_pct and the final common mode
-       (final_cm_mv, row int1_common_mode) at every corner. Both are still
-       missed with the drawn svma (design notes 1.11, pending).
+     - Mirror equalizers (design notes 7.10); int1_settle prints
+       overshoot_pct and final_cm_mv at every corner, and the row
+       int1_common_mode is met (9.5 to 26.8 mV). The 2 ns recovery rule is
+       still missed (pending item int1_large_signal_rules).
    * - R24
      - CI took 245 to 281 CPU-minutes, at least 123 minutes on a 2-core
        machine against CI's 120, and the resonator fault reran the model
@@ -314,13 +315,15 @@ and the CI time were measured afresh.
        under the row before any loss.
      - blocks svma_peak_current
      - K and B/C chosen together for a bound near 7.
-     - svma_slew at every corner (row svma_peak_current). K is still 5 in
-       the drawn SVMA, so the case arises with the quieter SVMA.
+     - svma_slew at every corner (row svma_peak_current): K = 2.06 (NMOS)
+       and 1.65 (PMOS) give 4.3 to 6.1 at tt, ss_hot and ss_cold, and 3.16
+       at ff_cold, where the mirror equalizers cost the ratio (pending,
+       design notes 7.11).
 
 6. Review of the plan after the drawn design
 ============================================
 
-The rewritten plan was read by hand once more. Five findings held.
+The rewritten plan was read once more against the drawn design. Five findings held.
 
 .. list-table::
    :header-rows: 1
@@ -340,17 +343,18 @@ The rewritten plan was read by hand once more. Five findings held.
        settles to three time constants before the release, and the
        overshoot is left to the mirror recovery.
      - int1_settle prints the output excursion from the DAC edge to the
-       hold release (hold_excursion_v) at every corner. The DAC edge is not
-       yet settled to three time constants at the release (design notes
-       1.11, pending).
+       release (hold_excursion_v, 0.09 to 0.18 V). The DAC edge settles to
+       about one time constant at the release, which the pending item
+       int1_large_signal_rules records.
    * - R27
      - A small K is undone by the mirror's boost, and a strong-inversion
        core at K = 2 cannot reach a peak ratio of 4 at 1.62 V.
      - blocks svma_peak_current or sndr
      - Noise budgeted on the measured gain from the input pairs to the
        outputs; mirror and output devices where their peak fits.
-     - svma_loop prints gm_ratio, Gm over one input device's gm (7.0 to
-       7.1 at the four corners); int1_noise and svma_slew at every corner.
+     - svma_loop prints gm_ratio, Gm over one input device's gm (2.9 to 3.4
+       at the four corners against 7.0 to 7.1 before the redesign);
+       int1_noise and svma_slew at every corner.
    * - R28
      - Besides the resonator fault the plan named no CPU saving, and a
        fault aimed at the model's sndr reruns the 256-cycle transistor run
@@ -368,7 +372,7 @@ The rewritten plan was read by hand once more. Five findings held.
      - loses margin, silent
      - int1_noise refers the density of x by (Cs1 + 2 Cgate)/Cs1 with
        Cgate from the operating point.
-     - int1_noise prints its referral at every corner (1.20 to 1.26, the
+     - int1_noise prints its referral at every corner (1.165 to 1.222, the
        carried capacitance of the chopper switches included); two
        confirming transients in design notes 7.7.
    * - R30
@@ -377,4 +381,4 @@ The rewritten plan was read by hand once more. Five findings held.
      - loses margin
      - int1_noise prints the chopped flicker share of its figure, held
        under 10 %.
-     - Row int1_flicker_share at every corner (pending at 0.29 to 0.38).
+     - Row int1_flicker_share at every corner, met (0.046 to 0.075).
