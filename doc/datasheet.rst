@@ -16,9 +16,9 @@ latch, and a sinc3 decimator by 128 gives an unsigned 22-bit word at
 
 Every figure below names the run that made it and says whether it comes
 from the schematic, the extracted layout or the model. The sign-off run is
-`make test` on a clean clone of commit fd6905c (2026-12-23), in which svma is
-the extracted layout, integrator1 is extracted whole in its own
-configuration, and every other block is its schematic. Rows that are not met
+the three `signoff run` calls of `make test` at commit 1a7150a (2026-12-24),
+in which svma is the extracted layout, integrator1 is extracted whole in its
+own configuration, and every other block is its schematic. Rows that are not met
 are listed in Section 10 with their causes.
 
 1. Operation
@@ -42,17 +42,18 @@ svma).
 ===========  ==========  ==========  ==========================================
 Coefficient  Design      Measured    Capacitors a side
 ===========  ==========  ==========  ==========================================
-a1           1/3         0.3329        Cs1 5.0 pF over Ci1 15.0 pF
+a1           1/3         0.3313        Cs1 10.0 pF over Ci1 30.0 pF
 a2           0.3         0.2998        Cs2 0.3 pF over Ci2 1.0 pF
 b2           0.1         0.1001        Cd2 0.1 pF over Ci2 1.0 pF
-g            6.3e-4      6.20e-4         Cg 9.5 fF, cross-coupled, over Ci1
+g            6.3e-4      5.86e-4         Cg 19 fF, cross-coupled, over Ci1
 ===========  ==========  ==========  ==========================================
 
-The SVMA is on from the release of its output hold, about 1 ns after P2D
-rises, to the fall of P2D. While it is off its outputs and common-mode
-capacitors are held at VCM, and the chopper swaps its input and output
-connections every other period, between the fall of EN and the start of
-the hold.
+The SVMA is on (EN) from the rise of P2 to the fall of P2D, so it wakes
+while its outputs are still held. The outputs are held at VCM by switches
+at the integrator's outputs until 0.8 to 2.1 ns after P2D rises, through the
+edge of the feedback DAC. While the SVMA is off its common-mode capacitors
+are held at VCM, and the chopper swaps its input and output connections
+every other period, between the fall of EN and the start of the hold.
 
 2. Pins
 =======
@@ -128,8 +129,8 @@ The model bench measures each parameter of the loop model at its corner
 from short transistor runs and runs the model for 2^17 decisions with a
 -6 dBFS tone in bin 101 (4.93 kHz). The agreement bench compares the model
 with the transistor modulator over 256 cycles at +0.4 V, with a1, g, a2 and
-b2 from its own short runs. Their figures in the sign-off run (commit
-becb450, extracted svma) are given below. Noise terms are estimates from
+b2 from its own short runs. Their figures in the sign-off run (extracted
+svma) are given below. Noise terms are estimates from
 .noise, because ngspice's devices are silent in transient, and each is the
 input-referred variance per sample. The first integrator's term is the
 in-band noise of the closed phase-2 integrator after the fs/2 chop
@@ -139,39 +140,37 @@ phase-1 kT/C of Cs1.
 ==========================  ==========  ==========  ==========  ==========  ==============================================
 Parameter                   tt          ss_hot      ss_cold     ff_cold     Source
 ==========================  ==========  ==========  ==========  ==========  ==============================================
-SVMA gain (dB)              58.4        56.3        60.5        59.8        svma_gain
-First slew (V/us)           580         535         731         577         svma_slew, steepest output slope
-First settling error (%)    0.057       0.350       0.380       0.017       int1_settle, in 68 ns
-First time constant (ns)    9.11        12.03       12.20       7.84        from that error at that slew
-a1                          0.3329      0.3325      0.3328      0.3328      resonator
-g                           6.20e-4     6.73e-4     6.82e-4     5.71e-4     resonator, positive when cross-coupled
+SVMA gain (dB)              74.6        71.9        77.2        76.0        svma_gain
+First slew (V/us)           334         290         397         303         svma_slew, steepest output slope
+First settling error (%)    0.057       0.076       0.236       0.049       int1_settle, in 68 ns
+First time constant (ns)    9.11        9.47        11.24       8.92        from that error at that slew
+a1                          0.3313      0.3314      0.3316      0.3313      resonator
+g                           5.86e-04    6.51e-04    6.80e-04    5.35e-04    resonator, positive when cross-coupled
 OTA gain (dB)               69.3        67.3        69.4        69.6        ota2_loop
 Second slew (V/us)          42.7        37.7        37.8        48.2        ota2_loop
 Second time constant (ns)   4.07        4.14        4.02        4.11        ota2_loop, error in 60 ns
 a2                          0.2998      0.2996      0.2998      0.2998      int2_coeff
 b2                          0.1001      0.1000      0.0999      0.1002      int2_coeff
-Phase-2 noise, band (V^2)   2.01e-9     2.27e-9     1.46e-9     1.61e-9     int1_noise, chopped band at the input
-Referral factor             1.230       1.204       1.205       1.260       int1_noise, (Cs1 + 2 Cgate)/Cs1
-kT/C of Cs1 (V^2)           1.67e-9     1.76e-9     1.15e-9     1.47e-9     int1_noise, phase 1, per sample
-First noise (uV rms)        509         541         434         456         band figure times OSR, plus kT/C
+Phase-2 noise, band (V^2)   7.23e-11    8.94e-11    6.74e-11    5.33e-11    int1_noise, chopped band at the input
+Referral factor             1.190       1.165       1.179       1.222       int1_noise, (Cs1 + 2 Cgate)/Cs1
+kT/C of Cs1 (V^2)           8.33e-10    8.81e-10    5.74e-10    7.36e-10    int1_noise, phase 1, per sample
+First noise (uV rms)        100         111         96          87          band figure times OSR, plus kT/C
 Second noise (uV rms)       214         213         162         199         ktc_noise, Cs2 referred to y1
 Comparator offset (mV)      8.06        8.77        7.80        7.67        comparator_offset, 8 samples
-SNDR, noise off (dB)        88.96       88.10       87.93       89.36       model
-SNDR (dB)                   75.49       74.78       76.77       76.50       model, limit 84
-Mean, model                 0.5000      0.5000      0.4922      0.5000      agreement, 256 cycles at +0.4 V
-Mean, transistors           0.5000      0.5000      0.4922      0.5000      agreement, convert deck, 256 cycles
-Agreement (% FS)            0.00        0.00        0.00        0.00        limit 1.0
+SNDR, noise off (dB)        88.35       88.29       88.17       88.67       model
+SNDR (dB)                   86.79       85.28       86.63       85.81       model, limit 84
+Mean, model                 0.4922      0.5000      0.5000      0.5000      agreement, 256 cycles at +0.4 V
+Mean, transistors           0.4922      0.4922      0.5000      0.5000      agreement, convert deck, 256 cycles
+Agreement (% FS)            0.00        0.39        0.00        0.00        limit 1.0
 ==========================  ==========  ==========  ==========  ==========  ==============================================
 
-The model agrees with the transistors at every corner. The SNDR misses its
-84 dB row at every corner by 7 to 9 dB. With the noise terms at zero the
-same records give 87.9 to 89.4 dB, so the loop itself has margin, and the
-first integrator's phase-2 noise sets the shortfall: 1.5e-9 to 2.3e-9 V^2
-in band against the 1.1e-10 V^2 of its budget line. About 30 % of it is
-flicker of the NMOS mirror devices that the chop does not move out of the
-band, and the rest is white noise of the class-AB core, whose small-signal
-gain from the input pairs to the outputs is about 7 (svma_loop). The
-design notes give the breakdown by device.
+The model agrees with the transistors within one count at every corner,
+and the SNDR meets its 84 dB row at every corner with 1.3 to 2.8 dB of
+margin. With the noise terms at zero the same records give 88.2 to 88.7 dB,
+so the first integrator's noise (5.3e-11 to 8.9e-11 V^2 in band against its
+1.1e-10 V^2 line) and the Cs2 kT/C take 1.5 to 3.0 dB. The first
+integrator's settling error enters the model as its time constant, which
+at ss_cold (11.2 ns) is the longest.
 
 6. Power
 ========
@@ -184,12 +183,12 @@ up to the total exactly.
 =====================  ==========  ===============================================
 Block                  Power       Run
 =====================  ==========  ===============================================
-SVMA                   293 uW      svma_slew, over its on and off phases
+SVMA                   375 uW      svma_slew, over its on and off phases
 Second-integrator OTA  104 uW      ota2_loop, 57.6 uA at 1.8 V
-Phase generator        107 uW      phase_gen
+Phase generator        200 uW      phase_gen, with the doubled switch loads
 Bias                   64 uW       bias_start, 35.4 uA at 1.8 V
 Comparator             2.5 uW      comparator
-Whole modulator        518 uW      convert, supply and references, limit 900 uW
+Whole modulator        645 uW      convert, supply and references, limit 900 uW
 =====================  ==========  ===============================================
 
 7. Decimator

@@ -23,7 +23,7 @@ The loop is a feedback structure with a local resonator, shown below.
 ```
             Cs1 (a1 = 1/3)             Cs2 (a2 = 0.3)
   INP/INN --o/o--+--[ SVMA ]--+-- Y1 --||--o/o--[ fc_ota ]--+-- Y2 --[ comparator ]--+-- DOUT
-                 |  Ci1 15 pF |               |  Ci2 1 pF   |                        |
+                 |  Ci1 30 pF |               |  Ci2 1 pF   |                        |
                  |            |               |             |                        |
                  +---- Cg (-g*Y2, cross-coupled) <----------+                        |
                  |                            |                                      |
