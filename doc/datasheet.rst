@@ -286,4 +286,4 @@ The stretch rows are also missed: sndr_stretch reads 75.5 dB at tt against
 svma_offset reads 35.9 mV at three sigma against 5 mV. The planted
 resonator fault is caught by the model's g (model_resonator), which it
 turns negative at every corner. Outside CI, the
-svma_gain row reads 54.4 dB at ff, 85 C and 1.62 V (doc/crossings.rst).
+svma_gain row reads 69.8 dB at ff, 85 C and 1.62 V with low passives (doc/crossings.rst), where the earlier SVMA read 54.4 dB.
