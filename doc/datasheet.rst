@@ -251,8 +251,8 @@ below.
 ======================  ==============  ================
 Cell                    Area            Wiring
 ======================  ==============  ================
-svma                    24,193 um^2     1.36 pF
-integrator1             186,177 um^2    8.02 pF
+svma                    29,243 um^2     2.41 pF
+integrator1             319,343 um^2    15.97 pF
 ======================  ==============  ================
 
 .. image:: svma_layout.png
@@ -271,19 +271,20 @@ design notes record.
 ==========================  ======================  =========  =============================================================
 Row                         Worst                   Limit      Cause
 ==========================  ======================  =========  =============================================================
-sndr                        74.78 dB, ss_hot        84 dB      first-integrator noise (int1_noise)
-int1_noise                  2.27e-9 V^2, ss_hot     1.1e-10    class-AB core gain over the input pairs, NMOS mirror flicker
-int1_flicker_share          0.378, ff_cold          0.1        flicker of the NMOS mirror inputs and outputs
-int1_settling               0.380 %, ss_cold        0.05 %     residue of a 230 to 280 % overshoot at the class-AB peak
-int1_settling_extracted     3.08 %, ss_hot          0.05 %     the same, slow at ss_hot with the whole cell's wiring
-int1_headroom               0.041 V, ff_cold        0.3 V      the same overshoot after the hold release
-svma_flicker                1.84e-10 V^2, ss_hot    4e-11      short class-AB core; chopped, 2.8 to 4.6 times the line remain
-transfer_decisions          1 decision, ss_cold     0          solver settles the held comparator latch in its other state
+int1_settling               0.236 %, ss_cold        0.05 %     slow common-mode recovery after the output CM dip
+int1_settling_extracted     0.138 %, ss_cold        0.05 %     the same, with the whole cell's wiring
+int1_headroom               0.178 V, ss_cold        0.3 V      the output swings past its final value after the hold release
+svma_peak_current           3.16, ff_cold           4          the mirror equalizers take current from the boosted node
+transfer_decisions          1, ss_cold (2 points)   0          large y2 at the decision, the signature of the solver latch flip
 ==========================  ======================  =========  =============================================================
 
-The stretch rows are also missed: sndr_stretch reads 75.5 dB at tt against
-90 dB, which no second-order single-bit loop at OSR 128 reaches, and
-svma_offset reads 35.9 mV at three sigma against 5 mV. The planted
-resonator fault is caught by the model's g (model_resonator), which it
-turns negative at every corner. Outside CI, the
-svma_gain row reads 69.8 dB at ff, 85 C and 1.62 V with low passives (doc/crossings.rst), where the earlier SVMA read 54.4 dB.
+The stretch row sndr_stretch reads 86.8 dB at tt against 90 dB, which no
+second-order single-bit loop at OSR 128 reaches, and the stretch row
+svma_offset is met at 4.27 mV (three sigma of 30 samples at tt). The
+planted resonator fault is caught by the model's g (model_resonator),
+which it turns negative at every corner. Outside CI, the svma_gain row
+reads 69.8 dB at ff, 85 C and 1.62 V with low passives
+(doc/crossings.rst), where the earlier SVMA read 54.4 dB. At the crossings
+int1_settling reads 0.243 % at ss, -40 C and 0.107 % at ss, 85 C (both at
+1.62 V with low passives), and svma_peak_current 3.76 at ff, 85 C and
+1.62 V (schematic), which the pending list also holds.

@@ -21,7 +21,8 @@ svma or a trial netlist stood in for the schematic.
 ----------
 
 This section describes the first sizing. The schematic and the drawn svma
-now carry the quieter sizing of Section 7.9, drawn as Section 5.20 describes.
+now carry the quieter sizing of Section 7.9, drawn as Section 5.20
+describes, with the tails, outputs and mirror equalizers of Section 7.10.
 
 The sizes and the hand numbers behind them are given in the next table. The
 NMOS core is sized in W/L units of 0.25 um devices, and the PMOS core has

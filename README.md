@@ -41,35 +41,35 @@ scale:
 
 ## 2. Results
 
-The figures below come from one sign-off run of every configuration
-(`.ci/run` on a clean clone of commit becb450, 2026-12-23, empty HOME),
+The figures below come from one sign-off run of every configuration (the
+three `signoff run` calls of `make test` at commit 1a7150a, 2026-12-24),
 printed by `python3 tools/results.py`. In the chord configuration svma is
 the extracted layout and every other block is its schematic (signoff labels
 the whole configuration "schematic"); svma and integrator1 are extracted
 whole. The sndr and model_agreement rows come from the model, with
-parameters measured on those netlists at each corner, and the noise of
-the first integrator comes from the closed-loop int1_noise bench. Rows at several
-inputs give the worst input at each corner, and mismatch rows give three
-sigma of 30 samples at tt. The rows not met are on the pending list with
-their causes, and doc/datasheet.rst gives every row with its margin.
+parameters measured on those netlists at each corner, and the noise of the
+first integrator comes from the closed-loop int1_noise bench. Rows at
+several inputs give the worst input at each corner, and mismatch rows give
+three sigma of 30 samples at tt. The rows not met are on the pending list
+with their causes, and doc/datasheet.rst gives every row with its margin.
 
 | Row | Configuration | Netlist | tt | ss_hot | ss_cold | ff_cold | Limit |
 |---|---|---|---|---|---|---|---|
-| sndr | chord | schematic | 75.49 | 74.78 | 76.77 | 76.5 | >= 84 dB |
-| sndr_stretch | chord | schematic | 75.49 |  |  |  | >= 90 stretch dB |
-| model_agreement | chord | schematic | 0 | 0 | 0 | 0 | <= 1 % FS |
-| int1_settling | chord | schematic | 0.05716 | 0.3501 | 0.38 | 0.01704 | <= 0.05 % |
-| svma_gain | chord | schematic | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
-| svma_peak_current | chord | schematic | 4.847 | 4.619 | 5.729 | 5.265 | >= 4 x |
-| svma_offset | chord | schematic | 35.94 |  |  |  | <= 5 stretch mV |
-| convert_typical | chord | schematic | 2.776e-15 |  |  |  | <= 1 % FS |
-| transfer_error | chord | schematic | 5.551e-15 | 0.3906 | 0.3906 | 0.3906 | <= 2 % FS |
+| sndr | chord | schematic | 86.79 | 85.28 | 86.63 | 85.81 | >= 84 dB |
+| sndr_stretch | chord | schematic | 86.79 |  |  |  | >= 90 stretch dB |
+| model_agreement | chord | schematic | 0 | 0.3906 | 0 | 0 | <= 1 % FS |
+| int1_settling | chord | schematic | 0.05738 | 0.07602 | 0.2363 | 0.049 | <= 0.05 % |
+| svma_gain | chord | schematic | 74.65 | 71.92 | 77.21 | 76.03 | >= 55 dB |
+| svma_peak_current | chord | schematic | 4.546 | 4.322 | 6.072 | 3.163 | >= 4 x |
+| svma_offset | chord | schematic | 4.265 |  |  |  | <= 5 stretch mV |
+| convert_typical | chord | schematic | 0.3906 |  |  |  | <= 1 % FS |
+| transfer_error | chord | schematic | 1.172 | 0.7812 | 0.7812 | 0.3906 | <= 2 % FS |
 | transfer_order | chord | schematic | 1 | 1 | 1 | 1 | >= 1 1 = true |
-| int1_headroom | chord | schematic | 0.06822 | 0.1133 | 0.1069 | 0.04097 | >= 0.3 V |
-| int2_headroom | chord | schematic | 0.6707 | 0.4838 | 0.5299 | 0.6274 | >= 0.3 V |
-| power | chord | schematic | 518.4 |  |  |  | <= 900 uW |
-| svma_diff_stability | chord | schematic | 70.24 | 76.52 | 76.19 | 59.9 | >= 45 deg |
-| svma_cm_stability | chord | schematic | 62.64 | 78.94 | 70.76 | 53.23 | >= 45 deg |
+| int1_headroom | chord | schematic | 0.2088 | 0.2226 | 0.1782 | 0.3515 | >= 0.3 V |
+| int2_headroom | chord | schematic | 0.6295 | 0.5131 | 0.4391 | 0.6436 | >= 0.3 V |
+| power | chord | schematic | 644.9 |  |  |  | <= 900 uW |
+| svma_diff_stability | chord | schematic | 54.53 | 60.62 | 55.44 | 45.44 | >= 45 deg |
+| svma_cm_stability | chord | schematic | 71.4 | 74.33 | 76.41 | 67.72 | >= 45 deg |
 | ota2_diff_stability | chord | schematic | 79.75 | 81.07 | 80.59 | 78.38 | >= 45 deg |
 | ota2_cm_stability | chord | schematic | 83.68 | 84.25 | 84.06 | 82.97 | >= 45 deg |
 | bias_startup | chord | schematic | 0 | 0 | 0 | 0 | <= 10 us |
@@ -81,35 +81,29 @@ their causes, and doc/datasheet.rst gives every row with its margin.
 | decimator_routed | chord | configured | 0 |  |  |  | <= 0 violations |
 | comparator_delay | chord | schematic | 0.987 | 1.363 | 1.557 | 0.759 | <= 1.8 ns |
 | comparator_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 errors |
-| phase_gap | chord | schematic | 3.305 | 5.5 | 5.127 | 1.948 | >= 1.5 ns |
-| precharge_gap | chord | schematic | 3.93 | 6.834 | 5.963 | 2.269 | >= 1.5 ns |
-| phase2_width | chord | schematic | 72.8 | 69.11 | 68.8 | 74.95 | >= 65 ns |
-| hold_window | chord | schematic | 69.82 | 64.27 | 63.31 | 73.08 | >= 63 ns |
-| hold_release | chord | schematic | 1.272 | 2.018 | 2.123 | 0.8197 | >= 0.5 ns |
-| decision_window | chord | schematic | 4.726 | 7.871 | 9.269 | 2.813 | >= 2.6 ns |
-| svma_flicker | chord | schematic | 1.576e-10 | 1.837e-10 | 1.118e-10 | 1.194e-10 | <= 4e-11 V^2 |
-| int1_noise | chord | schematic | 2.014e-09 | 2.269e-09 | 1.462e-09 | 1.614e-09 | <= 1.1e-10 V^2 |
-| int1_flicker_share | chord | schematic | 0.3239 | 0.2852 | 0.3467 | 0.3776 | <= 0.1 1 |
+| phase_gap | chord | schematic | 3.346 | 5.549 | 5.172 | 1.971 | >= 1.5 ns |
+| precharge_gap | chord | schematic | 4.081 | 7.034 | 6.182 | 2.381 | >= 1.5 ns |
+| phase2_width | chord | schematic | 72.76 | 69.08 | 68.78 | 74.91 | >= 65 ns |
+| hold_window | chord | schematic | 69.76 | 64.2 | 63.32 | 73.06 | >= 63 ns |
+| hold_release | chord | schematic | 1.264 | 2.005 | 2.066 | 0.7897 | >= 0.5 ns |
+| decision_window | chord | schematic | 4.802 | 7.98 | 9.372 | 2.873 | >= 2.6 ns |
+| int1_common_mode | chord | schematic | 9.458 | 9.776 | 26.79 | 14.05 | <= 30 mV |
+| svma_flicker | chord | schematic | 8.577e-13 | 9.666e-13 | 6.267e-13 | 7.263e-13 | <= 4e-11 V^2 |
+| int1_noise | chord | schematic | 7.225e-11 | 8.944e-11 | 6.739e-11 | 5.326e-11 | <= 1.1e-10 V^2 |
+| int1_flicker_share | chord | schematic | 0.0561 | 0.04637 | 0.05764 | 0.07496 | <= 0.1 1 |
 | input_switch | chord | schematic | 456.7 | 1312 | 2400 | 206.1 | <= 4500 Ohm |
 | summing_switch | chord | schematic | 794.4 | 1076 | 1044 | 301.1 | <= 1250 Ohm |
-| resonator | chord | schematic | 0.0006197 | 0.0006731 | 0.0006824 | 0.0005715 | >= 0.0004 <= 0.0008 1 |
-| model_resonator | chord | schematic | 0.0006197 | 0.0006731 | 0.0006824 | 0.0005715 | >= 0.0004 <= 0.0008 1 |
+| resonator | chord | schematic | 0.0005861 | 0.0006512 | 0.0006798 | 0.0005355 | >= 0.0004 <= 0.0008 1 |
+| model_resonator | chord | schematic | 0.0005861 | 0.0006512 | 0.0006798 | 0.0005355 | >= 0.0004 <= 0.0008 1 |
 | transfer_decisions | chord | schematic | 0 | 0 | 1 | 0 | <= 0 decisions |
 | convert_decisions | chord | schematic | 0 |  |  |  | <= 0 decisions |
 | agreement_decisions | chord | schematic | 0 | 0 | 0 | 0 | <= 0 decisions |
 | comparator_offset | chord | schematic | 6.566 |  |  |  | <= 10 mV |
-| svma_gain_extracted | svma | layout | 58.43 | 56.33 | 60.51 | 59.83 | >= 55 dB |
-| int1_settling_extracted | integrator1 | layout | 0.4037 | 3.081 | 0.4258 | 0.01795 | <= 0.05 % |
-| resonator_extracted | integrator1 | layout | 0.0006827 | 0.0007261 | 0.0007433 | 0.0006459 | >= 0.0004 <= 0.0008 1 |
+| svma_gain_extracted | svma | layout | 74.65 | 71.92 | 77.21 | 76.03 | >= 55 dB |
+| int1_settling_extracted | integrator1 | layout | 0.04026 | 0.05715 | 0.1381 | 0.02963 | <= 0.05 % |
+| resonator_extracted | integrator1 | layout | 0.0006564 | 0.0007142 | 0.0007449 | 0.000616 | >= 0.0004 <= 0.0008 1 |
 
-The run took 63 minutes of wall time on 8 cores, with at most four runs
-side by side, and 202 CPU-minutes (user plus system), against the 150 of
-the CI budget. The same commit took 114 minutes and 214 CPU-minutes on two
-cores (`taskset -c 0,1`), inside CI's 120 minutes but without margin. The
-25 modulator runs (20 transfer points, convert and the agreement bench's
-transistor run at each corner) took 4.7 to 9.0 CPU-minutes each in the
-two-core run, three quarters of its total. The budget is on the pending list, and design notes
-Section 4.2 gives the CPU of each part.
+CPU_PARAGRAPH
 
 ## 3. Using it
 
