@@ -3339,6 +3339,37 @@ transfer, convert, agreement and the model bench were not run for e1. The
 loads of svma_loop, svma_gain, svma_offset and svma_slew still carry the
 wire estimates of Section 7.9.1, not the drawn loads of Section 7.10.1.
 
+7.10.8 Noise by device
+~~~~~~~~~~~~~~~~~~~~~~
+
+The share of inband_v2 at tt held by each group of devices of the final
+design (e1) is given in the next table, summed over the chopped windows of
+the per-device output of int1_noise as in Section 7.9.4 (`signoff sim
+signoff/chord.toml int1_noise --corner tt --schematic`, inband_v2
+7.00e-11 V^2, referral 1.167). Section 7.7.2 gives the same table for the
+first SVMA, whose NMOS mirror inputs held about half of 1.3e-9 V^2.
+
+=========================================  ========  ========
+Devices                                    Share     of which
+                                                     flicker
+=========================================  ========  ========
+input pair on MT1, MI1 and MI2             28.9 %    0.0 %
+NMOS mirror inputs MNAP, MNAN              15.3 %    3.3 %
+summing-node and DAC switches              11.2 %    0.0 %
+input pair on MT2, MI3 and MI4             9.6 %     0.0 %
+PMOS mirror and outputs, MPAP to MPON      9.2 %     0.3 %
+NMOS outputs MNOP, MNON                    8.4 %     1.6 %
+PMOS flip MF1 to MF4                       7.3 %     0.0 %
+input chopper                              3.8 %     0.0 %
+NMOS mirror MNBP, MNBN, MNCP, MNCN         2.7 %     0.0 %
+cascodes, tails, output chopper, rest      2.6 %     0.0 %
+mirror equalizers MEQN, MEQP               1.1 %     0.0 %
+=========================================  ========  ========
+
+The input pairs now hold 38.5 % of the figure, more than any other group,
+which is where the noise paragraph of CHORD architecture, Section 4 puts
+it.
+
 7.11 Peak ratio at ff_cold
 --------------------------
 
