@@ -1358,6 +1358,36 @@ point. The 256-cycle transfer run at tt and +0.3 V took 6.0 CPU-minutes on
 the previous design (extracted svma) and 4.1 CPU-minutes with the m
 switches and the doubled integrator (schematic svma), each run alone.
 
+The clean-clone run of commit e45ab88 (the circuits of the redesigned first
+integrator, Sections 7.9 to 7.11) took 216.8 CPU-minutes (user plus
+system) and 64.8 minutes of wall time on cores 2 to 7 with four runs side
+by side, while a two-core run of the same commit ran on cores 0 and 1. The
+time of each part of the chord configuration is given in the next table,
+read from the start and end times of each run folder (single-threaded
+runs with a free core each, so the wall time of a run is close to its CPU
+time).
+
+=====================================  =====  ==============  ==========
+Part                                   Runs   Minutes a run   Minutes
+=====================================  =====  ==============  ==========
+transfer, 256 cycles                   20     5.3 to 7.6      128.9
+agreement, with its convert deck       4      6.6 to 9.0      30.6
+model, short runs and model            4      2.6 to 2.7      10.7
+convert, 256 cycles                    1      6.9             6.9
+flow (decimator)                       1      2.7             2.7
+resonator                              4      0.6             2.5
+int1_settle                            4      0.5 to 0.6      2.2
+comparator_offset                      30     0.07            2.0
+=====================================  =====  ==============  ==========
+
+The modulator runs took no less than those of the previous design (131
+CPU-minutes for transfer in the two-core run of Section 4.2's first
+table), although a 256-cycle run alone fell from 6.0 to 4.1 CPU-minutes
+with the wide switches. The phase generator's wider drivers and its EN
+gate, the 16 output hold units a side, the extracted svma's 102 devices
+and a second CI run on the same machine took that saving back, so the
+budget stays on the pending list with four attempts.
+
 `signoff run signoff/chord.toml --only faults` was run once before the
 split. Each of the three faults failed its row: model_resonator read
 -5.71e-4 to -6.82e-4 at the four corners, svma_cm_stability -180 deg and

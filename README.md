@@ -103,7 +103,14 @@ with their causes, and doc/datasheet.rst gives every row with its margin.
 | int1_settling_extracted | integrator1 | layout | 0.04026 | 0.05715 | 0.1381 | 0.02963 | <= 0.05 % |
 | resonator_extracted | integrator1 | layout | 0.0006564 | 0.0007142 | 0.0007449 | 0.000616 | >= 0.0004 <= 0.0008 1 |
 
-CPU_PARAGRAPH
+The clean-clone run of `.ci/run` at commit e45ab88 (same circuits as
+1a7150a, empty HOME, cores 2 to 7, at most four runs side by side) passed
+in 64.8 minutes of wall time and took 216.8 CPU-minutes (user plus
+system), against the 150 of the CI budget, while a two-core run of the same
+commit ran beside it. The 25 modulator runs (20 transfer points, convert
+and the agreement bench's transistor run at each corner) took 5.3 to 9.0
+minutes each, three quarters of the total. The budget is on the pending
+list, and design notes Section 4.2 gives the time of each part.
 
 ## 3. Using it
 
