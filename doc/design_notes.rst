@@ -1383,10 +1383,11 @@ comparator_offset                      30     0.07            2.0
 The modulator runs took no less than those of the previous design (131
 CPU-minutes for transfer in the two-core run of Section 4.2's first
 table), although a 256-cycle run alone fell from 6.0 to 4.1 CPU-minutes
-with the wide switches. The phase generator's wider drivers and its EN
-gate, the 16 output hold units a side, the extracted svma's 102 devices
-and a second CI run on the same machine took that saving back, so the
-budget stays on the pending list with four attempts.
+with the wide switches. Besides the switches, the phase generator's wider
+drivers and its EN gate, the 16 output hold units a side, the extracted
+svma's 102 devices and a second CI run on the same machine changed between
+the two measurements, and their shares were not measured apart. The budget
+stays on the pending list with four attempts.
 
 `signoff run signoff/chord.toml --only faults` was run once before the
 split. Each of the three faults failed its row: model_resonator read
